@@ -1,0 +1,1 @@
+"""Behavioural model and procedures of the kaskade-sdm modulator."""

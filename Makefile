@@ -3,9 +3,18 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/kaskade.toml
 
-.PHONY: all test dc signoff clean
+.PHONY: all rtl test dc signoff clean
 
-all:
+all: rtl
+
+# kaskade_ctrl for d_cosim under Icarus
+RTL = rtl/kaskade_ctrl.sv rtl/kaskade_ctrl_cosim.sv
+
+rtl: build/rtl/kaskade_ctrl.vvp
+
+build/rtl/kaskade_ctrl.vvp: $(RTL)
+	mkdir -p $(@D)
+	iverilog -g2012 -Wall -s kaskade_ctrl_cosim -o $@ $(RTL)
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,45 @@
+"""DC test of the whole modulator: +0.4 and -0.4 FS, each in its own ngspice run, side by side."""
+
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "model"))
+
+from kaskade import spicerun  # noqa: E402
+
+SIDES = {"plus": 0.4, "minus": -0.4}
+CODE = 8
+NAMES = ("mean_fs", "mean_error_fs", "swing_margin_mv", "points_per_clock")
+
+
+def side_deck(settings, vin_fs):
+    body = (spicerun.ROOT / "benches" / "lib" / "dc_side.spice").read_text()
+    return spicerun.deck(f"kaskade-sdm dc at {vin_fs:+.1f} FS", settings, f".param vin_fs={vin_fs} code={CODE}\n{body}")
+
+
+def combine(results):
+    """Worst error and least margin of the sides."""
+    return {
+        "mean_error_fs": max(result["mean_error_fs"] for result in results.values()),
+        "swing_margin_mv": min(result["swing_margin_mv"] for result in results.values()),
+    }
+
+
+def main():
+    settings = spicerun.environment()
+    decks = {f"dc_{name}": side_deck(settings, vin_fs) for name, vin_fs in SIDES.items()}
+    logs = spicerun.run_decks(settings["SIGNOFF_DIR"], decks)
+    results = {name: spicerun.figures(logs[f"dc_{name}"], NAMES) for name in SIDES}
+    for name, result in results.items():
+        print(f"mean_fs_{name} = {result['mean_fs']:.5f}")
+        print(f"points_per_clock_{name} = {result['points_per_clock']:.1f}")
+    for name, value in combine(results).items():
+        print(f"{name} = {value:.5g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except spicerun.BenchError as error:
+        print(f"dc: {error}", file=sys.stderr)
+        sys.exit(1)

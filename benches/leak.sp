@@ -1,0 +1,98 @@
+kaskade-sdm leak: DC shift of each high-impedance node that drives a gate, through gate current
+
+* Two identical systems at the same operating point. In system b the gate current of every gate on the
+* listed nodes is switched off in its device model (swigate = 0), and each node's shift is its value in a
+* against b. The DAC filters' own bypass switches cannot serve as the short, because with their gates at
+* vdd their tunnelling current moves VBN2 by 0.2% at fast_hot.
+
+* supply, reference, trim code 8
+vdd vdd 0 {vdd}
+vref vref_src 0 0.5
+rref vref_src vref 1k
+vt3 t3_src 0 {vdd}
+rt3 t3_src t3 1k
+rt0 t0 0 1k
+rt1 t1 0 1k
+rt2 t2 0 1k
+vlow low 0 0
+
+.include $ROOT/benches/lib/bias_loads.spice
+
+* system a, as built
+xa_bias vref t0 t1 t2 t3 xa_vds xa_vds2 xa_vocm xa_vth xa_vtl xa_vcmo xa_vbn1 xa_vbn2 xa_ib1 xa_ib2 vdd 0 sdm_bias
+rcmo_a xa_vcmo 0 100k
+ccmo_a xa_vcmo 0 1n
+xa_loads xa_vcmo xa_vds xa_vds2 xa_vocm xa_vocm xa_vth xa_vtl xa_vbn1 xa_vbn2 xa_ib1 xa_ib2 low low low vdd 0 bias_loads
+
+* system b, the reference
+xb_bias vref t0 t1 t2 t3 xb_vds xb_vds2 xb_vocm xb_vth xb_vtl xb_vcmo xb_vbn1 xb_vbn2 xb_ib1 xb_ib2 vdd 0 sdm_bias
+rcmo_b xb_vcmo 0 100k
+ccmo_b xb_vcmo 0 1n
+xb_loads xb_vcmo xb_vds xb_vds2 xb_vocm xb_vocm xb_vth xb_vtl xb_vbn1 xb_vbn2 xb_ib1 xb_ib2 low low low vdd 0 bias_loads
+
+.options klu
+
+.control
+* gates whose current is switched off in system b
+set pmos = ( xb_loads.x1.xmap1 xb_loads.x1.xman1 xb_bias.xloops.xmrega_ref xb_bias.xloops.xmregb_ref
++ xb_loads.x2.xmap1 xb_loads.x2.xman1 xb_bias.xloops.xmvcm_pass
++ xb_bias.xloops.xmaref_pass0 xb_bias.xloops.xmaref_pass1 xb_bias.xloops.xmaref_pass2 xb_bias.xloops.xmaref_pass3
++ xb_bias.xloops.xmaref_pass4 xb_bias.xloops.xmaref_pass5 xb_bias.xloops.xmaref_pass6 xb_bias.xloops.xmaref_pass7
++ xb_bias.xloops.xmaref_pass8 xb_bias.xloops.xmaref_pass9 xb_bias.xloops.xmaref_pass10 xb_bias.xloops.xmaref_pass11
++ xb_bias.xloops.xmaref_pass12 xb_bias.xloops.xmaref_pass13 xb_bias.xloops.xmaref_pass14 xb_bias.xloops.xmaref_pass15
++ xb_bias.xloops.xmaref_pass16 xb_bias.xloops.xmaref_pass17 xb_bias.xloops.xmaref_pass18 xb_bias.xloops.xmaref_pass19 )
+set nmos = ( xb_loads.x1.xmq1 xb_loads.x1.xmq2 xb_loads.x1.xmrp xb_loads.x1.xmrn
++ xb_loads.x2.xmq1 xb_loads.x2.xmq2 xb_loads.x2.xmrp xb_loads.x2.xmrn
++ xb_bias.xloops.xmvcm_in xb_bias.xloops.xmrepa1 xb_bias.xloops.xmrepa2 xb_bias.xloops.xmrepb1 xb_bias.xloops.xmrepb2
++ xb_bias.xloops.xmrepa_cas xb_bias.xloops.xmrepb_cas
++ xb_loads.x1.xmcp xb_loads.x1.xmcn xb_loads.x2.xmcp xb_loads.x2.xmcn
++ xb_loads.xdac1.xmtail0 xb_loads.xdac1.xmtail1 xb_loads.xdac1.xmtail2 xb_loads.xdac1.xmtail3
++ xb_loads.xdac1.xmcb_copy xb_loads.xdac1.xmlp_bypass
++ xb_loads.xdac2.xmtail0 xb_loads.xdac2.xmcb_copy xb_loads.xdac2.xmlp_bypass )
+foreach device $pmos
+  altermod {$device}:sg13g2_lv_pmos_psp swigate=0
+end
+foreach device $nmos
+  altermod {$device}:sg13g2_lv_nmos_psp swigate=0
+end
+op
+
+* The switched gates must draw nothing in b.
+let residue = 0
+let switched = 0
+foreach device $pmos
+  let switched = switched + 1
+  let residue = residue + abs(@n.{$device}.nsg13_lv_pmos[igs]) + abs(@n.{$device}.nsg13_lv_pmos[igd])
+end
+foreach device $nmos
+  let switched = switched + 1
+  let residue = residue + abs(@n.{$device}.nsg13_lv_nmos[igs]) + abs(@n.{$device}.nsg13_lv_nmos[igd])
+end
+let residue_pa = 1e12*residue
+echo "switched_gates = $&switched"
+echo "switched_gate_current_pa = $&residue_pa"
+
+* shift of each node
+set names = ( vds vds2 vocm vcmo_in replica_b_gate dac1_filter dac2_filter
++ replica_a_out replica_a_drain replica_b_out replica_b_drain
++ int1_p_out int1_p_drain int1_n_out int1_n_drain int2_p_out int2_p_drain int2_n_out int2_n_drain
++ aref_out ref_top vcmo_out vcmo )
+set nodes = ( _vds _vds2 _vocm _bias.xloops.r065 _bias.xloops.r0525 _loads.xdac1.gf _loads.xdac2.gf
++ _bias.xloops.rga _bias.da _bias.xloops.rgb _bias.db
++ _loads.x1.gp _loads.x1.dp _loads.x1.gn _loads.x1.dn _loads.x2.gp _loads.x2.dp _loads.x2.gn _loads.x2.dn
++ _bias.xloops.aref_o _bias.xloops.r_top _bias.xloops.vcm_o _vcmo )
+let worst = 0
+let k = 0
+foreach name $names
+  let k = k + 1
+  set node = $nodes[$&k]
+  let shift_pct = 100*abs(v(xa$node) - v(xb$node))/abs(v(xb$node))
+  echo "leak_{$name}_pct = $&shift_pct"
+  let worst = max(worst, shift_pct)
+end
+if residue gt 0
+  let worst = 100
+end
+echo "leak_shift_pct = $&worst"
+.endc
+.end

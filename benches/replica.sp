@@ -1,0 +1,54 @@
+Full-scale check: I_DAC1 against g1 VREF of an int1 unit device
+.options method=gear
+
+* supply, reference and trim code 8
+vdd vdd 0 {vdd}
+vref vref_src 0 0.5
+rref vref_src vref 1k
+vt3 t3_src 0 {vdd}
+rt3 t3_src t3 1k
+rt0 t0 0 1k
+rt1 t1 0 1k
+rt2 t2 0 1k
+xbias vref t0 t1 t2 t3 vds vds2 vocm vth vtl vcmo vbn1 vbn2 ib1 ib2 vdd 0 sdm_bias
+xload1 ib1 ib1 0 0 sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xload2 ib2 ib2 0 0 sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+rcmo vcmo 0 100k
+ccmo vcmo 0 10n
+
+* both DACs steering to OUTP, outputs at 0.55 V
+vd d 0 {vdd}
+vdb db 0 0
+vtrim trim 0 0
+vbyp byp 0 {vdd}
+vop1 op1_src 0 0.55
+vmp1 op1_src op1 0
+vop2 op2_src 0 0.55
+vmp2 op2_src op2 0
+von on 0 0.55
+xdac1 op1 on d db trim byp vbn1 vdd 0 sdm_dac1
+xdac2 op2 on d db trim byp vbn2 vdd 0 sdm_dac2
+
+* int1 unit device, drain held at V(VDS)
+edrain drain_src 0 vds 0 1
+vmu drain_src drain 0
+vgate gate 0 0.65
+xunit drain gate 0 0 sg13_lv_nmos w=1u l=12u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+.control
+dc vgate 0.649 0.651 0.002
+let g1 = (i(vmu)[1] - i(vmu)[0]) / 0.002
+let idac1 = i(vmp1)[0]
+let idac2 = i(vmp2)[0]
+let i_dac1_ua = idac1 * 1e6
+let g1_us = g1 * 1e6
+let ratio = idac1 / (g1 * v(vref)[0])
+let i_dac2_ratio = idac2 / (0.075 * idac1)
+let vds_mv = v(vds)[0] * 1000
+echo "i_dac1_ua = $&i_dac1_ua"
+echo "g1_us = $&g1_us"
+echo "ratio = $&ratio"
+echo "i_dac2_ratio = $&i_dac2_ratio"
+echo "vds_mv = $&vds_mv"
+.endc
+.end

@@ -1,0 +1,358 @@
+* sdm_bias: PTAT core, V_DS trim ladders, A_REF and VREF ladder, triode replica, DAC and integrator biases
+.subckt sdm_bias VREF T0 T1 T2 T3 VDS VDS2 VOCM VTH VTL VCMO VBN1 VBN2 IB1 IB2 VDD VSS
+xloops VREF T0 T1 T2 T3 VDS VDS2 VOCM VTH VTL VCMO VBN1 VBN2 IB1 IB2 VDD VSS y y r050 r050 VCMO da da db db sdm_bias_open
+.ends sdm_bias
+
+* The same circuit with each feedback input on its own pin, so that the stability bench can inject
+* into one loop at a time. sdm_bias ties every pair.
+.subckt sdm_bias_open VREF T0 T1 T2 T3 VDS VDS2 VOCM VTH VTL VCMO VBN1 VBN2 IB1 IB2 VDD VSS
++ Y CORE_FB R050 REF_FB VCMO_FB DA RA_FB DB RB_FB
+
+* PTAT core
+* Weak-inversion pair 1:8 with the rppd R_P, so I_P = n U_T ln(8) / R_P, about 1 uA.
+xmcore1 x x VSS VSS sg13_lv_nmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u $ unit of the 1:8 pair, weak inversion at 1 uA
+xmcore2_0 Y x ns VSS sg13_lv_nmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
+xmcore2_1 Y x ns VSS sg13_lv_nmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
+xmcore2_2 Y x ns VSS sg13_lv_nmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
+xmcore2_3 Y x ns VSS sg13_lv_nmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
+xmcore2_4 Y x ns VSS sg13_lv_nmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
+xmcore2_5 Y x ns VSS sg13_lv_nmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
+xmcore2_6 Y x ns VSS sg13_lv_nmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
+xmcore2_7 Y x ns VSS sg13_lv_nmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
+xrp ns VSS VSS rppd w=1u l=290u $ R_P, same width as the V_DS ladders so V_DS is a resistor ratio
+xmcore3 Y Y VDD VDD sg13_lv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ PMOS unit, every I_P copy uses it
+xmcore4 x CORE_FB VDD VDD sg13_lv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+cwx x VSS 5f
+cwy Y VSS 10f
+
+* start-up
+* The weak pull-up must stay below the sense current at fast_hot, hence L=40u.
+xmstart_pull sense VSS VDD VDD sg13_lv_pmos w=0.5u l=40u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmstart_sense1 sense x VSS VSS sg13_lv_nmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
+xmstart_sense2 sense x VSS VSS sg13_lv_nmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
+xmstart_kick Y sense x VSS sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+cwsense sense VSS 2f
+
+* cascode gate biases
+xmpcas_sink pcas x VSS VSS sg13_lv_nmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
+xmpcas_diode pcas pcas VDD VDD sg13_lv_pmos w=0.5u l=3u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ narrow diode leaves about 0.2 V on the mirror devices
+xmncas_feed ncas Y VDD VDD sg13_lv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmncas_diode ncas ncas VSS VSS sg13_lv_nmos w=0.5u l=4u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+cwpcas pcas VSS 5f
+cwncas ncas VSS 5f
+
+* integrator bias currents
+xmib1 IB1 Y VDD VDD sg13_lv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmib2 IB2 Y VDD VDD sg13_lv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* trim decode
+xmtinv0n t0b T0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmtinv0p t0b T0 VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmtinv1n t1b T1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmtinv1p t1b T1 VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmtinv2n t2b T2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmtinv2p t2b T2 VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmtinv3n t3b T3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmtinv3p t3b T3 VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* VDS ladder
+* Geometric taps, x0.72 times 1.0391^code of the nominal resistance.
+xmvds_feed vds_t15 Y VDD VDD sg13_lv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xrvds0 vds_t0 VSS VSS rppd w=1u l=352.11u
+xrvds1 vds_t1 vds_t0 VSS rppd w=1u l=13.484u
+xrvds2 vds_t2 vds_t1 VSS rppd w=1u l=14.022u
+xrvds3 vds_t3 vds_t2 VSS rppd w=1u l=14.582u
+xrvds4 vds_t4 vds_t3 VSS rppd w=1u l=15.164u
+xrvds5 vds_t5 vds_t4 VSS rppd w=1u l=15.768u
+xrvds6 vds_t6 vds_t5 VSS rppd w=1u l=16.397u
+xrvds7 vds_t7 vds_t6 VSS rppd w=1u l=17.049u
+xrvds8 vds_t8 vds_t7 VSS rppd w=1u l=17.727u
+xrvds9 vds_t9 vds_t8 VSS rppd w=1u l=18.432u
+xrvds10 vds_t10 vds_t9 VSS rppd w=1u l=19.164u
+xrvds11 vds_t11 vds_t10 VSS rppd w=1u l=19.925u
+xrvds12 vds_t12 vds_t11 VSS rppd w=1u l=20.716u
+xrvds13 vds_t13 vds_t12 VSS rppd w=1u l=21.537u
+xrvds14 vds_t14 vds_t13 VSS rppd w=1u l=22.391u
+xrvds15 vds_t15 vds_t14 VSS rppd w=1u l=23.278u
+xmvds_s0_0a vds_t0 t0b vds_m0_0 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmvds_s0_0b vds_t1 T0 vds_m0_0 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmvds_s0_1a vds_t2 t0b vds_m0_1 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmvds_s0_1b vds_t3 T0 vds_m0_1 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmvds_s0_2a vds_t4 t0b vds_m0_2 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmvds_s0_2b vds_t5 T0 vds_m0_2 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmvds_s0_3a vds_t6 t0b vds_m0_3 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmvds_s0_3b vds_t7 T0 vds_m0_3 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmvds_s0_4a vds_t8 t0b vds_m0_4 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmvds_s0_4b vds_t9 T0 vds_m0_4 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmvds_s0_5a vds_t10 t0b vds_m0_5 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmvds_s0_5b vds_t11 T0 vds_m0_5 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmvds_s0_6a vds_t12 t0b vds_m0_6 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmvds_s0_6b vds_t13 T0 vds_m0_6 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmvds_s0_7a vds_t14 t0b vds_m0_7 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmvds_s0_7b vds_t15 T0 vds_m0_7 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmvds_s1_0a vds_m0_0 t1b vds_m1_0 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmvds_s1_0b vds_m0_1 T1 vds_m1_0 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmvds_s1_1a vds_m0_2 t1b vds_m1_1 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmvds_s1_1b vds_m0_3 T1 vds_m1_1 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmvds_s1_2a vds_m0_4 t1b vds_m1_2 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmvds_s1_2b vds_m0_5 T1 vds_m1_2 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmvds_s1_3a vds_m0_6 t1b vds_m1_3 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmvds_s1_3b vds_m0_7 T1 vds_m1_3 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmvds_s2_0a vds_m1_0 t2b vds_m2_0 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmvds_s2_0b vds_m1_1 T2 vds_m2_0 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmvds_s2_1a vds_m1_2 t2b vds_m2_1 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmvds_s2_1b vds_m1_3 T2 vds_m2_1 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmvds_s3_0a vds_m2_0 t3b VDS VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmvds_s3_0b vds_m2_1 T3 VDS VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xcvds VDS VSS cap_cmim w=20u l=20u $ tap filter
+
+* VDS2 ladder
+* Same lengths at twice the width, so every tap is half the VDS ladder.
+xmvdh_feed vdh_t15 Y VDD VDD sg13_lv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xrvdh0 vdh_t0 VSS VSS rppd w=2.016u l=352.11u
+xrvdh1 vdh_t1 vdh_t0 VSS rppd w=2.016u l=13.484u
+xrvdh2 vdh_t2 vdh_t1 VSS rppd w=2.016u l=14.022u
+xrvdh3 vdh_t3 vdh_t2 VSS rppd w=2.016u l=14.582u
+xrvdh4 vdh_t4 vdh_t3 VSS rppd w=2.016u l=15.164u
+xrvdh5 vdh_t5 vdh_t4 VSS rppd w=2.016u l=15.768u
+xrvdh6 vdh_t6 vdh_t5 VSS rppd w=2.016u l=16.397u
+xrvdh7 vdh_t7 vdh_t6 VSS rppd w=2.016u l=17.049u
+xrvdh8 vdh_t8 vdh_t7 VSS rppd w=2.016u l=17.727u
+xrvdh9 vdh_t9 vdh_t8 VSS rppd w=2.016u l=18.432u
+xrvdh10 vdh_t10 vdh_t9 VSS rppd w=2.016u l=19.164u
+xrvdh11 vdh_t11 vdh_t10 VSS rppd w=2.016u l=19.925u
+xrvdh12 vdh_t12 vdh_t11 VSS rppd w=2.016u l=20.716u
+xrvdh13 vdh_t13 vdh_t12 VSS rppd w=2.016u l=21.537u
+xrvdh14 vdh_t14 vdh_t13 VSS rppd w=2.016u l=22.391u
+xrvdh15 vdh_t15 vdh_t14 VSS rppd w=2.016u l=23.278u
+xmvdh_s0_0a vdh_t0 t0b vdh_m0_0 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmvdh_s0_0b vdh_t1 T0 vdh_m0_0 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmvdh_s0_1a vdh_t2 t0b vdh_m0_1 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmvdh_s0_1b vdh_t3 T0 vdh_m0_1 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmvdh_s0_2a vdh_t4 t0b vdh_m0_2 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmvdh_s0_2b vdh_t5 T0 vdh_m0_2 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmvdh_s0_3a vdh_t6 t0b vdh_m0_3 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmvdh_s0_3b vdh_t7 T0 vdh_m0_3 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmvdh_s0_4a vdh_t8 t0b vdh_m0_4 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmvdh_s0_4b vdh_t9 T0 vdh_m0_4 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmvdh_s0_5a vdh_t10 t0b vdh_m0_5 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmvdh_s0_5b vdh_t11 T0 vdh_m0_5 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmvdh_s0_6a vdh_t12 t0b vdh_m0_6 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmvdh_s0_6b vdh_t13 T0 vdh_m0_6 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmvdh_s0_7a vdh_t14 t0b vdh_m0_7 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmvdh_s0_7b vdh_t15 T0 vdh_m0_7 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmvdh_s1_0a vdh_m0_0 t1b vdh_m1_0 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmvdh_s1_0b vdh_m0_1 T1 vdh_m1_0 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmvdh_s1_1a vdh_m0_2 t1b vdh_m1_1 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmvdh_s1_1b vdh_m0_3 T1 vdh_m1_1 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmvdh_s1_2a vdh_m0_4 t1b vdh_m1_2 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmvdh_s1_2b vdh_m0_5 T1 vdh_m1_2 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmvdh_s1_3a vdh_m0_6 t1b vdh_m1_3 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmvdh_s1_3b vdh_m0_7 T1 vdh_m1_3 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmvdh_s2_0a vdh_m1_0 t2b vdh_m2_0 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmvdh_s2_0b vdh_m1_1 T2 vdh_m2_0 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmvdh_s2_1a vdh_m1_2 t2b vdh_m2_1 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmvdh_s2_1b vdh_m1_3 T2 vdh_m2_1 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmvdh_s3_0a vdh_m2_0 t3b VDS2 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmvdh_s3_0b vdh_m2_1 T3 VDS2 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xcvdh VDS2 VSS cap_cmim w=20u l=20u $ tap filter
+
+* A_REF
+* NMOS pair because the 0.5 V input leaves no room for a PMOS tail at 1.08 V.
+xmaref_tail1 aref_s x VSS VSS sg13_lv_nmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
+xmaref_tail2 aref_s x VSS VSS sg13_lv_nmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
+xmaref_fb aref_d REF_FB aref_s VSS sg13_lv_nmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u $ wide for weak inversion, tail stays above 0.15 V at slow_cold
+xmaref_in aref_o VREF aref_s VSS sg13_lv_nmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xmaref_ld aref_d aref_d VDD VDD sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmaref_lo aref_o aref_d VDD VDD sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* Pass device of twenty load units, so its gate sits at the load gate level with no systematic offset.
+xmaref_pass0 r_top aref_o VDD VDD sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmaref_pass1 r_top aref_o VDD VDD sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmaref_pass2 r_top aref_o VDD VDD sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmaref_pass3 r_top aref_o VDD VDD sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmaref_pass4 r_top aref_o VDD VDD sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmaref_pass5 r_top aref_o VDD VDD sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmaref_pass6 r_top aref_o VDD VDD sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmaref_pass7 r_top aref_o VDD VDD sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmaref_pass8 r_top aref_o VDD VDD sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmaref_pass9 r_top aref_o VDD VDD sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmaref_pass10 r_top aref_o VDD VDD sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmaref_pass11 r_top aref_o VDD VDD sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmaref_pass12 r_top aref_o VDD VDD sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmaref_pass13 r_top aref_o VDD VDD sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmaref_pass14 r_top aref_o VDD VDD sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmaref_pass15 r_top aref_o VDD VDD sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmaref_pass16 r_top aref_o VDD VDD sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmaref_pass17 r_top aref_o VDD VDD sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmaref_pass18 r_top aref_o VDD VDD sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmaref_pass19 r_top aref_o VDD VDD sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xraref_z aref_o aref_z VSS rppd w=1u l=84.093u $ Miller zero nulling
+xcaref_c aref_z r_top cap_cmim w=26u l=26u $ Miller compensation, about 1 pF
+cwaref_o aref_o VSS 5f
+cwr_top r_top VSS 20f
+
+* VREF ladder, 20 uA, units of 1.25 kohm
+xrlad_r_top_0 r_top r_top_1 VSS rppd w=1u l=4.8u
+xrlad_r_top_1 r_top_1 r_top_2 VSS rppd w=1u l=4.8u
+xrlad_r_top_2 r_top_2 VTH VSS rppd w=1u l=4.8u
+xrlad_vth_0 VTH vth_1 VSS rppd w=1u l=4.8u
+xrlad_vth_1 vth_1 r065 VSS rppd w=1u l=4.8u
+xrlad_r065_0 r065 r065_1 VSS rppd w=1u l=4.8u
+xrlad_r065_1 r065_1 r065_2 VSS rppd w=1u l=4.8u
+xrlad_r065_2 r065_2 r065_3 VSS rppd w=1u l=4.8u
+xrlad_r065_3 r065_3 VOCM VSS rppd w=1u l=4.8u
+xrlad_vocm_0 VOCM r0525 VSS rppd w=1u l=4.8u
+xrlad_r0525_0 r0525 R050 VSS rppd w=1u l=4.8u
+xrlad_r050_0 R050 r050_1 VSS rppd w=1u l=4.8u
+xrlad_r050_1 r050_1 r050_2 VSS rppd w=1u l=4.8u
+xrlad_r050_2 r050_2 r050_3 VSS rppd w=1u l=4.8u
+xrlad_r050_3 r050_3 VTL VSS rppd w=1u l=4.8u
+xrlad_vtl_0 VTL vtl_1 VSS rppd w=1u l=4.8u
+xrlad_vtl_1 vtl_1 vtl_2 VSS rppd w=1u l=4.8u
+xrlad_vtl_2 vtl_2 vtl_3 VSS rppd w=1u l=4.8u
+xrlad_vtl_3 vtl_3 vtl_4 VSS rppd w=1u l=4.8u
+xrlad_vtl_4 vtl_4 vtl_5 VSS rppd w=1u l=4.8u
+xrlad_vtl_5 vtl_5 vtl_6 VSS rppd w=1u l=4.8u
+xrlad_vtl_6 vtl_6 vtl_7 VSS rppd w=1u l=4.8u
+xrlad_vtl_7 vtl_7 vtl_8 VSS rppd w=1u l=4.8u
+xrlad_vtl_8 vtl_8 vtl_9 VSS rppd w=1u l=4.8u
+xrlad_vtl_9 vtl_9 vtl_10 VSS rppd w=1u l=4.8u
+xrlad_vtl_10 vtl_10 vtl_11 VSS rppd w=1u l=4.8u
+xrlad_vtl_11 vtl_11 vtl_12 VSS rppd w=1u l=4.8u
+xrlad_vtl_12 vtl_12 vtl_13 VSS rppd w=1u l=4.8u
+xrlad_vtl_13 vtl_13 vtl_14 VSS rppd w=1u l=4.8u
+xrlad_vtl_14 vtl_14 vtl_15 VSS rppd w=1u l=4.8u
+xrlad_vtl_15 vtl_15 VSS VSS rppd w=1u l=4.8u
+
+* VCMO buffer
+* The load swings from open to 100 kohm at either rail with 0 to 1 nF. The bleed sinks the current of
+* 100 kohm to vdd, and the loop is a Miller two-stage whose first-stage gain falls to about 5 above
+* 20 kHz through R1 and C_lag, so that a 1 nF load makes the output pole dominant without a second
+* low pole, while the DC gain stays high.
+xmvcm_tail vcm_s x VSS VSS sg13_lv_nmos w=10u l=2u ad=3.4p as=3.4p pd=20.68u ps=20.68u $ half a unit, about 0.7 uA
+xmvcm_fb vcm_d VCMO_FB vcm_s VSS sg13_lv_nmos w=16u l=4u ad=5.44p as=5.44p pd=32.68u ps=32.68u $ long for output resistance at 0.25 V drain-source
+xmvcm_in vcm_o r065 vcm_s VSS sg13_lv_nmos w=16u l=4u ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xmvcm_ld vcm_d vcm_d VDD VDD sg13_lv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ gate level near the pass gate's, for a small systematic offset
+xmvcm_lo vcm_o vcm_d VDD VDD sg13_lv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xrvcm_lag vcm_o vcm_lag VSS rhigh w=0.5u l=370u $ R1, about 1 Mohm
+xcvcm_lag vcm_lag vcm_d cap_cmim w=80u l=80u $ C_lag, lag zero near 17 kHz
+xrvcm_z vcm_o vcm_z VSS rhigh w=0.5u l=60u $ Miller zero
+xcvcm_c vcm_z VCMO cap_cmim w=30u l=30u $ Miller capacitor, about 1.4 pF
+xmvcm_pass VCMO vcm_o VDD VDD sg13_lv_pmos w=15u l=1u ad=5.1p as=5.1p pd=30.68u ps=30.68u
+xmvcm_bleed0 VCMO x VSS VSS sg13_lv_nmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u $ eight units, above the 6.7 uA of 100 kohm to vdd at 1.32 V
+xmvcm_bleed1 VCMO x VSS VSS sg13_lv_nmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
+xmvcm_bleed2 VCMO x VSS VSS sg13_lv_nmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
+xmvcm_bleed3 VCMO x VSS VSS sg13_lv_nmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
+xmvcm_bleed4 VCMO x VSS VSS sg13_lv_nmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
+xmvcm_bleed5 VCMO x VSS VSS sg13_lv_nmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
+xmvcm_bleed6 VCMO x VSS VSS sg13_lv_nmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
+xmvcm_bleed7 VCMO x VSS VSS sg13_lv_nmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
+cwvcm_o vcm_o VSS 5f
+cwvcmo VCMO VSS 20f
+
+* triode replica
+* Two devices of twice the int1 unit, gates VREF/2 apart, drains held at V_DS.
+xmrepa1 DA r_top VSS VSS sg13_lv_nmos w=1u l=12u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmrepa2 DA r_top VSS VSS sg13_lv_nmos w=1u l=12u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmrepb1 DB r0525 VSS VSS sg13_lv_nmos w=1u l=12u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmrepb2 DB r0525 VSS VSS sg13_lv_nmos w=1u l=12u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmrepa_cas ga rga DA VSS sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmrepb_cas gb rgb DB VSS sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ half of repa_cas, so both amplifier outputs sit alike
+cwda DA VSS 3f
+cwdb DB VSS 3f
+
+* drain regulation A
+xmrega_tail rega_s Y VDD VDD sg13_lv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmrega_ref rega_d VDS rega_s rega_s sg13_lv_pmos w=5u l=7u ad=1.7p as=1.7p pd=10.68u ps=10.68u $ 35 um2 for offset
+xmrega_fb rga RA_FB rega_s rega_s sg13_lv_pmos w=5u l=7u ad=1.7p as=1.7p pd=10.68u ps=10.68u
+xmrega_ld rega_d rega_d rega_ls VSS sg13_lv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmrega_lo rga rega_d rega_los VSS sg13_lv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xrrega_ld rega_ls VSS VSS rhigh w=0.5u l=90u $ lifts the load gates to the cascode gate level
+xrrega_lo rega_los VSS VSS rhigh w=0.5u l=90u
+xcrega rga VSS cap_cmim w=18u l=18u $ dominant pole
+
+* drain regulation B
+xmregb_tail regb_s Y VDD VDD sg13_lv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmregb_ref regb_d VDS regb_s regb_s sg13_lv_pmos w=5u l=7u ad=1.7p as=1.7p pd=10.68u ps=10.68u $ 35 um2 for offset
+xmregb_fb rgb RB_FB regb_s regb_s sg13_lv_pmos w=5u l=7u ad=1.7p as=1.7p pd=10.68u ps=10.68u
+xmregb_ld regb_d regb_d regb_ls VSS sg13_lv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmregb_lo rgb regb_d regb_los VSS sg13_lv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xrregb_ld regb_ls VSS VSS rhigh w=0.5u l=90u $ lifts the load gates to the cascode gate level
+xrregb_lo regb_los VSS VSS rhigh w=0.5u l=90u
+xcregb rgb VSS cap_cmim w=18u l=18u $ dominant pole
+
+* subtracting mirrors
+* Low-voltage cascodes on every copy, because the larger replica current is twice I_DAC1.
+xmpa1 pa1_m ga VDD VDD sg13_lv_pmos w=8u l=4u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmpa1_cas ga pcas pa1_m VDD sg13_lv_pmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmpa2 pa2_m ga VDD VDD sg13_lv_pmos w=8u l=4u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmpa2_cas VBN1 pcas pa2_m VDD sg13_lv_pmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmpb1 pb1_m gb VDD VDD sg13_lv_pmos w=8u l=4u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmpb1_cas gb pcas pb1_m VDD sg13_lv_pmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmpb2 pb2_m gb VDD VDD sg13_lv_pmos w=8u l=4u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmpb2_cas nb pcas pb2_m VDD sg13_lv_pmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmnb1_cas nb ncas nb1_m VSS sg13_lv_nmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmnb1 nb1_m nb VSS VSS sg13_lv_nmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmnb2_cas VBN1 ncas nb2_m VSS sg13_lv_nmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmnb2 nb2_m nb VSS VSS sg13_lv_nmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+cwga ga VSS 5f
+cwgb gb VSS 5f
+cwnb nb VSS 5f
+
+* DAC1 tail diode
+* Cascoded and biased like the sdm_dac1 tail, so both tails see the same drain voltage.
+xmdac1_diode0 dac1_d VBN1 dac1_s VSS sg13_lv_nmos w=1u l=5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmdac1_diode1 dac1_d VBN1 dac1_s VSS sg13_lv_nmos w=1u l=5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmdac1_diode2 dac1_d VBN1 dac1_s VSS sg13_lv_nmos w=1u l=5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmdac1_diode3 dac1_d VBN1 dac1_s VSS sg13_lv_nmos w=1u l=5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xrdac1_deg dac1_s VSS VSS rppd w=1u l=210u
+xmdac1_cas VBN1 dac1_cas dac1_d VSS sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmdac1_cb_copy dac1_cb_d VBN1 dac1_cb_s VSS sg13_lv_nmos w=1u l=5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xrdac1_cb_deg0 dac1_cb_s dac1_cb_deg_1 VSS rppd w=1u l=210u
+xrdac1_cb_deg1 dac1_cb_deg_1 dac1_cb_deg_2 VSS rppd w=1u l=210u
+xrdac1_cb_deg2 dac1_cb_deg_2 dac1_cb_deg_3 VSS rppd w=1u l=210u
+xrdac1_cb_deg3 dac1_cb_deg_3 VSS VSS rppd w=1u l=210u
+xmdac1_cb_p1 dac1_cb_d dac1_cb_d VDD VDD sg13_lv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmdac1_cb_p2 dac1_cas dac1_cb_d VDD VDD sg13_lv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmdac1_cb_diode dac1_cas dac1_cas dac1_cb_r VSS sg13_lv_nmos w=0.3u l=10u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xrdac1_cb_res0 dac1_cb_r dac1_cb_res_1 VSS rppd w=1u l=210u
+xrdac1_cb_res1 dac1_cb_res_1 dac1_cb_res_2 VSS rppd w=1u l=210u
+xrdac1_cb_res2 dac1_cb_res_2 dac1_cb_res_3 VSS rppd w=1u l=210u
+xrdac1_cb_res3 dac1_cb_res_3 VSS VSS rppd w=1u l=210u
+cwdac1_cas dac1_cas VSS 3f
+cwvbn1 VBN1 VSS 15f
+
+* DAC2 tail diode
+* One quarter of the DAC1 diode, then 3:10 in the PMOS mirror, gives 0.075 I_DAC1.
+xmdac2_copy v2c_d VBN1 v2c_s VSS sg13_lv_nmos w=1u l=5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xrdac2_copy_deg0 v2c_s dac2_copy_deg_1 VSS rppd w=1u l=210u
+xrdac2_copy_deg1 dac2_copy_deg_1 dac2_copy_deg_2 VSS rppd w=1u l=210u
+xrdac2_copy_deg2 dac2_copy_deg_2 dac2_copy_deg_3 VSS rppd w=1u l=210u
+xrdac2_copy_deg3 dac2_copy_deg_3 VSS VSS rppd w=1u l=210u
+xmdac2_copy_cas v2d dac1_cas v2c_d VSS sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmdac2_feed0 v2d v2d VDD VDD sg13_lv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmdac2_feed1 v2d v2d VDD VDD sg13_lv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmdac2_feed2 v2d v2d VDD VDD sg13_lv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmdac2_feed3 v2d v2d VDD VDD sg13_lv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmdac2_feed4 v2d v2d VDD VDD sg13_lv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmdac2_feed5 v2d v2d VDD VDD sg13_lv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmdac2_feed6 v2d v2d VDD VDD sg13_lv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmdac2_feed7 v2d v2d VDD VDD sg13_lv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmdac2_feed8 v2d v2d VDD VDD sg13_lv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmdac2_feed9 v2d v2d VDD VDD sg13_lv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmdac2_out0 VBN2 v2d VDD VDD sg13_lv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmdac2_out1 VBN2 v2d VDD VDD sg13_lv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmdac2_out2 VBN2 v2d VDD VDD sg13_lv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmdac2_diode dac2_d VBN2 dac2_s VSS sg13_lv_nmos w=0.3u l=5u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xrdac2_deg dac2_s VSS VSS rhigh w=0.5u l=225u
+xmdac2_cas VBN2 dac2_cas dac2_d VSS sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmdac2_cb_copy dac2_cb_d VBN2 dac2_cb_s VSS sg13_lv_nmos w=0.3u l=5u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xrdac2_cb_deg dac2_cb_s VSS VSS rhigh w=0.5u l=225u
+xmdac2_cb_p1 dac2_cb_d dac2_cb_d VDD VDD sg13_lv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmdac2_cb_p2 dac2_cas dac2_cb_d VDD VDD sg13_lv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmdac2_cb_diode dac2_cas dac2_cas dac2_cb_r VSS sg13_lv_nmos w=0.3u l=16u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xrdac2_cb_res dac2_cb_r VSS VSS rhigh w=0.5u l=225u
+cwdac2_cas dac2_cas VSS 3f
+cwvbn2 VBN2 VSS 15f
+
+.ends sdm_bias_open

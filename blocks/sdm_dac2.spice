@@ -1,0 +1,56 @@
+* sdm_dac2: NRZ current-steering DAC, I_DAC2 = 0.15 uA
+.subckt sdm_dac2 OUTP OUTN D DB TRIM_EN BYP VBN VDD VSS
+
+* switch drivers
+xmnorp_p1 norp_m DB VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmnorp_p2 gp TRIM_EN norp_m VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmnorp_n1 gp DB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmnorp_n2 gp TRIM_EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmnorn_p1 norn_m D VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmnorn_p2 gn TRIM_EN norn_m VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmnorn_n1 gn D VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmnorn_n2 gn TRIM_EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmtrim_inv1n trim_b TRIM_EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmtrim_inv1p trim_b TRIM_EN VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmtrim_inv2n gt trim_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmtrim_inv2p gt trim_b VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmbyp_inv1n byp_b BYP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmbyp_inv1p byp_b BYP VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmbyp_inv2n gb byp_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmbyp_inv2p gb byp_b VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+cwgp gp VSS 2f
+cwgn gn VSS 2f
+cwgt gt VSS 2f
+cwgb gb VSS 2f
+
+* tail bias low-pass
+* Thin-oxide gate leakage (about 3 pA/um2 at 27 C, 20 pA/um2 at 85 C) limits the series resistance
+* to 1 Mohm for a sub-millivolt gate error, so the corner sits near 80 kHz, not below 10 Hz.
+xrlp VBN gf VSS rhigh w=0.5u l=340u
+xmlp_bypass gf gb VBN VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xclp gf VSS cap_cmim w=36u l=36u
+cwgf gf VSS 5f
+
+* degenerated tail and cascode
+xmtail0 tail_d gf tail_s VSS sg13_lv_nmos w=0.3u l=5u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xrdeg tail_s VSS VSS rhigh w=0.5u l=225u $ matches the VBN2 diode in sdm_bias
+xmcas sw vcas tail_d VSS sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+cwtail_d tail_d VSS 3f
+cwsw sw VSS 5f
+
+* steering switches
+xmswp OUTP gp sw VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ wide enough for a small drop at slow_cold
+xmswn OUTN gn sw VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmswt VDD gt sw VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ dump in trim mode
+
+* cascode gate
+* A narrow diode over a copy of the degeneration drop leaves about 0.2 V on the tail.
+xmcb_copy cb_d gf cb_s VSS sg13_lv_nmos w=0.3u l=5u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xrcb_deg cb_s VSS VSS rhigh w=0.5u l=225u
+xmcb_p1 cb_d cb_d VDD VDD sg13_lv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmcb_p2 vcas cb_d VDD VDD sg13_lv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmcb_diode vcas vcas cb_r VSS sg13_lv_nmos w=0.3u l=16u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xrcb cb_r VSS VSS rhigh w=0.5u l=225u
+cwvcas vcas VSS 3f
+
+.ends sdm_dac2

@@ -1,0 +1,136 @@
+* sdm_int1: first Gm-C integrator, triode transconductor with regulated drains
+.subckt sdm_int1 VINP VINN OUTP OUTN VDS VOCM VTH VTL RST1 TRST DIR IBN VDD VSS
+
+* bias from IBN
+* unit NMOS mirror device, 1 uA at W/L 0.5
+xmb0 IBN IBN VSS VSS sg13_lv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmb1 BP IBN VSS VSS sg13_lv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmb2 CP IBN VSS VSS sg13_lv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* PMOS diode of two 0.5 uA units
+xmbp1 BP BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmbp2 BP BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* mirror cascode bias, about 0.15 V across the mirror devices
+xmbk BK BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmbkd BK BK VSS VSS sg13_lv_nmos w=1u l=16u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* load cascode bias, low W/L leaves about 0.2 V across each load
+xmcb CP CP VDD VDD sg13_lv_pmos w=1u l=6u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* triode pair, unit device of g1
+xm1p DP VINP VSS VSS sg13_lv_nmos w=1u l=12u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xm1n DN VINN VSS VSS sg13_lv_nmos w=1u l=12u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* drain cascodes, the P device draws from OUTN
+xmcp OUTN GP DP VSS sg13_lv_nmos w=16u l=12u ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xmcn OUTP GN DN VSS sg13_lv_nmos w=16u l=12u ad=5.44p as=5.44p pd=32.68u ps=32.68u
+
+* regulation amplifier, P side
+* tail of four 0.5 uA units
+xmtp1 TP BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmtp2 TP BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmtp3 TP BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmtp4 TP BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* input pair 36 um2 each for offset
+xmap1 XP VDS TP TP sg13_lv_pmos w=6u l=6u ad=2.04p as=2.04p pd=12.68u ps=12.68u
+xmap2 GP DP TP TP sg13_lv_pmos w=6u l=6u ad=2.04p as=2.04p pd=12.68u ps=12.68u
+* cascoded mirror, the gain of the amplifier sets the drain's share of the output resistance
+xmmp1 KP1 XP VSS VSS sg13_lv_nmos w=4u l=12u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmmp2 KP2 XP VSS VSS sg13_lv_nmos w=4u l=12u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmkp1 XP BK KP1 VSS sg13_lv_nmos w=8u l=4u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmkp2 GP BK KP2 VSS sg13_lv_nmos w=8u l=4u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+* dominant pole of the regulation loop
+xcgp GP VSS cap_cmim w=7u l=7u
+
+* regulation amplifier, N side
+xmtn1 TN BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmtn2 TN BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmtn3 TN BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmtn4 TN BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xman1 XN VDS TN TN sg13_lv_pmos w=6u l=6u ad=2.04p as=2.04p pd=12.68u ps=12.68u
+xman2 GN DN TN TN sg13_lv_pmos w=6u l=6u ad=2.04p as=2.04p pd=12.68u ps=12.68u
+xmmn1 KN1 XN VSS VSS sg13_lv_nmos w=4u l=12u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmmn2 KN2 XN VSS VSS sg13_lv_nmos w=4u l=12u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmkn1 XN BK KN1 VSS sg13_lv_nmos w=8u l=4u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmkn2 GN BK KN2 VSS sg13_lv_nmos w=8u l=4u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xcgn GN VSS cap_cmim w=7u l=7u
+
+* cascoded PMOS loads, gates driven by the CMFB
+xmlp LP Z VDD VDD sg13_lv_pmos w=32u l=6u ad=10.88p as=10.88p pd=64.68u ps=64.68u
+xmln LN Z VDD VDD sg13_lv_pmos w=32u l=6u ad=10.88p as=10.88p pd=64.68u ps=64.68u
+xmkp OUTP CP LP VDD sg13_lv_pmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
+xmkn OUTN CP LN VDD sg13_lv_pmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
+
+* CMFB cascode bias
+* replica of the reference branch sets its drains near 40 mV
+xmrb VBC BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmbc VBC VBC CB VSS sg13_lv_nmos w=16u l=4u ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xmq1 CB VOCM VSS VSS sg13_lv_nmos w=0.3u l=6u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmq2 CB VOCM VSS VSS sg13_lv_nmos w=0.3u l=6u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+
+* CMFB sense branch
+* Small gates, since their tunnelling current loads the outputs at fast_hot.
+xmsp CS OUTP VSS VSS sg13_lv_nmos w=0.3u l=6u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmsn CS OUTN VSS VSS sg13_lv_nmos w=0.3u l=6u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmcs YS VBC CS VSS sg13_lv_nmos w=16u l=4u ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xmps YS YS VDD VDD sg13_lv_pmos w=8u l=6u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+
+* CMFB reference branch
+xmrp CR VOCM VSS VSS sg13_lv_nmos w=0.3u l=6u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmrn CR VOCM VSS VSS sg13_lv_nmos w=0.3u l=6u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmcr Z VBC CR VSS sg13_lv_nmos w=16u l=4u ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xmpr Z YS VDD VDD sg13_lv_pmos w=8u l=6u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+
+* CMFB Miller compensation, one half to each output
+* Each half adds about 37 fF to the differential capacitance, taken out of C1.
+xczp Z OUTP cap_cmim w=16u l=16u
+xczn Z OUTN cap_cmim w=16u l=16u
+
+* C1, two halves
+xc1a OUTP OUTN cap_cmim w=71.5u l=71.5u
+xc1b OUTP OUTN cap_cmim w=71.5u l=71.5u
+
+* control complements
+xirb RST1B RST1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xirt RST1B RST1 VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xidb DIRB DIR VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xidt DIRB DIR VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* ENA = TRST and not DIR, ENB = TRST and DIR
+xnab1 ENAB TRST NA VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xnab2 NA DIRB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xpab1 ENAB TRST VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xpab2 ENAB DIRB VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xiab ENA ENAB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xiat ENA ENAB VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xnbb1 ENBB TRST NB VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xnbb2 NB DIR VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xpbb1 ENBB TRST VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xpbb2 ENBB DIR VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xibb ENB ENBB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xibt ENB ENBB VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* reset and trim-start switches
+* L of 0.3 um keeps the off leakage well under the load conductance at fast_hot
+xsrn OUTP RST1 OUTN VSS sg13_lv_nmos w=1u l=0.3u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xsrp OUTP RST1B OUTN VDD sg13_lv_pmos w=2u l=0.3u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xs1n OUTP ENA VTL VSS sg13_lv_nmos w=1u l=0.3u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xs1p OUTP ENAB VTL VDD sg13_lv_pmos w=2u l=0.3u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xs2n OUTN ENA VTH VSS sg13_lv_nmos w=1u l=0.3u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xs2p OUTN ENAB VTH VDD sg13_lv_pmos w=2u l=0.3u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xs3n OUTP ENB VTH VSS sg13_lv_nmos w=1u l=0.3u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xs3p OUTP ENBB VTH VDD sg13_lv_pmos w=2u l=0.3u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xs4n OUTN ENB VTL VSS sg13_lv_nmos w=1u l=0.3u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xs4p OUTN ENBB VTL VDD sg13_lv_pmos w=2u l=0.3u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* estimated wire loads
+cwop OUTP VSS 15f
+cwon OUTN VSS 15f
+cwdp DP VSS 3f
+cwdn DN VSS 3f
+cwgp GP VSS 3f
+cwgn GN VSS 3f
+cwz Z VSS 5f
+cwys YS VSS 2f
+cwcs CS VSS 2f
+cwcr CR VSS 2f
+cwvbc VBC VSS 3f
+.ends sdm_int1

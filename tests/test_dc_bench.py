@@ -1,0 +1,66 @@
+import importlib.util
+import pathlib
+
+import pytest
+
+from kaskade import spicerun
+
+spec = importlib.util.spec_from_file_location("dc_bench", pathlib.Path(__file__).parents[1] / "benches" / "dc.py")
+dc_bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(dc_bench)
+
+LOG = """
+trel                =  1.027374e-04
+points_per_clock = 279.885
+mean_fs = 0.398437
+mean_error_fs = 0.00156253
+swing_margin_mv = 192.518
+"""
+
+
+def test_figures_reads_printed_values():
+    values = spicerun.figures(LOG, ("mean_fs", "mean_error_fs", "swing_margin_mv"))
+    assert values == {"mean_fs": 0.398437, "mean_error_fs": 0.00156253, "swing_margin_mv": 192.518}
+
+
+def test_figures_takes_the_last_value():
+    assert spicerun.figures("a = 1\na = -2.5\n", ("a",)) == {"a": -2.5}
+
+
+def test_figures_fails_on_a_missing_figure():
+    with pytest.raises(spicerun.BenchError, match="swing_margin_mv was not printed"):
+        spicerun.figures("mean_fs = 0.4\n", ("mean_fs", "swing_margin_mv"))
+
+
+def test_figures_fails_on_an_empty_or_garbled_value():
+    with pytest.raises(spicerun.BenchError, match="not a number"):
+        spicerun.figures("mean_error_fs = \n", ("mean_error_fs",))
+    with pytest.raises(spicerun.BenchError, match="not a number"):
+        spicerun.figures("mean_error_fs = *sqrt(x))\n", ("mean_error_fs",))
+
+
+def test_combine_takes_the_worse_side_in_either_order():
+    good = {"mean_error_fs": 0.002, "swing_margin_mv": 150.0}
+    bad = {"mean_error_fs": 0.015, "swing_margin_mv": 40.0}
+    for results in ({"plus": good, "minus": bad}, {"plus": bad, "minus": good}):
+        assert dc_bench.combine(results) == {"mean_error_fs": 0.015, "swing_margin_mv": 40.0}
+
+
+def test_combine_keeps_a_negative_margin():
+    results = {"plus": {"mean_error_fs": 0.001, "swing_margin_mv": -12.0},
+               "minus": {"mean_error_fs": 0.001, "swing_margin_mv": 30.0}}
+    assert dc_bench.combine(results)["swing_margin_mv"] == -12.0
+
+
+def test_check_log_fails_on_an_error_line_or_exit_code():
+    with pytest.raises(spicerun.BenchError, match="unknown subckt"):
+        spicerun.check_log("dc_plus", "Error: unknown subckt: xafe\n", 0)
+    with pytest.raises(spicerun.BenchError, match="exited with 1"):
+        spicerun.check_log("dc_plus", "", 1)
+    spicerun.check_log("dc_plus", "mean_fs = 0.4\n", 0)
+
+
+def test_environment_fails_when_signoff_did_not_set_it(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(spicerun.BenchError, match="SIGNOFF_HEADER"):
+        spicerun.environment()

@@ -64,3 +64,18 @@ def test_environment_fails_when_signoff_did_not_set_it(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(spicerun.BenchError, match="SIGNOFF_HEADER"):
         spicerun.environment()
+
+
+def test_expand_copies_project_includes_with_the_path_written_out(tmp_path, monkeypatch):
+    monkeypatch.setattr(spicerun, "ROOT", tmp_path)
+    (tmp_path / "inner.spice").write_text('.model m d_cosim sim_args=["$ROOT/build/a.vvp"]\n')
+    text = spicerun.expand(".include $ROOT/inner.spice\nr1 a b 1k\n.include /elsewhere/kit.lib\n")
+    assert f'sim_args=["{tmp_path}/build/a.vvp"]' in text
+    assert "$ROOT" not in text
+    assert ".include /elsewhere/kit.lib" in text
+    assert "r1 a b 1k" in text
+
+
+def test_check_log_fails_when_the_logic_image_does_not_open():
+    with pytest.raises(spicerun.BenchError, match="Unable to open"):
+        spicerun.check_log("dc_plus", "$root/build/rtl/kaskade_ctrl.vvp: Unable to open input file.\n", 0)

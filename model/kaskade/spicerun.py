@@ -20,13 +20,29 @@ def environment(names=("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGN
     return {name: os.environ[name] for name in names}
 
 
+def expand(text):
+    """The text with $ROOT put in and the project's own includes copied in place.
+
+    ngspice reads $ROOT in an .include from the environment, but not inside a model's string parameter such as
+    d_cosim's sim_args, so included harnesses are copied in with the path written out.
+    """
+    lines = []
+    for line in text.replace("$ROOT", str(ROOT)).splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and words[1].startswith(str(ROOT)):
+            lines.append(expand(pathlib.Path(words[1]).read_text()))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
 def deck(title, settings, body):
-    """A deck with the corner's header and netlist, $ROOT standing for the project."""
+    """A deck with the corner's header and netlist."""
     return "\n".join([
         title,
         f".include {settings['SIGNOFF_HEADER']}",
         f".include {settings['SIGNOFF_NETLIST']}",
-        body.replace("$ROOT", str(ROOT)),
+        expand(body),
         "",
     ])
 
@@ -35,15 +51,14 @@ def check_log(name, text, returncode):
     if returncode != 0:
         raise BenchError(f"ngspice on {name} exited with {returncode}")
     for line in text.splitlines():
-        if re.match(r"\s*error", line, re.IGNORECASE) or "aborted" in line or "too small" in line:
+        if (re.match(r"\s*error", line, re.IGNORECASE) or "aborted" in line or "too small" in line
+                or "Unable to open" in line):
             raise BenchError(f"{name}: {line.strip()}")
 
 
 def run_decks(directory, decks, parallel=2):
     """Runs ngspice on each deck, a few at a time, and returns the logs; any error in a log fails."""
     directory = pathlib.Path(directory)
-    # included harnesses name the project as $ROOT, which ngspice takes from the environment
-    environ = dict(os.environ, ROOT=str(ROOT))
     pending = list(decks.items())
     running = []
     logs = {}
@@ -54,7 +69,7 @@ def run_decks(directory, decks, parallel=2):
                 (directory / f"{name}.sp").write_text(text)
                 with open(directory / f"{name}.log", "w") as log:
                     process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=directory, stdout=log,
-                                               stderr=subprocess.STDOUT, env=environ)
+                                               stderr=subprocess.STDOUT)
                 running.append((name, process))
             name, process = running.pop(0)
             process.wait()

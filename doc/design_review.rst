@@ -1,0 +1,139 @@
+Design review
+=============
+
+The plan was reviewed three times before and during the first transistor work, each time by reviewers who had no
+part in it and got only the requirements and the plan. They worked concrete cases through it by hand, with a
+behavioural loop model and with single-device runs of the kit's models, and reported only faults they could show.
+Every finding below was fixed in the plan or in the design, and none eased a requirement. The last column says
+whether the covering test or run exists in the project now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 22 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - R1
+     - On a -2 dBFS record with both integrator gains 18 % high (cold, after a 27 C trim), x2 peaks near 15, which
+       takes int2's outputs out of range at 1.08 V with the first scaling (a2 = 0.1).
+     - high
+     - a2 = 0.04 (C2 = 1.95 pF, tau2 = 1.953 us), states sized on that record.
+     - ``int2_range`` row at every corner; the model's ``stable`` row.
+     - row yes, model no
+   * - R2
+     - A drain error of a regulation amplifier reaches the input multiplied by (Vov - V_DS) / V_DS, about 3 at
+       slow_cold, and the first offset budget had no line for it.
+     - high
+     - V_DS raised to 0.12 V, amplifier inputs of 35 um2 or more, a budget line of its own.
+     - ``offset`` row (40 samples, slow_cold); int1_drain bench.
+     - yes
+   * - R3
+     - The DAC current is a mirrored difference of replica currents, so the replica, its amplifiers and the
+       mirrors reach the input, 56 to 95 uV before flicker.
+     - high
+     - Degenerated DAC tails, a low-passed DAC bias, an excess-noise budget.
+     - ``noise`` row with its parts and the per-device listing in the log.
+     - yes
+   * - R4
+     - The trim ramp spans 9.6 times its input, and a finite int1 DC gain speeds up both ramps (4.7 % at 40 dB),
+       which averaging does not cancel.
+     - high
+     - Cascoded loads, int1 DC gain of 60 dB or more at every corner; tau after trim measured small-signal.
+     - ``int1_dc_gain`` row; ``trim`` row.
+     - yes
+   * - R5
+     - Equal V_DS steps are 5.2 % of V_DS at code 0, so the residual there alone is 2.6 %.
+     - medium
+     - Geometric codes, x0.72 times 1.0391 per code, residual at most 1.95 %.
+     - Unit test of the code map at codes 0, 7 and 15; ``trim`` row at fast_hot.
+     - yes
+   * - R6
+     - The Gm current through a 40 kohm tap shifts the trim start by 1.7 %, and an offset leaves a product term
+       after averaging.
+     - medium
+     - 20 uA reference ladder (taps of 10 kohm or less), taps symmetric around V_OCM.
+     - ``trim`` row; the trim procedure over mismatch samples as a make target.
+     - row yes, sweep no
+   * - R7
+     - With outputs at 0.55 +- 0.15 V and slow_cold thresholds, neither a PMOS nor an NMOS sense pair has range.
+     - high
+     - Triode-sense CMFB, every output within 0.38 ... 0.72 V in every mode.
+     - cmfb_range bench; CMFB phase margins in ``stability``.
+     - yes
+   * - R8
+     - Leaving trim set int1 to its trim start while int2 ran, so the loop started from x1 = -6.
+     - medium
+     - TRIM falling resets both integrators and holds them (128 clocks since R12); separate RST1 and RST2.
+     - kaskade_ctrl testbench (trim case); a DC test straight after trim.
+     - bench yes, run no
+   * - R9
+     - Mobility degradation and moderate inversion of the triode pair at +-0.125 V per side give a third
+       harmonic in band that the loop does not suppress.
+     - high
+     - Input CM and V_DS from a transistor sweep at each corner, -70 dBc budget, the pair linearised if it misses.
+     - ``int1_hd3`` row at every corner; the model's ``sndr`` row.
+     - row yes (unmet), model no
+   * - R10
+     - The run time was counted for one run, while the rows need about 54 whole-modulator-equivalent runs.
+     - medium
+     - Run table, offset on the core alone, each fault on its shortest bench.
+     - Points per clock printed by the dc bench; CI wall time printed by .ci/run.
+     - yes
+   * - R11
+     - With replica gates VREF/4 apart the larger replica current is up to 3.6 times the difference, so a 1 %
+       copy error is 3.6 % of full scale.
+     - medium
+     - Gates VREF/2 apart with a 2x replica, cascoded subtracting mirrors.
+     - ``replica_full_scale`` row; ``dc_all`` row.
+     - yes
+   * - R12
+     - A code change in normal mode moved Gm at once while the DAC bias followed a 10 Hz filter, and a reset
+       released before the bias settled held the same error.
+     - high
+     - No slow filter; 128-clock hold after RST_N and after TRIM falls; a code register that loads only in reset
+       or trim mode.
+     - kaskade_ctrl testbench (hold, early release, code change in normal mode); a whole-circuit DC test right
+       after a code set in trim mode.
+     - bench yes, run no
+   * - R13
+     - At the balanced point of a .noise run the V_DS noise and the DAC tail noise are common mode and vanish.
+     - high
+     - One unfiltered V_DS line for Gm and replica; the noise bench adds the steered DAC current and the V_DS line
+       weighted for -6 dBFS.
+     - ``noise`` row, printing its three parts at every corner.
+     - yes
+   * - R14
+     - VCMO was a bare ladder tap, so a 100 kohm load raised full scale by 16 %.
+     - high
+     - VCMO buffer outside A_REF's loop, permitted load 100 kohm or more and 0 to 1 nF.
+     - dc, stability and startup benches load VCMO with 100 kohm and 1 nF; ``stability`` prints the buffer's
+       margin at 0 and 1 nF.
+     - yes
+   * - R15
+     - Gate leakage through a 318 Mohm filter resistor shifts V_DS by 28 %.
+     - high
+     - No slow filters; every high-impedance node driving a gate shifts by less than 0.05 %.
+     - ``gate_leakage`` row at every corner.
+     - yes
+   * - R16
+     - A code change late in the hold, or on a multi-bit edge, is taken a clock before the loop runs.
+     - medium
+     - The register loads only while the synchronised RST_N is low or TRIM_EN is high, after two agreeing clocks.
+     - kaskade_ctrl testbench (code changes on the last four clocks of a hold, 7 to 8 edge).
+     - yes
+   * - R17
+     - The run-time table assumed a quarter of the measured time points per clock.
+     - high
+     - Comparator clock stopped in reset, the two DC runs side by side, devices without need removed.
+     - Points per clock printed by the dc bench; CI wall time.
+     - yes
+   * - R18
+     - The balanced .noise point adds the noise of a half-on DAC switch pair, which never exists in operation.
+     - medium
+     - Both switches fully on, and the pair's own entries left out of the balanced sum.
+     - ``noise`` bench prints the left-out part as vn_switch_pair_uvrms.
+     - yes

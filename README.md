@@ -1,18 +1,66 @@
 # kaskade-sdm
 
-kaskade-sdm is a hard macro for a sensor-interface chip on IHP SG13G2: a second-order, 1-bit continuous-time
-sigma-delta modulator with a sinc3 decimator, aiming at 62 dB SNDR in a 10 kHz band at 1.28 MHz (OSR 64). Both
-integrators are Gm-C stages with triode-MOS transconductors, and the loop time constant has a production trim.
+kaskade-sdm is a hard macro for a sensor-interface chip on IHP SG13G2. It is a second-order, 1-bit
+continuous-time sigma-delta modulator clocked at 1.28 MHz (OSR 64), built to reach 62 dB SNDR in a 10 kHz band
+with a 0.5 V peak differential full scale, followed by a sinc3 decimator. Both integrators are Gm-C stages whose
+transconductors are NMOS devices in triode with regulated drains, so Gm is beta times V_DS. A triode replica of
+the input Gm sets the DAC current from the reference, so full scale tracks Gm, and a 4-bit trim of V_DS moves
+every Gm and the replica together to trim the loop time constant in production.
+
+```
+             VINP/VINN                    VREF  CODE[3:0]
+                 |                          |       |
+                 v                          v       v
+  DAC1 ---> [sdm_int1] ---> [sdm_int2] ---> [sdm_comp] ---> DOUT ---> [kaskade_cic] ---> DATA[15:0]
+    ^       g1, C1  |        g2, C2  ^        StrongARM  |
+    |               |                |        + SR latch |
+    +--- [sdm_dac1] <---+--- [sdm_dac2] <----------------+
+                        |
+          [sdm_bias]  V_DS line, replica, VREF ladder, VCMO buffer, DAC bias
+          [kaskade_ctrl]  reset hold, trim sequencer, code register
+```
+
+## Results
+
+The figures below come from one `signoff run signoff/kaskade.toml` on the schematics (no block is drawn yet),
+at the three corners of the specification: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C) and fast_hot (ff,
+1.32 V, 85 C). Rows that are not met, and parts not built yet, stand in `signoff/pending`.
+
+| Row | Limit | tt | slow_cold | fast_hot | Source | Status |
+|---|---|---|---|---|---|---|
+| DC test error at +-0.4 FS (dc_tt, dc_all) | 0.02 FS | 0.0016 | no value, see below | 0.0016 | schematic | met at tt and fast_hot |
+| DC test swing margin (dc_swing) | 0 mV | 213 | no value | 197 | schematic | met at tt and fast_hot |
+| Analog power (power) | 250 uW | 103 | | | schematic | met |
+| Phase margin, every loop (stability) | 45 deg | 63.0 | 62.8 | 60.2 | schematic | met |
+| Start-up settling (startup) | 100 us | 22.7 | 32.0 | 14.4 | schematic | met |
+| Input noise, 100 Hz to 10 kHz (noise) | 60 uV | 301 | 451 | 218 | schematic, .noise estimate | unmet |
+| int1 DC gain (own row, R4) | 60 dB | 64.7 | 65.9 | 55.9 | schematic | unmet at fast_hot |
+| Replica full scale I_DAC1 / (g1 VREF) (own row, R11) | 0.985 .. 1.015 | 0.992 | 0.982 | 0.986 | schematic | unmet at slow_cold |
+| int1 HD3 at -6 dBFS (own row, R9) | -70 dBc | -52.5 | -48.1 | -55.8 | schematic | unmet |
+| int2 linear range (own row, R1) | 320 mV | 497 | 428 | 495 | schematic | met |
+| Gate-leakage shift (own row, R15) | 0.05 % | 0.013 | 0.006 | 0.030 | schematic | met |
+
+At slow_cold the +0.4 FS run stopped with "timestep too small" 49 clocks after the hold, so dc_all and dc_swing
+have no value there yet. The trim, offset, comparator offset and model rows have no bench in sign-off yet, and
+the decimator, the OpenROAD flow, the drawn core and the planted faults are not built.
 
 ## Set-up
 
-The project needs ngspice, Icarus Verilog and the PDK under `$PDK_ROOT`, and the sign-off command `signoff`.
-Only a run that ends in `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that the rows in `signoff/pending`
-are still open.
+The project needs ngspice with its d_cosim code model for Icarus, Icarus Verilog, the IHP SG13G2 PDK under
+`$PDK_ROOT`, Python 3 with NumPy, and the sign-off command `signoff`, which judges every row of the
+specification. Only a run that ends in `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that what failed is
+listed in `signoff/pending`, which CI prints.
 
     make dc          # whole-modulator DC test at the typical corner
     .ci/run          # the tests and every sign-off configuration, as CI runs them
 
-## Status
+## Layout of the repository
 
-Open rows and parts are listed in `signoff/pending`, which CI prints.
+| Folder | Contents |
+|---|---|
+| blocks | one SPICE subcircuit per analog block, and kaskade_afe, which wires them |
+| rtl | kaskade_ctrl in SystemVerilog, and its wrapper for ngspice's d_cosim |
+| benches | ngspice decks and command benches, one per row or block check |
+| model | the Python loop mapping, trim procedure and bench helpers |
+| signoff | the sign-off configuration, the locked limits and the pending list |
+| doc | design review and design notes |

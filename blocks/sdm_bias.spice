@@ -9,19 +9,22 @@ xloops VREF T0 T1 T2 T3 VDS VDS2 VOCM VTH VTL VCMO VBN1 VBN2 IB1 IB2 VDD VSS y y
 + Y CORE_FB R050 REF_FB VCMO_FB DA RA_FB DB RB_FB
 
 * PTAT core
-* Weak-inversion pair 1:8 with the rppd R_P, so I_P = n U_T ln(8) / R_P, about 1 uA.
-xmcore1 x x VSS VSS sg13_lv_nmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u $ unit of the 1:8 pair, weak inversion at 1 uA
-xmcore2_0 Y x ns VSS sg13_lv_nmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
-xmcore2_1 Y x ns VSS sg13_lv_nmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
-xmcore2_2 Y x ns VSS sg13_lv_nmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
-xmcore2_3 Y x ns VSS sg13_lv_nmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
-xmcore2_4 Y x ns VSS sg13_lv_nmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
-xmcore2_5 Y x ns VSS sg13_lv_nmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
-xmcore2_6 Y x ns VSS sg13_lv_nmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
-xmcore2_7 Y x ns VSS sg13_lv_nmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
-xrp ns VSS VSS rppd w=1u l=290u $ R_P, same width as the V_DS ladders so V_DS is a resistor ratio
-xmcore3 Y Y VDD VDD sg13_lv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ PMOS unit, every I_P copy uses it
-xmcore4 x CORE_FB VDD VDD sg13_lv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* Weak-inversion pair 1:8 with the rppd R_P, so I_P = n U_T ln(8) / R_P, about 4 uA. Every copy is a
+* quarter of the core devices at 1 uA. The core devices are four fingers of the copies' unit, since the
+* kit's model gives a single wide device a different current density. The core runs at four times the copies' current because its
+* noise reaches I_DAC1 whole through V_DS.
+xmcore1 x x VSS VSS sg13_lv_nmos w=80u l=2u ng=4 ad=27.2p as=27.2p pd=162.7u ps=162.7u $ four fingers of the unit of every copy on x
+xmcore2_0 Y x ns VSS sg13_lv_nmos w=80u l=2u ng=4 ad=27.2p as=27.2p pd=162.7u ps=162.7u
+xmcore2_1 Y x ns VSS sg13_lv_nmos w=80u l=2u ng=4 ad=27.2p as=27.2p pd=162.7u ps=162.7u
+xmcore2_2 Y x ns VSS sg13_lv_nmos w=80u l=2u ng=4 ad=27.2p as=27.2p pd=162.7u ps=162.7u
+xmcore2_3 Y x ns VSS sg13_lv_nmos w=80u l=2u ng=4 ad=27.2p as=27.2p pd=162.7u ps=162.7u
+xmcore2_4 Y x ns VSS sg13_lv_nmos w=80u l=2u ng=4 ad=27.2p as=27.2p pd=162.7u ps=162.7u
+xmcore2_5 Y x ns VSS sg13_lv_nmos w=80u l=2u ng=4 ad=27.2p as=27.2p pd=162.7u ps=162.7u
+xmcore2_6 Y x ns VSS sg13_lv_nmos w=80u l=2u ng=4 ad=27.2p as=27.2p pd=162.7u ps=162.7u
+xmcore2_7 Y x ns VSS sg13_lv_nmos w=80u l=2u ng=4 ad=27.2p as=27.2p pd=162.7u ps=162.7u
+xrp ns VSS VSS rppd w=4.048u l=290u $ R_P, same width as the V_DS ladder so V_DS is a resistor ratio
+xmcore3 Y Y VDD VDD sg13_lv_pmos w=32u l=16u ng=4 ad=10.88p as=10.88p pd=66.72u ps=66.72u $ four fingers of the unit of every copy on Y, long for flicker
+xmcore4 x CORE_FB VDD VDD sg13_lv_pmos w=32u l=16u ng=4 ad=10.88p as=10.88p pd=66.72u ps=66.72u
 cwx x VSS 5f
 cwy Y VSS 10f
 
@@ -36,14 +39,14 @@ cwsense sense VSS 2f
 * cascode gate biases
 xmpcas_sink pcas x VSS VSS sg13_lv_nmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
 xmpcas_diode pcas pcas VDD VDD sg13_lv_pmos w=0.5u l=3u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ narrow diode leaves about 0.2 V on the mirror devices
-xmncas_feed ncas Y VDD VDD sg13_lv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmncas_feed ncas Y VDD VDD sg13_lv_pmos w=8u l=16u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xmncas_diode ncas ncas VSS VSS sg13_lv_nmos w=0.5u l=4u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 cwpcas pcas VSS 5f
 cwncas ncas VSS 5f
 
 * integrator bias currents
-xmib1 IB1 Y VDD VDD sg13_lv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmib2 IB2 Y VDD VDD sg13_lv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmib1 IB1 Y VDD VDD sg13_lv_pmos w=8u l=16u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmib2 IB2 Y VDD VDD sg13_lv_pmos w=8u l=16u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 
 * trim decode
 xmtinv0n t0b T0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -57,23 +60,26 @@ xmtinv3p t3b T3 VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=
 
 * VDS ladder
 * Geometric taps, x0.72 times 1.0391^code of the nominal resistance.
-xmvds_feed vds_t15 Y VDD VDD sg13_lv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xrvds0 vds_t0 VSS VSS rppd w=1u l=352.11u
-xrvds1 vds_t1 vds_t0 VSS rppd w=1u l=13.484u
-xrvds2 vds_t2 vds_t1 VSS rppd w=1u l=14.022u
-xrvds3 vds_t3 vds_t2 VSS rppd w=1u l=14.582u
-xrvds4 vds_t4 vds_t3 VSS rppd w=1u l=15.164u
-xrvds5 vds_t5 vds_t4 VSS rppd w=1u l=15.768u
-xrvds6 vds_t6 vds_t5 VSS rppd w=1u l=16.397u
-xrvds7 vds_t7 vds_t6 VSS rppd w=1u l=17.049u
-xrvds8 vds_t8 vds_t7 VSS rppd w=1u l=17.727u
-xrvds9 vds_t9 vds_t8 VSS rppd w=1u l=18.432u
-xrvds10 vds_t10 vds_t9 VSS rppd w=1u l=19.164u
-xrvds11 vds_t11 vds_t10 VSS rppd w=1u l=19.925u
-xrvds12 vds_t12 vds_t11 VSS rppd w=1u l=20.716u
-xrvds13 vds_t13 vds_t12 VSS rppd w=1u l=21.537u
-xrvds14 vds_t14 vds_t13 VSS rppd w=1u l=22.391u
-xrvds15 vds_t15 vds_t14 VSS rppd w=1u l=23.278u
+* Four feed fingers into a quarter of the resistance. The lower tap impedance quarters the shift from
+* the gate current of the regulation amplifiers on V_DS, and the uncorrelated units halve the feed's share
+* of the line noise.
+xmvds_feed vds_t15 Y VDD VDD sg13_lv_pmos w=32u l=16u ng=4 ad=10.88p as=10.88p pd=66.72u ps=66.72u
+xrvds0 vds_t0 VSS VSS rppd w=4.048u l=352.11u
+xrvds1 vds_t1 vds_t0 VSS rppd w=4.048u l=13.484u
+xrvds2 vds_t2 vds_t1 VSS rppd w=4.048u l=14.022u
+xrvds3 vds_t3 vds_t2 VSS rppd w=4.048u l=14.582u
+xrvds4 vds_t4 vds_t3 VSS rppd w=4.048u l=15.164u
+xrvds5 vds_t5 vds_t4 VSS rppd w=4.048u l=15.768u
+xrvds6 vds_t6 vds_t5 VSS rppd w=4.048u l=16.397u
+xrvds7 vds_t7 vds_t6 VSS rppd w=4.048u l=17.049u
+xrvds8 vds_t8 vds_t7 VSS rppd w=4.048u l=17.727u
+xrvds9 vds_t9 vds_t8 VSS rppd w=4.048u l=18.432u
+xrvds10 vds_t10 vds_t9 VSS rppd w=4.048u l=19.164u
+xrvds11 vds_t11 vds_t10 VSS rppd w=4.048u l=19.925u
+xrvds12 vds_t12 vds_t11 VSS rppd w=4.048u l=20.716u
+xrvds13 vds_t13 vds_t12 VSS rppd w=4.048u l=21.537u
+xrvds14 vds_t14 vds_t13 VSS rppd w=4.048u l=22.391u
+xrvds15 vds_t15 vds_t14 VSS rppd w=4.048u l=23.278u
 xmvds_s0_0a vds_t0 t0b vds_m0_0 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmvds_s0_0b vds_t1 T0 vds_m0_0 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmvds_s0_1a vds_t2 t0b vds_m0_1 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -107,8 +113,9 @@ xmvds_s3_0b vds_m2_1 T3 VDS VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.
 xcvds VDS VSS cap_cmim w=20u l=20u $ tap filter
 
 * VDS2 ladder
-* Same lengths at twice the width, so every tap is half the VDS ladder.
-xmvdh_feed vdh_t15 Y VDD VDD sg13_lv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* Same lengths at half the effective width of the VDS ladder (drawn plus 0.016 um) and a quarter of
+* its current, so every tap is half the VDS tap.
+xmvdh_feed vdh_t15 Y VDD VDD sg13_lv_pmos w=8u l=16u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xrvdh0 vdh_t0 VSS VSS rppd w=2.016u l=352.11u
 xrvdh1 vdh_t1 vdh_t0 VSS rppd w=2.016u l=13.484u
 xrvdh2 vdh_t2 vdh_t1 VSS rppd w=2.016u l=14.022u
@@ -262,9 +269,9 @@ cwda DA VSS 3f
 cwdb DB VSS 3f
 
 * drain regulation A
-xmrega_tail rega_s Y VDD VDD sg13_lv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmrega_ref rega_d VDS rega_s rega_s sg13_lv_pmos w=5u l=7u ad=1.7p as=1.7p pd=10.68u ps=10.68u $ 35 um2 for offset
-xmrega_fb rga RA_FB rega_s rega_s sg13_lv_pmos w=5u l=7u ad=1.7p as=1.7p pd=10.68u ps=10.68u
+xmrega_tail rega_s Y VDD VDD sg13_lv_pmos w=8u l=16u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmrega_ref rega_d VDS rega_s rega_s sg13_lv_pmos w=10u l=14u ad=3.4p as=3.4p pd=20.68u ps=20.68u $ 140 um2, flicker reaches I_DAC1 times 4
+xmrega_fb rga RA_FB rega_s rega_s sg13_lv_pmos w=10u l=14u ad=3.4p as=3.4p pd=20.68u ps=20.68u
 xmrega_ld rega_d rega_d rega_ls VSS sg13_lv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmrega_lo rga rega_d rega_los VSS sg13_lv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xrrega_ld rega_ls VSS VSS rhigh w=0.5u l=90u $ lifts the load gates to the cascode gate level
@@ -272,9 +279,9 @@ xrrega_lo rega_los VSS VSS rhigh w=0.5u l=90u
 xcrega rga VSS cap_cmim w=18u l=18u $ dominant pole
 
 * drain regulation B
-xmregb_tail regb_s Y VDD VDD sg13_lv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmregb_ref regb_d VDS regb_s regb_s sg13_lv_pmos w=5u l=7u ad=1.7p as=1.7p pd=10.68u ps=10.68u $ 35 um2 for offset
-xmregb_fb rgb RB_FB regb_s regb_s sg13_lv_pmos w=5u l=7u ad=1.7p as=1.7p pd=10.68u ps=10.68u
+xmregb_tail regb_s Y VDD VDD sg13_lv_pmos w=8u l=16u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmregb_ref regb_d VDS regb_s regb_s sg13_lv_pmos w=10u l=14u ad=3.4p as=3.4p pd=20.68u ps=20.68u $ 140 um2 like regulation A
+xmregb_fb rgb RB_FB regb_s regb_s sg13_lv_pmos w=10u l=14u ad=3.4p as=3.4p pd=20.68u ps=20.68u
 xmregb_ld regb_d regb_d regb_ls VSS sg13_lv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmregb_lo rgb regb_d regb_los VSS sg13_lv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xrregb_ld regb_ls VSS VSS rhigh w=0.5u l=90u $ lifts the load gates to the cascode gate level
@@ -282,19 +289,20 @@ xrregb_lo regb_los VSS VSS rhigh w=0.5u l=90u
 xcregb rgb VSS cap_cmim w=18u l=18u $ dominant pole
 
 * subtracting mirrors
-* Low-voltage cascodes on every copy, because the larger replica current is twice I_DAC1.
-xmpa1 pa1_m ga VDD VDD sg13_lv_pmos w=8u l=4u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+* Low-voltage cascodes on every copy, because the larger replica current is twice I_DAC1. Every
+* mirror device carries I_DAC1 noise whole, so each is 16 um long for flicker at the old W/L.
+xmpa1 pa1_m ga VDD VDD sg13_lv_pmos w=32u l=16u ad=10.88p as=10.88p pd=64.68u ps=64.68u
 xmpa1_cas ga pcas pa1_m VDD sg13_lv_pmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xmpa2 pa2_m ga VDD VDD sg13_lv_pmos w=8u l=4u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmpa2 pa2_m ga VDD VDD sg13_lv_pmos w=32u l=16u ad=10.88p as=10.88p pd=64.68u ps=64.68u
 xmpa2_cas VBN1 pcas pa2_m VDD sg13_lv_pmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xmpb1 pb1_m gb VDD VDD sg13_lv_pmos w=8u l=4u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmpb1 pb1_m gb VDD VDD sg13_lv_pmos w=32u l=16u ad=10.88p as=10.88p pd=64.68u ps=64.68u
 xmpb1_cas gb pcas pb1_m VDD sg13_lv_pmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xmpb2 pb2_m gb VDD VDD sg13_lv_pmos w=8u l=4u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmpb2 pb2_m gb VDD VDD sg13_lv_pmos w=32u l=16u ad=10.88p as=10.88p pd=64.68u ps=64.68u
 xmpb2_cas nb pcas pb2_m VDD sg13_lv_pmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xmnb1_cas nb ncas nb1_m VSS sg13_lv_nmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xmnb1 nb1_m nb VSS VSS sg13_lv_nmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmnb1 nb1_m nb VSS VSS sg13_lv_nmos w=16u l=16u ad=5.44p as=5.44p pd=32.68u ps=32.68u
 xmnb2_cas VBN1 ncas nb2_m VSS sg13_lv_nmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xmnb2 nb2_m nb VSS VSS sg13_lv_nmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmnb2 nb2_m nb VSS VSS sg13_lv_nmos w=16u l=16u ad=5.44p as=5.44p pd=32.68u ps=32.68u
 cwga ga VSS 5f
 cwgb gb VSS 5f
 cwnb nb VSS 5f

@@ -26,9 +26,9 @@ cwgb gb VSS 2f
 * tail bias low-pass
 * Thin-oxide gate leakage (about 3 pA/um2 at 27 C, 20 pA/um2 at 85 C) limits the series resistance
 * to 1 Mohm for a sub-millivolt gate error, so the corner sits near 80 kHz, not below 10 Hz.
-xrlp VBN gf VSS rhigh w=0.5u l=340u
+xrlp VBN gf VSS rhigh w=0.5u l=170u
 xmlp_bypass gf gb VBN VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xclp gf VSS cap_cmim w=36u l=36u
+xclp gf VSS cap_cmim w=51u l=51u
 cwgf gf VSS 5f
 
 * degenerated tail and cascode

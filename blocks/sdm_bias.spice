@@ -269,40 +269,40 @@ cwda DA VSS 3f
 cwdb DB VSS 3f
 
 * drain regulation A
-xmrega_tail rega_s Y VDD VDD sg13_lv_pmos w=8u l=16u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xmrega_ref rega_d VDS rega_s rega_s sg13_lv_pmos w=10u l=14u ad=3.4p as=3.4p pd=20.68u ps=20.68u $ 140 um2, flicker reaches I_DAC1 times 4
-xmrega_fb rga RA_FB rega_s rega_s sg13_lv_pmos w=10u l=14u ad=3.4p as=3.4p pd=20.68u ps=20.68u
-xmrega_ld rega_d rega_d rega_ls VSS sg13_lv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmrega_lo rga rega_d rega_los VSS sg13_lv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xrrega_ld rega_ls VSS VSS rhigh w=0.5u l=90u $ lifts the load gates to the cascode gate level
-xrrega_lo rega_los VSS VSS rhigh w=0.5u l=90u
-xcrega rga VSS cap_cmim w=18u l=18u $ dominant pole
+xmrega_tail rega_s Y VDD VDD sg13_lv_pmos w=32u l=16u ng=4 ad=10.88p as=10.88p pd=66.72u ps=66.72u $ 4 uA, for the pair's white noise
+xmrega_ref rega_d VDS rega_s rega_s sg13_lv_pmos w=28u l=5u ad=9.52p as=9.52p pd=56.68u ps=56.68u $ 140 um2 in weak inversion, its noise reaches I_DAC1 times 8
+xmrega_fb rga RA_FB rega_s rega_s sg13_lv_pmos w=28u l=5u ad=9.52p as=9.52p pd=56.68u ps=56.68u
+xmrega_ld rega_d rega_d rega_ls VSS sg13_lv_nmos w=8u l=4u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmrega_lo rga rega_d rega_los VSS sg13_lv_nmos w=8u l=4u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xrrega_ld rega_ls VSS VSS rhigh w=0.5u l=22.5u $ lifts the load gates to the cascode gate level
+xrrega_lo rega_los VSS VSS rhigh w=0.5u l=22.5u
+xcrega rga VSS cap_cmim w=36u l=36u $ dominant pole, scaled with the pair's gm
 
 * drain regulation B
-xmregb_tail regb_s Y VDD VDD sg13_lv_pmos w=8u l=16u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xmregb_ref regb_d VDS regb_s regb_s sg13_lv_pmos w=10u l=14u ad=3.4p as=3.4p pd=20.68u ps=20.68u $ 140 um2 like regulation A
-xmregb_fb rgb RB_FB regb_s regb_s sg13_lv_pmos w=10u l=14u ad=3.4p as=3.4p pd=20.68u ps=20.68u
-xmregb_ld regb_d regb_d regb_ls VSS sg13_lv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmregb_lo rgb regb_d regb_los VSS sg13_lv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xrregb_ld regb_ls VSS VSS rhigh w=0.5u l=90u $ lifts the load gates to the cascode gate level
-xrregb_lo regb_los VSS VSS rhigh w=0.5u l=90u
-xcregb rgb VSS cap_cmim w=18u l=18u $ dominant pole
+xmregb_tail regb_s Y VDD VDD sg13_lv_pmos w=32u l=16u ng=4 ad=10.88p as=10.88p pd=66.72u ps=66.72u $ 4 uA, for the pair's white noise
+xmregb_ref regb_d VDS regb_s regb_s sg13_lv_pmos w=28u l=5u ad=9.52p as=9.52p pd=56.68u ps=56.68u $ as in regulation A
+xmregb_fb rgb RB_FB regb_s regb_s sg13_lv_pmos w=28u l=5u ad=9.52p as=9.52p pd=56.68u ps=56.68u
+xmregb_ld regb_d regb_d regb_ls VSS sg13_lv_nmos w=8u l=4u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmregb_lo rgb regb_d regb_los VSS sg13_lv_nmos w=8u l=4u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xrregb_ld regb_ls VSS VSS rhigh w=0.5u l=22.5u $ lifts the load gates to the cascode gate level
+xrregb_lo regb_los VSS VSS rhigh w=0.5u l=22.5u
+xcregb rgb VSS cap_cmim w=36u l=36u $ dominant pole, scaled with the pair's gm
 
 * subtracting mirrors
-* Low-voltage cascodes on every copy, because the larger replica current is twice I_DAC1. Every
-* mirror device carries I_DAC1 noise whole, so each is 16 um long for flicker at the old W/L.
-xmpa1 pa1_m ga VDD VDD sg13_lv_pmos w=32u l=16u ad=10.88p as=10.88p pd=64.68u ps=64.68u
+* Low-voltage cascodes on every copy, because the larger replica current is twice I_DAC1. Each mirror
+* device's noise reaches I_DAC1 whole, so they are 22.5 um long against flicker, at W/L of 2 and 1.
+xmpa1 pa1_m ga VDD VDD sg13_lv_pmos w=45u l=22.5u ad=15.3p as=15.3p pd=90.68u ps=90.68u
 xmpa1_cas ga pcas pa1_m VDD sg13_lv_pmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xmpa2 pa2_m ga VDD VDD sg13_lv_pmos w=32u l=16u ad=10.88p as=10.88p pd=64.68u ps=64.68u
+xmpa2 pa2_m ga VDD VDD sg13_lv_pmos w=45u l=22.5u ad=15.3p as=15.3p pd=90.68u ps=90.68u
 xmpa2_cas VBN1 pcas pa2_m VDD sg13_lv_pmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xmpb1 pb1_m gb VDD VDD sg13_lv_pmos w=32u l=16u ad=10.88p as=10.88p pd=64.68u ps=64.68u
+xmpb1 pb1_m gb VDD VDD sg13_lv_pmos w=45u l=22.5u ad=15.3p as=15.3p pd=90.68u ps=90.68u
 xmpb1_cas gb pcas pb1_m VDD sg13_lv_pmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xmpb2 pb2_m gb VDD VDD sg13_lv_pmos w=32u l=16u ad=10.88p as=10.88p pd=64.68u ps=64.68u
+xmpb2 pb2_m gb VDD VDD sg13_lv_pmos w=45u l=22.5u ad=15.3p as=15.3p pd=90.68u ps=90.68u
 xmpb2_cas nb pcas pb2_m VDD sg13_lv_pmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xmnb1_cas nb ncas nb1_m VSS sg13_lv_nmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xmnb1 nb1_m nb VSS VSS sg13_lv_nmos w=16u l=16u ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xmnb1 nb1_m nb VSS VSS sg13_lv_nmos w=22.5u l=22.5u ad=7.65p as=7.65p pd=45.68u ps=45.68u
 xmnb2_cas VBN1 ncas nb2_m VSS sg13_lv_nmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xmnb2 nb2_m nb VSS VSS sg13_lv_nmos w=16u l=16u ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xmnb2 nb2_m nb VSS VSS sg13_lv_nmos w=22.5u l=22.5u ad=7.65p as=7.65p pd=45.68u ps=45.68u
 cwga ga VSS 5f
 cwgb gb VSS 5f
 cwnb nb VSS 5f

@@ -24,11 +24,12 @@ cwgt gt VSS 2f
 cwgb gb VSS 2f
 
 * tail bias low-pass
-* Thin-oxide gate leakage (about 3 pA/um2 at 27 C, 20 pA/um2 at 85 C) limits the series resistance
-* to 1 Mohm for a sub-millivolt gate error, so the corner sits near 80 kHz, not below 10 Hz.
-xrlp VBN gf VSS rhigh w=0.5u l=170u
+* Thin-oxide gate leakage (about 3 pA/um2 at 27 C, 20 pA/um2 at 85 C) keeps the corner far above the
+* band, so the filter only stops noise near fs/2. The thermal noise of its resistor reaches the input
+* whole below the corner, so it is 230 kohm on 5.4 pF (130 kHz) rather than 1 Mohm on a smaller cap.
+xrlp VBN gf VSS rhigh w=0.5u l=85u
 xmlp_bypass gf gb VBN VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xclp gf VSS cap_cmim w=51u l=51u
+xclp gf VSS cap_cmim w=60u l=60u
 cwgf gf VSS 5f
 
 * degenerated tail and cascode

@@ -29,10 +29,11 @@ xmtp1 TP BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmtp2 TP BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmtp3 TP BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmtp4 TP BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-* input pair 36 um2 each for offset
-xmap1 XP VDS TP TP sg13_lv_pmos w=8.5u l=8.5u ad=2.89p as=2.89p pd=17.68u ps=17.68u
-xmap2 GP DP TP TP sg13_lv_pmos w=8.5u l=8.5u ad=2.89p as=2.89p pd=17.68u ps=17.68u
+* input pair 72 um2 each for offset and flicker, wide for weak inversion so the mirror's noise counts less
+xmap1 XP VDS TP TP sg13_lv_pmos w=24u l=3u ad=8.16p as=8.16p pd=48.68u ps=48.68u
+xmap2 GP DP TP TP sg13_lv_pmos w=24u l=3u ad=8.16p as=8.16p pd=48.68u ps=48.68u
 * cascoded mirror, the gain of the amplifier sets the drain's share of the output resistance
+* 24 um long, since its flicker is referred to the input by the pair's gm
 xmmp1 KP1 XP VSS VSS sg13_lv_nmos w=8u l=24u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xmmp2 KP2 XP VSS VSS sg13_lv_nmos w=8u l=24u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xmkp1 XP BK KP1 VSS sg13_lv_nmos w=8u l=4u ad=2.72p as=2.72p pd=16.68u ps=16.68u
@@ -45,8 +46,8 @@ xmtn1 TN BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmtn2 TN BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmtn3 TN BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmtn4 TN BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xman1 XN VDS TN TN sg13_lv_pmos w=8.5u l=8.5u ad=2.89p as=2.89p pd=17.68u ps=17.68u
-xman2 GN DN TN TN sg13_lv_pmos w=8.5u l=8.5u ad=2.89p as=2.89p pd=17.68u ps=17.68u
+xman1 XN VDS TN TN sg13_lv_pmos w=24u l=3u ad=8.16p as=8.16p pd=48.68u ps=48.68u
+xman2 GN DN TN TN sg13_lv_pmos w=24u l=3u ad=8.16p as=8.16p pd=48.68u ps=48.68u
 xmmn1 KN1 XN VSS VSS sg13_lv_nmos w=8u l=24u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xmmn2 KN2 XN VSS VSS sg13_lv_nmos w=8u l=24u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xmkn1 XN BK KN1 VSS sg13_lv_nmos w=8u l=4u ad=2.72p as=2.72p pd=16.68u ps=16.68u
@@ -54,8 +55,10 @@ xmkn2 GN BK KN2 VSS sg13_lv_nmos w=8u l=4u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xcgn GN VSS cap_cmim w=7u l=7u
 
 * cascoded PMOS loads, gates driven by the CMFB
-xmlp LP Z VDD VDD sg13_lv_pmos w=64u l=12u ad=21.76p as=21.76p pd=128.7u ps=128.7u
-xmln LN Z VDD VDD sg13_lv_pmos w=64u l=12u ad=21.76p as=21.76p pd=128.7u ps=128.7u
+* They carry the DAC common mode, so their noise is large against g1. L of 18 um against flicker at W/L
+* 2.7 for a lower gm. Longer loads slow the CMFB pole at Z below 45 degrees of margin.
+xmlp LP Z VDD VDD sg13_lv_pmos w=48u l=18u ad=16.32p as=16.32p pd=96.68u ps=96.68u
+xmln LN Z VDD VDD sg13_lv_pmos w=48u l=18u ad=16.32p as=16.32p pd=96.68u ps=96.68u
 xmkp OUTP CP LP VDD sg13_lv_pmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
 xmkn OUTN CP LN VDD sg13_lv_pmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
 

@@ -269,24 +269,24 @@ cwda DA VSS 3f
 cwdb DB VSS 3f
 
 * drain regulation A
-xmrega_tail rega_s Y VDD VDD sg13_lv_pmos w=32u l=16u ng=4 ad=10.88p as=10.88p pd=66.72u ps=66.72u $ 4 uA, for the pair's white noise
+xmrega_tail rega_s Y VDD VDD sg13_lv_pmos w=8u l=16u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xmrega_ref rega_d VDS rega_s rega_s sg13_lv_pmos w=28u l=5u ad=9.52p as=9.52p pd=56.68u ps=56.68u $ 140 um2 in weak inversion, its noise reaches I_DAC1 times 8
 xmrega_fb rga RA_FB rega_s rega_s sg13_lv_pmos w=28u l=5u ad=9.52p as=9.52p pd=56.68u ps=56.68u
-xmrega_ld rega_d rega_d rega_ls VSS sg13_lv_nmos w=8u l=4u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xmrega_lo rga rega_d rega_los VSS sg13_lv_nmos w=8u l=4u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xrrega_ld rega_ls VSS VSS rhigh w=0.5u l=22.5u $ lifts the load gates to the cascode gate level
-xrrega_lo rega_los VSS VSS rhigh w=0.5u l=22.5u
-xcrega rga VSS cap_cmim w=36u l=36u $ dominant pole, scaled with the pair's gm
+xmrega_ld rega_d rega_d rega_ls VSS sg13_lv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmrega_lo rga rega_d rega_los VSS sg13_lv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xrrega_ld rega_ls VSS VSS rhigh w=0.5u l=90u $ lifts the load gates to the cascode gate level
+xrrega_lo rega_los VSS VSS rhigh w=0.5u l=90u
+xcrega rga VSS cap_cmim w=18u l=18u $ dominant pole
 
 * drain regulation B
-xmregb_tail regb_s Y VDD VDD sg13_lv_pmos w=32u l=16u ng=4 ad=10.88p as=10.88p pd=66.72u ps=66.72u $ 4 uA, for the pair's white noise
+xmregb_tail regb_s Y VDD VDD sg13_lv_pmos w=8u l=16u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xmregb_ref regb_d VDS regb_s regb_s sg13_lv_pmos w=28u l=5u ad=9.52p as=9.52p pd=56.68u ps=56.68u $ as in regulation A
 xmregb_fb rgb RB_FB regb_s regb_s sg13_lv_pmos w=28u l=5u ad=9.52p as=9.52p pd=56.68u ps=56.68u
-xmregb_ld regb_d regb_d regb_ls VSS sg13_lv_nmos w=8u l=4u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xmregb_lo rgb regb_d regb_los VSS sg13_lv_nmos w=8u l=4u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xrregb_ld regb_ls VSS VSS rhigh w=0.5u l=22.5u $ lifts the load gates to the cascode gate level
-xrregb_lo regb_los VSS VSS rhigh w=0.5u l=22.5u
-xcregb rgb VSS cap_cmim w=36u l=36u $ dominant pole, scaled with the pair's gm
+xmregb_ld regb_d regb_d regb_ls VSS sg13_lv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmregb_lo rgb regb_d regb_los VSS sg13_lv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xrregb_ld regb_ls VSS VSS rhigh w=0.5u l=90u $ lifts the load gates to the cascode gate level
+xrregb_lo regb_los VSS VSS rhigh w=0.5u l=90u
+xcregb rgb VSS cap_cmim w=18u l=18u $ dominant pole
 
 * subtracting mirrors
 * Low-voltage cascodes on every copy, because the larger replica current is twice I_DAC1. Each mirror

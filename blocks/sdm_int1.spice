@@ -56,7 +56,7 @@ xcgn GN VSS cap_cmim w=7u l=7u
 
 * cascoded PMOS loads, gates driven by the CMFB
 * They carry the DAC common mode, so their noise is large against g1. L of 18 um against flicker at W/L
-* 2.7 for a lower gm. Longer loads slow the CMFB pole at Z below 45 degrees of margin.
+* 2.7 for a lower gm.
 xmlp LP Z VDD VDD sg13_lv_pmos w=48u l=18u ad=16.32p as=16.32p pd=96.68u ps=96.68u
 xmln LN Z VDD VDD sg13_lv_pmos w=48u l=18u ad=16.32p as=16.32p pd=96.68u ps=96.68u
 xmkp OUTP CP LP VDD sg13_lv_pmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
@@ -83,13 +83,14 @@ xmcr Z VBC CR VSS sg13_lv_nmos w=16u l=4u ad=5.44p as=5.44p pd=32.68u ps=32.68u
 xmpr Z YS VDD VDD sg13_lv_pmos w=8u l=6u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 
 * CMFB Miller compensation, one half to each output
-* Each half adds about 37 fF to the differential capacitance, taken out of C1.
-xczp Z OUTP cap_cmim w=16u l=16u
-xczn Z OUTN cap_cmim w=16u l=16u
+* Half of each adds to the differential capacitance, taken out of C1. They are twice the first
+* size, because the long loads put about 8 pF on Z.
+xczp Z OUTP cap_cmim w=22.6u l=22.6u
+xczn Z OUTN cap_cmim w=22.6u l=22.6u
 
 * C1, two halves
-xc1a OUTP OUTN cap_cmim w=71.5u l=71.5u
-xc1b OUTP OUTN cap_cmim w=71.5u l=71.5u
+xc1a OUTP OUTN cap_cmim w=71.02u l=71.02u
+xc1b OUTP OUTN cap_cmim w=71.02u l=71.02u
 
 * control complements
 xirb RST1B RST1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u

@@ -290,7 +290,9 @@ xcregb rgb VSS cap_cmim w=18u l=18u $ dominant pole
 
 * subtracting mirrors
 * Low-voltage cascodes on every copy, because the larger replica current is twice I_DAC1. Each mirror
-* device's noise reaches I_DAC1 whole, so they are 22.5 um long against flicker, at W/L of 2 and 1.
+* device's noise reaches I_DAC1 whole, so the PMOS ones are 22.5 um long against flicker. Their gate
+* current cancels between the A and B sides, but that of the NMOS pair adds to I_DAC1 (1.5% at
+* fast_hot with 500 um2), so the NMOS pair stays at 72 um2 with a low W/L.
 xmpa1 pa1_m ga VDD VDD sg13_lv_pmos w=45u l=22.5u ad=15.3p as=15.3p pd=90.68u ps=90.68u
 xmpa1_cas ga pcas pa1_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
 xmpa2 pa2_m ga VDD VDD sg13_lv_pmos w=45u l=22.5u ad=15.3p as=15.3p pd=90.68u ps=90.68u
@@ -300,9 +302,9 @@ xmpb1_cas gb pcas pb1_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u 
 xmpb2 pb2_m gb VDD VDD sg13_lv_pmos w=45u l=22.5u ad=15.3p as=15.3p pd=90.68u ps=90.68u
 xmpb2_cas nb pcas pb2_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
 xmnb1_cas nb ncas nb1_m VSS sg13_lv_nmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xmnb1 nb1_m nb VSS VSS sg13_lv_nmos w=22.5u l=22.5u ad=7.65p as=7.65p pd=45.68u ps=45.68u
+xmnb1 nb1_m nb VSS VSS sg13_lv_nmos w=6u l=12u ad=2.04p as=2.04p pd=12.68u ps=12.68u
 xmnb2_cas VBN1 ncas nb2_m VSS sg13_lv_nmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xmnb2 nb2_m nb VSS VSS sg13_lv_nmos w=22.5u l=22.5u ad=7.65p as=7.65p pd=45.68u ps=45.68u
+xmnb2 nb2_m nb VSS VSS sg13_lv_nmos w=6u l=12u ad=2.04p as=2.04p pd=12.68u ps=12.68u
 cwga ga VSS 5f
 cwgb gb VSS 5f
 cwnb nb VSS 5f

@@ -9,10 +9,10 @@ xloops VREF T0 T1 T2 T3 VDS VDS2 VOCM VTH VTL VCMO VBN1 VBN2 IB1 IB2 VDD VSS y y
 + Y CORE_FB R050 REF_FB VCMO_FB DA RA_FB DB RB_FB
 
 * PTAT core
-* Weak-inversion pair 1:8 with the rppd R_P, so I_P = n U_T ln(8) / R_P, about 4 uA. Every copy is a
-* quarter of the core devices at 1 uA. The core devices are four fingers of the copies' unit, since the
-* kit's model gives a single wide device a different current density. The core runs at four times the copies' current because its
-* noise reaches I_DAC1 whole through V_DS.
+* Weak-inversion pair 1:8 with the rppd R_P, so I_P = n U_T ln(8) / R_P, about 4 uA. The core runs at
+* four times the 1 uA of its copies, because its noise reaches I_DAC1 whole through V_DS. Core devices
+* are four fingers of the copies' unit, since the kit's model gives a single wide device another
+* current density (28% at the PMOS unit).
 xmcore1 x x VSS VSS sg13_lv_nmos w=80u l=2u ng=4 ad=27.2p as=27.2p pd=162.7u ps=162.7u $ four fingers of the unit of every copy on x
 xmcore2_0 Y x ns VSS sg13_lv_nmos w=80u l=2u ng=4 ad=27.2p as=27.2p pd=162.7u ps=162.7u
 xmcore2_1 Y x ns VSS sg13_lv_nmos w=80u l=2u ng=4 ad=27.2p as=27.2p pd=162.7u ps=162.7u
@@ -270,7 +270,7 @@ cwdb DB VSS 3f
 
 * drain regulation A
 xmrega_tail rega_s Y VDD VDD sg13_lv_pmos w=8u l=16u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xmrega_ref rega_d VDS rega_s rega_s sg13_lv_pmos w=28u l=5u ad=9.52p as=9.52p pd=56.68u ps=56.68u $ 140 um2 in weak inversion, its noise reaches I_DAC1 times 8
+xmrega_ref rega_d VDS rega_s rega_s sg13_lv_pmos w=28u l=5u ad=9.52p as=9.52p pd=56.68u ps=56.68u $ 140 um2 in weak inversion, its noise reaches the input about 8 times
 xmrega_fb rga RA_FB rega_s rega_s sg13_lv_pmos w=28u l=5u ad=9.52p as=9.52p pd=56.68u ps=56.68u
 xmrega_ld rega_d rega_d rega_ls VSS sg13_lv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmrega_lo rga rega_d rega_los VSS sg13_lv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u

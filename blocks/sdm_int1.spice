@@ -83,8 +83,8 @@ xmcr Z VBC CR VSS sg13_lv_nmos w=16u l=4u ad=5.44p as=5.44p pd=32.68u ps=32.68u
 xmpr Z YS VDD VDD sg13_lv_pmos w=8u l=6u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 
 * CMFB Miller compensation, one half to each output
-* Half of each adds to the differential capacitance, taken out of C1. They are twice the first
-* size, because the long loads put about 8 pF on Z.
+* The two in series through Z add half of one, about 0.39 pF, to the differential capacitance, taken
+* out of C1. They are twice the first size, because the long loads put about 8 pF on Z.
 xczp Z OUTP cap_cmim w=22.6u l=22.6u
 xczn Z OUTN cap_cmim w=22.6u l=22.6u
 

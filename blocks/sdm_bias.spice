@@ -259,10 +259,14 @@ cwvcmo VCMO VSS 20f
 
 * triode replica
 * Two devices of twice the int1 unit, gates VREF/2 apart, drains held at V_DS.
-xmrepa1 DA r_top VSS VSS sg13_lv_nmos w=1u l=12u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmrepa2 DA r_top VSS VSS sg13_lv_nmos w=1u l=12u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmrepb1 DB r0525 VSS VSS sg13_lv_nmos w=1u l=12u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmrepb2 DB r0525 VSS VSS sg13_lv_nmos w=1u l=12u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* Gates at 0.75 V and 0.50 V, centred 25 mV below the int1 input level. Mobility degradation bends the
+* triode current down toward the top gate, so a span centred on 0.65 V came out 1.5% under g1 at
+* slow_cold and 0.9% at tt. The lower centre leaves 1.2% at slow_cold, 0.3% at tt and none at
+* fast_hot.
+xmrepa1 DA r_top_1 VSS VSS sg13_lv_nmos w=1u l=12u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmrepa2 DA r_top_1 VSS VSS sg13_lv_nmos w=1u l=12u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmrepb1 DB R050 VSS VSS sg13_lv_nmos w=1u l=12u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmrepb2 DB R050 VSS VSS sg13_lv_nmos w=1u l=12u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmrepa_cas ga rga DA VSS sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmrepb_cas gb rgb DB VSS sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ half of repa_cas, so both amplifier outputs sit alike
 cwda DA VSS 3f

@@ -13,6 +13,7 @@ sdm_comp offset, hysteresis, delay, trim mux and reset hold
 .param tau={4*tclk/ln(1/ratio)}
 .param edge=2n
 .param lead=20n
+.param fast=100p
 .param win=160n
 .param wslope=20n
 .param starta={frame0+3*tclk/2}
@@ -24,8 +25,10 @@ vdda vdda 0 {vdd}
 vcomp vddc 0 {vdd}
 
 * clock through a kit inverter pair
-* rising edges at (k + 1/2) periods
-vclk clks 0 pulse(0 {vdd} {tclk/2} 2n 2n {tclk/2-2n} {tclk})
+* Rising edges at (k + 1/2) periods. The bench sources switch in 100 ps and the kit inverters shape
+* the edges that the comparator sees. With 2 ns ramps about one run in twenty stopped with
+* 'timestep too small' while a source-driven inverter was switching, and slower ramps failed more often.
+vclk clks 0 pulse(0 {vdd} {tclk/2} {fast} {fast} {tclk/2-fast} {tclk})
 rclk clks clkr 100
 cclk clkr 0 5f
 xck1 clka clkr vdda 0 sg13g2_inv_1
@@ -55,11 +58,10 @@ ba 0 va i=({gain})*exp(-(time-({starta}))/({tau}))*(1-2*v(q)/({vdd}))*v(wa)*v(gw
 bb 0 vb i=({gain})*exp(-(time-({startb}))/({tau}))*(1-2*v(q)/({vdd}))*v(wb)*v(gw)
 
 * closing sequence about the found threshold
-* -vstep, +vstep, -vstep for the delay, then V1 selected, the main input again, and +vstep under RST1
+* V1 selected, then -vstep and +vstep for the delay, then -vstep under RST1 and after it
 vtail tail 0 pwl(0 0 {frame1-tclk/2+lead} 0 {frame1-tclk/2+lead+edge} {-vstep}
-+ {frame1+tclk/2+lead} {-vstep} {frame1+tclk/2+lead+edge} {vstep}
-+ {frame1+3*tclk/2+lead} {vstep} {frame1+3*tclk/2+lead+edge} {-vstep}
-+ {frame1+9*tclk/2+lead} {-vstep} {frame1+9*tclk/2+lead+edge} {vstep})
++ {frame1+3*tclk/2+lead} {-vstep} {frame1+3*tclk/2+lead+edge} {vstep}
++ {frame1+5*tclk/2+lead} {vstep} {frame1+5*tclk/2+lead+edge} {-vstep})
 bsd sd 0 v=v(gate)*(({preset})*(v(sel0)-v(sel2)) + v(sel1)*v(va) + v(sel3)*v(vb))
 + + (1-v(gate))*((v(va)+v(vb))/2 + v(tail))
 esp sp 0 vol='{vcm}+0.5*v(sd)'
@@ -81,14 +83,14 @@ cv1p v1p 0 0.5p
 cv1n v1n 0 0.5p
 
 * trim select and reset through kit inverters
-* TRIM_EN high for the fourth closing clock, RST1 high for the first period and the sixth and seventh closing clocks
-vtrim ts 0 pwl(0 {vdd} {frame1+5*tclk/2+lead} {vdd} {frame1+5*tclk/2+lead+edge} 0
-+ {frame1+7*tclk/2+lead} 0 {frame1+7*tclk/2+lead+edge} {vdd})
+* TRIM_EN high for the first closing clock, RST1 high for the first period and the fourth and fifth closing clocks
+vtrim ts 0 pwl(0 {vdd} {frame1-tclk/2+lead} {vdd} {frame1-tclk/2+lead+fast} 0
++ {frame1+tclk/2+lead} 0 {frame1+tclk/2+lead+fast} {vdd})
 rtrim ts tsr 100
 ctrim tsr 0 5f
 xte trim_en tsr vdda 0 sg13g2_inv_1
-vrst rs 0 pwl(0 0 {tclk} 0 {tclk+edge} {vdd} {frame1+9*tclk/2+lead} {vdd}
-+ {frame1+9*tclk/2+lead+edge} 0 {frame1+13*tclk/2+lead} 0 {frame1+13*tclk/2+lead+edge} {vdd})
+vrst rs 0 pwl(0 0 {tclk} 0 {tclk+fast} {vdd} {frame1+5*tclk/2+lead} {vdd}
++ {frame1+5*tclk/2+lead+fast} 0 {frame1+9*tclk/2+lead} 0 {frame1+9*tclk/2+lead+fast} {vdd})
 rrst rs rsr 100
 crst rsr 0 5f
 xrs rst1 rsr vdda 0 sg13g2_inv_1
@@ -110,7 +112,8 @@ let t = 781.25e-9
 let nstep = 10
 let f0 = t
 let f1 = f0 + 4*nstep*t
-let tstop = f1 + 8.2*t
+let tstop = f1 + 6.2*t
+
 tran 10n $&tstop 0 50n
 let vsupply = mean(v(vdda))
 let vh = vsupply/2
@@ -126,30 +129,28 @@ echo "hysteresis_mv = $&hysteresis_mv"
 
 * delay from the CLK pin at vstep beyond the threshold
 let td1 = f1 + 1.2*t
-meas tran drise trig v(ckc) val=vh rise=1 td=$&td1 targ v(q) val=vh rise=1 td=$&td1
+meas tran dfall trig v(ckc) val=vh rise=1 td=$&td1 targ v(q) val=vh fall=1 td=$&td1
 let td2 = f1 + 2.2*t
-meas tran dfall trig v(ckc) val=vh rise=1 td=$&td2 targ v(q) val=vh fall=1 td=$&td2
+meas tran drise trig v(ckc) val=vh rise=1 td=$&td2 targ v(q) val=vh rise=1 td=$&td2
 let delay_ns = 1e9*max(drise, dfall)
 echo "delay_ns = $&delay_ns"
 
 * trim mux: Q follows V1 while TRIM_EN is high, then the main input again
-let tm0 = f1 + 3.2*t
-let tm1 = f1 + 4.2*t
-let tm2 = f1 + 5.2*t
-meas tran qm0 find v(q) at=$&tm0
+let tm1 = f1 + 1.2*t
+let tm2 = f1 + 2.2*t
 meas tran qm1 find v(q) at=$&tm1
 meas tran qm2 find v(q) at=$&tm2
-let mux_ok = (qm0 lt vh) * (qm1 gt vh) * (qm2 lt vh)
+let mux_ok = (qm1 gt vh) * (qm2 lt vh)
 echo "mux_ok = $&mux_ok"
 
-* reset hold: no evaluation and Q held low while RST1 is high, then Q follows the input
-let tr0 = f1 + 5.2*t
-let tr1 = f1 + 7.3*t
-let tr2 = f1 + 8.1*t
+* reset hold: no evaluation and Q held high while RST1 is high, then Q follows the input
+let tr0 = f1 + 3.2*t
+let tr1 = f1 + 5.3*t
+let tr2 = f1 + 6.1*t
 meas tran ckmax max v(xdut.ck) from=$&tr0 to=$&tr1
 meas tran qr1 find v(q) at=$&tr1
 meas tran qr2 find v(q) at=$&tr2
-let rst_ok = (ckmax lt 0.1*vsupply) * (qr1 lt vh) * (qr2 gt vh)
+let rst_ok = (ckmax lt 0.1*vsupply) * (qr1 gt vh) * (qr2 lt vh)
 echo "rst_ok = $&rst_ok"
 
 * supply power over the search

@@ -29,12 +29,13 @@ xmtp1 TP BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmtp2 TP BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmtp3 TP BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmtp4 TP BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-* input pair 36 um2 each for offset
-xmap1 XP VDS TP TP sg13_lv_pmos w=6u l=6u ad=2.04p as=2.04p pd=12.68u ps=12.68u
-xmap2 GP DP TP TP sg13_lv_pmos w=6u l=6u ad=2.04p as=2.04p pd=12.68u ps=12.68u
+* input pair 72 um2 each for offset and flicker, wide for weak inversion so the mirror's noise counts less
+xmap1 XP VDS TP TP sg13_lv_pmos w=24u l=3u ad=8.16p as=8.16p pd=48.68u ps=48.68u
+xmap2 GP DP TP TP sg13_lv_pmos w=24u l=3u ad=8.16p as=8.16p pd=48.68u ps=48.68u
 * cascoded mirror, the gain of the amplifier sets the drain's share of the output resistance
-xmmp1 KP1 XP VSS VSS sg13_lv_nmos w=4u l=12u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmmp2 KP2 XP VSS VSS sg13_lv_nmos w=4u l=12u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* 24 um long, since its flicker is referred to the input by the pair's gm
+xmmp1 KP1 XP VSS VSS sg13_lv_nmos w=8u l=24u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmmp2 KP2 XP VSS VSS sg13_lv_nmos w=8u l=24u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xmkp1 XP BK KP1 VSS sg13_lv_nmos w=8u l=4u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xmkp2 GP BK KP2 VSS sg13_lv_nmos w=8u l=4u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 * dominant pole of the regulation loop
@@ -45,17 +46,19 @@ xmtn1 TN BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmtn2 TN BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmtn3 TN BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmtn4 TN BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xman1 XN VDS TN TN sg13_lv_pmos w=6u l=6u ad=2.04p as=2.04p pd=12.68u ps=12.68u
-xman2 GN DN TN TN sg13_lv_pmos w=6u l=6u ad=2.04p as=2.04p pd=12.68u ps=12.68u
-xmmn1 KN1 XN VSS VSS sg13_lv_nmos w=4u l=12u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmmn2 KN2 XN VSS VSS sg13_lv_nmos w=4u l=12u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xman1 XN VDS TN TN sg13_lv_pmos w=24u l=3u ad=8.16p as=8.16p pd=48.68u ps=48.68u
+xman2 GN DN TN TN sg13_lv_pmos w=24u l=3u ad=8.16p as=8.16p pd=48.68u ps=48.68u
+xmmn1 KN1 XN VSS VSS sg13_lv_nmos w=8u l=24u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmmn2 KN2 XN VSS VSS sg13_lv_nmos w=8u l=24u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xmkn1 XN BK KN1 VSS sg13_lv_nmos w=8u l=4u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xmkn2 GN BK KN2 VSS sg13_lv_nmos w=8u l=4u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xcgn GN VSS cap_cmim w=7u l=7u
 
 * cascoded PMOS loads, gates driven by the CMFB
-xmlp LP Z VDD VDD sg13_lv_pmos w=32u l=6u ad=10.88p as=10.88p pd=64.68u ps=64.68u
-xmln LN Z VDD VDD sg13_lv_pmos w=32u l=6u ad=10.88p as=10.88p pd=64.68u ps=64.68u
+* They carry the DAC common mode, so their noise is large against g1. L of 18 um against flicker at W/L
+* 2.7 for a lower gm.
+xmlp LP Z VDD VDD sg13_lv_pmos w=48u l=18u ad=16.32p as=16.32p pd=96.68u ps=96.68u
+xmln LN Z VDD VDD sg13_lv_pmos w=48u l=18u ad=16.32p as=16.32p pd=96.68u ps=96.68u
 xmkp OUTP CP LP VDD sg13_lv_pmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
 xmkn OUTN CP LN VDD sg13_lv_pmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
 
@@ -80,13 +83,14 @@ xmcr Z VBC CR VSS sg13_lv_nmos w=16u l=4u ad=5.44p as=5.44p pd=32.68u ps=32.68u
 xmpr Z YS VDD VDD sg13_lv_pmos w=8u l=6u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 
 * CMFB Miller compensation, one half to each output
-* Each half adds about 37 fF to the differential capacitance, taken out of C1.
-xczp Z OUTP cap_cmim w=16u l=16u
-xczn Z OUTN cap_cmim w=16u l=16u
+* The two in series through Z add half of one, about 0.39 pF, to the differential capacitance, taken
+* out of C1. They are twice the first size, because the long loads put about 8 pF on Z.
+xczp Z OUTP cap_cmim w=22.6u l=22.6u
+xczn Z OUTN cap_cmim w=22.6u l=22.6u
 
 * C1, two halves
-xc1a OUTP OUTN cap_cmim w=71.5u l=71.5u
-xc1b OUTP OUTN cap_cmim w=71.5u l=71.5u
+xc1a OUTP OUTN cap_cmim w=71.02u l=71.02u
+xc1b OUTP OUTN cap_cmim w=71.02u l=71.02u
 
 * control complements
 xirb RST1B RST1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u

@@ -50,20 +50,45 @@ RST1 is high. The bench gives 0.027 % at fast_hot for this node.
 Noise five times the limit
 --------------------------
 
-The noise bench gives 301 uV at tt against 60 uV. The steered DAC current is the largest part (281 uV): its
-noise comes from the replica's drain regulation amplifiers, the DAC bias filter resistor, the PTAT core's diode
-and R_P, and the subtracting mirrors, all of which reach the input through 1/g1 unfiltered in band. The balanced
-part (87 uV) is flicker noise of int1's PMOS loads and regulation amplifiers. Open.
+The first noise bench gave 301 uV at tt against 60 uV. The steered DAC current was the largest part (281 uV),
+because noise on V_DS or anywhere in the replica path reaches I_DAC1 in proportion and is referred to the input
+at VREF over V_DS, about 4.2. With a per-device listing taken from the inoise entries (the onoise entries of a
+.noise run here do not add up to onoise_total), the PTAT core's PMOS diode led with 134 uV, then the PMOS
+subtracting mirror and the V_DS feed (88 uV each) and the replica pair (75 uV). The balanced part (87 uV) was
+flicker noise of int1's PMOS loads and regulation amplifiers.
+
+We ran the PTAT core at 4 uA with a quarter of R_P, fed the V_DS ladder with 4 uA into a quarter of the
+resistance, made the PMOS units longer, put the replica regulation pairs in weak inversion at 140 um2, enlarged
+the PMOS subtracting mirror, int1's loads and its regulation amplifiers, and traded the DAC1 filter's 1 Mohm for
+230 kohm on 5.4 pF, because its thermal noise reaches the input whole below the corner. The bench now gives
+121 uV at tt, 170 uV at slow_cold and 96 uV at fast_hot, for about 10 uW more. The rest is white noise of about
+ten devices in series, each carrying 1 to 4 uA, so 60 uV needs a smaller noise gain of the replica path or a
+much larger bias current. Open.
+
+Three side effects were met on the way. A single wide device is not N narrow units in the kit's model: one 32 um
+core PMOS made its 8 um copies 28 % high, so the core uses four fingers of the copies' unit. A large NMOS
+subtracting-mirror gate at fast_hot added its tunnelling current straight to I_DAC1 and took the replica ratio
+to 0.969, so that mirror stays at 6/12 um. Longer int1 loads put about 8 pF on the CMFB node and took its margin
+to 36 degrees at fast_hot, so the CMFB Miller capacitors were doubled and C1 trimmed to keep tau.
 
 First integrator's DC gain at fast_hot
 --------------------------------------
 
-int1 reaches 64.7 dB at tt but 55.9 dB at fast_hot, below the 60 dB that the trim needs. Open.
+int1 reaches 65 dB at tt but 54 to 56 dB at fast_hot, below the 60 dB that the trim needs. At fast_hot about
+4 nS of the 6.7 nS per output comes through the drain cascodes, whose regulation amplifier reaches a gain of only
+about 35 there: its output GN sits at 0.30 V, which leaves the mirror cascode in triode and the PMOS input pair
+with 145 mV. The gate tunnelling of int2's inputs (1.1 nS) and of the CMFB sense devices (0.9 nS) is most of the
+rest. Resizing the amplifier reached 56 dB at best. A folded-cascode regulation amplifier, so that GN no longer
+shares the stack, together with smaller CMFB sense devices, is the next step. Open.
 
 Replica full scale at slow_cold
 -------------------------------
 
-I_DAC1 / (g1 VREF) is 0.992 at tt and 0.982 at slow_cold, outside the 1.5 % share of the DC-test budget. Open.
+I_DAC1 / (g1 VREF) was 0.992 at tt and 0.982 at slow_cold, outside the 1.5 % share of the DC-test budget. Most
+of the shortfall is in the triode device, not in the copy: mobility degradation bends the I-Vg curve toward the
+top gate, so the secant over 0.525 to 0.775 V falls short of the slope at 0.65 V by 1.5 % at slow_cold. Moving
+both replica gates 25 mV down (0.75 and 0.50 V, still VREF/2 apart) cut that to 1.25 %, and the ratio is now
+0.988 at slow_cold and 1.000 at tt and fast_hot. The margin at slow_cold is small.
 
 Whole-modulator run time
 ------------------------
@@ -74,3 +99,31 @@ stopped it still takes 160 points per clock, 60 of them from d_cosim's events an
 edges through the kit buffers. A reltol of 1e-3 saves a third of the points but moved the integrator peaks by
 9 mV in a 22-clock run, while 1e-5 agreed with 1e-4 to 0.1 mV, so we kept 1e-4. An Icarus image in d_cosim
 cannot be run a second time after a reset, so the two DC inputs run as two ngspice processes side by side.
+
+Comparator hysteresis and input loss
+------------------------------------
+
+The first comparator bench showed 14 mV of hysteresis, because the NAND latch loaded the two StrongARM outputs
+unequally depending on its state. Two inverters now sit between each StrongARM output and the latch, and the
+hysteresis is below 0.12 mV. The input mux's resistance also isolated the input gates during evaluation, so the
+pair lost about a quarter of the differential input and every referred offset grew by 1.3 times. About 100 fF of
+MIM capacitance on each gate, after the mux, brings the loss to about 4 %. The offset sigma over 30 samples is
+2.9, 2.5 and 3.2 mV at tt, slow_cold and fast_hot (schematic, comp bench).
+
+Core offset definition
+----------------------
+
+A servo that balances each DAC state on its own drives the input to about 0.5 V, where one device of the pair
+leaves triode at slow_cold and the mismatch is weighted as it never is in operation. The offset bench instead
+holds int1's outputs together with a 0 V source, reads its current in both DAC states at zero input and at
+10 mV, and solves for the input at which the sum is zero, as the loop does while the DAC toggles. The servo
+method read about 1.3 times higher. With the present blocks the worst of 40 samples at slow_cold is 8.4 mV
+(sigma 3.1 mV) by the bench's method and 11.0 mV by the servo method, both on the schematic.
+
+Simulator stops at source-driven inverters
+------------------------------------------
+
+In about one run in twenty, ngspice stopped with "timestep too small" while a kit inverter driven straight from
+a bench source was switching. gmin, itl4, sparse, rshunt, maxord and chgtol did not help, and slower source edges
+made it worse. Bench sources now switch in 100 ps, and the kit inverters behind them shape the edges that the
+circuit sees.

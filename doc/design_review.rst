@@ -87,7 +87,8 @@ whether the covering test or run exists in the project now.
      - With replica gates VREF/4 apart the larger replica current is up to 3.6 times the difference, so a 1 %
        copy error is 3.6 % of full scale.
      - medium
-     - Gates VREF/2 apart with a 2x replica, cascoded subtracting mirrors.
+     - Gates VREF/2 apart with a 2x replica (at 0.75 and 0.50 V, so that the secant matches g1 better),
+       cascoded subtracting mirrors.
      - ``replica_full_scale`` row; ``dc_all`` row.
      - yes
    * - R12

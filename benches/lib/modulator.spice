@@ -26,7 +26,9 @@ cinp vinp 0 1p
 cinn vinn 0 1p
 
 * clock, rising edges at (n + 1/2) tclk so that bits are read at n tclk
-vclk clk_src 0 pulse(0 {vdd} {tclk/2} 1n 1n {tclk/2-1n} {tclk})
+* The source switches in 100 ps and the kit buffer in kaskade_afe shapes the edge, because a kit gate fed by a
+* slow source ramp made ngspice stop with 'timestep too small' at slow_cold.
+vclk clk_src 0 pulse(0 {vdd} {tclk/2} 100p 100p {tclk/2-100p} {tclk})
 rclk clk_src clk 50
 
 * code pins
@@ -38,7 +40,7 @@ vtc3 tc3_pin 0 {vdd*floor(code/8)}
 * control logic in Icarus
 * adc_bridge with in_low = in_high, because an X between them made posedge fire twice per clock
 .model ctrl_in adc_bridge(in_low={vdd/2} in_high={vdd/2})
-.model ctrl_out dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
+.model ctrl_out dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
 .model ctrl_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/kaskade_ctrl.vvp"]
 abin [clk rstn trim tdir tc3_pin tc2_pin tc1_pin tc0_pin] [d_clk d_rstn d_trim d_tdir d_tc3 d_tc2 d_tc1 d_tc0] ctrl_in
 actrl [d_clk d_rstn d_trim d_tdir d_tc3 d_tc2 d_tc1 d_tc0] [d_rst1 d_rst2 d_trimen d_trst d_dir d_byp d_tco3 d_tco2 d_tco1 d_tco0] ctrl_vlog

@@ -20,6 +20,15 @@ every Gm and the replica together to trim the loop time constant in production.
           [kaskade_ctrl]  reset hold, trim sequencer, code register
 ```
 
+## Analog pins
+
+| Pin | Function | Permitted source or load |
+|---|---|---|
+| VINP, VINN | differential input, 0.5 V peak full scale | common mode taken from VCMO |
+| VREF | reference, 0.5 V | sets full scale with the replica |
+| VCMO | buffered 0.65 V input common mode | 100 kohm or more to either rail, 0 to 1 nF |
+| CLK | 1.28 MHz clock | digital levels |
+
 ## Results
 
 The figures below come from one `signoff run signoff/kaskade.toml` on the schematics (no block is drawn yet),

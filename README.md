@@ -37,21 +37,24 @@ at the three corners of the specification: tt (1.2 V, 27 C), slow_cold (ss, 1.08
 
 | Row | Limit | tt | slow_cold | fast_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| DC test error at +-0.4 FS (dc_tt, dc_all) | 0.02 FS | 0.0016 | no value, see below | 0.0016 | schematic | met at tt and fast_hot |
-| DC test swing margin (dc_swing) | 0 mV | 213 | no value | 197 | schematic | met at tt and fast_hot |
-| Analog power (power) | 250 uW | 103 | | | schematic | met |
-| Phase margin, every loop (stability) | 45 deg | 63.0 | 62.8 | 60.2 | schematic | met |
-| Start-up settling (startup) | 100 us | 22.7 | 32.0 | 14.4 | schematic | met |
-| Input noise, 100 Hz to 10 kHz (noise) | 60 uV | 301 | 451 | 218 | schematic, .noise estimate | unmet |
-| int1 DC gain (own row, R4) | 60 dB | 64.7 | 65.9 | 55.9 | schematic | unmet at fast_hot |
-| Replica full scale I_DAC1 / (g1 VREF) (own row, R11) | 0.985 .. 1.015 | 0.992 | 0.982 | 0.986 | schematic | unmet at slow_cold |
-| int1 HD3 at -6 dBFS (own row, R9) | -70 dBc | -52.5 | -48.1 | -55.8 | schematic | unmet |
+| DC test error at +-0.4 FS (dc_tt, dc_all) | 0.02 FS | 0.0016 | no value, see below | 0.0094 | schematic | met at tt and fast_hot |
+| DC test swing margin (dc_swing) | 0 mV | 214 | no value | 196 | schematic | met at tt and fast_hot |
+| Analog power (power) | 250 uW | 112 | | | schematic | met |
+| Core offset, worst of 40 samples (offset) | 15 mV | | 8.4 | | schematic | met on the schematic |
+| Comparator offset sigma, 30 samples (comparator_offset) | 10 mV | 2.9 | 2.5 | 3.2 | schematic | met |
+| Phase margin, every loop (stability) | 45 deg | 63.0 | 62.9 | 60.1 | schematic | met |
+| Start-up settling (startup) | 100 us | 25.7 | 37.5 | 14.7 | schematic | met |
+| Input noise, 100 Hz to 10 kHz (noise) | 60 uV | 121 | 170 | 96 | schematic, .noise estimate | unmet |
+| int1 DC gain (own row, R4) | 60 dB | 65.3 | 67.6 | 54.0 | schematic | unmet at fast_hot |
+| Replica full scale I_DAC1 / (g1 VREF) (own row, R11) | 0.985 .. 1.015 | 1.002 | 0.988 | 1.000 | schematic | met |
+| int1 HD3 at -6 dBFS (own row, R9) | -70 dBc | -52.5 | -48.1 | -55.0 | schematic | unmet |
 | int2 linear range (own row, R1) | 320 mV | 497 | 428 | 495 | schematic | met |
-| Gate-leakage shift (own row, R15) | 0.05 % | 0.013 | 0.006 | 0.030 | schematic | met |
+| Gate-leakage shift (own row, R15) | 0.05 % | 0.005 | 0.002 | 0.030 | schematic | met |
 
-At slow_cold the +0.4 FS run stopped with "timestep too small" 49 clocks after the hold, so dc_all and dc_swing
-have no value there yet. The trim, offset, comparator offset and model rows have no bench in sign-off yet, and
-the decimator, the OpenROAD flow, the drawn core and the planted faults are not built.
+At slow_cold both DC runs stopped with "timestep too small" on a clock edge, so dc_all and dc_swing have no value
+there yet. The trim and model rows have no bench in sign-off yet, and the decimator, the OpenROAD flow, the drawn
+core and the planted faults are not built. A whole-modulator DC run takes about 270 time points per clock and
+about 25 minutes per corner for the two inputs side by side.
 
 ## Set-up
 

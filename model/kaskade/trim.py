@@ -2,6 +2,8 @@
 
 import math
 
+import numpy as np
+
 from .loop import T_CLOCK
 
 TAU1_DESIGN = 7.8125e-6
@@ -50,3 +52,90 @@ def best_code(tau_measured, code_measured, tau_design=TAU1_DESIGN):
 
 def code_from_counts(count_up, count_down, code_measured, clock_period=T_CLOCK):
     return best_code(tau_from_counts(count_up, count_down, clock_period), code_measured)
+
+
+def _waveform(name, values, length=None):
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1 or array.size < 2:
+        raise ValueError(f"{name} is not a waveform of two points or more")
+    if length is not None and array.size != length:
+        raise ValueError(f"{name} has {array.size} points, the time axis {length}")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} holds a value that is not a finite number")
+    return array
+
+
+def crossings(time, values, level):
+    """Times at which a waveform crosses level, linearly interpolated, each with +1 rising or -1 falling."""
+    above = values > level
+    found = []
+    for index in np.flatnonzero(above[1:] != above[:-1]):
+        t0, t1 = time[index], time[index + 1]
+        v0, v1 = values[index], values[index + 1]
+        found.append((t0 + (level - v0) * (t1 - t0) / (v1 - v0), 1 if v1 > v0 else -1))
+    return found
+
+
+def ramp_count(time, clock, trst, dout, threshold):
+    """Clocks from the release of TRST to the first change of DOUT, and whether DOUT was high at the release.
+
+    The count is the number of rising clock edges after TRST falls, up to and including the edge whose decision
+    changes DOUT.
+    """
+    time = _waveform("time", time)
+    if np.any(np.diff(time) < 0):
+        raise ValueError("time runs backwards")
+    clock, trst, dout = (_waveform(name, values, time.size) for name, values in
+                         (("clock", clock), ("TRST", trst), ("DOUT", dout)))
+
+    # release
+    hold = crossings(time, trst, threshold)
+    if len(hold) < 2 or hold[0][1] != 1 or hold[1][1] != -1:
+        raise ValueError("TRST is not held and then released")
+    release = hold[1][0]
+    if len(hold) > 2:
+        raise ValueError("TRST rises again after the release")
+
+    # first decision after the release
+    start = float(np.interp(release, time, dout))
+    swing = np.ptp(clock)
+    if abs(start - threshold) < 0.25 * swing:
+        raise ValueError(f"DOUT is between levels at the release ({start:.3g} V)")
+    changes = [t for t, _ in crossings(time, dout, threshold) if t > release]
+    if not changes:
+        raise ValueError("DOUT does not change after the release")
+    change = changes[0]
+
+    # clock edges between
+    edges = np.array([t for t, sense in crossings(time, clock, threshold) if sense == 1 and release < t <= change])
+    if edges.size < 2:
+        raise ValueError("DOUT changes within one clock of the release")
+    periods = np.diff(edges)
+    if np.ptp(periods) > 0.1 * np.median(periods):
+        raise ValueError("clock edges are not evenly spaced")
+    return int(edges.size), bool(start > threshold)
+
+
+def tau_from_transfer(frequency, response):
+    """Integrator time constant from one point of its transfer H: 1/H = 1/A + j w tau, whatever the DC gain A."""
+    if not (frequency > 0 and math.isfinite(frequency)):
+        raise ValueError(f"frequency {frequency!r} is not a positive number")
+    response = complex(response)
+    if not (math.isfinite(response.real) and math.isfinite(response.imag)) or response == 0:
+        raise ValueError(f"transfer {response!r} is not a finite, non-zero number")
+    tau = (1.0 / response).imag / (2.0 * math.pi * frequency)
+    if not tau > 0:
+        raise ValueError(f"transfer {response!r} at {frequency} Hz is not an integrator's")
+    return tau
+
+
+def tau_error_pct(tau, tau_design=TAU1_DESIGN):
+    return 100.0 * (tau / tau_design - 1.0)
+
+
+def worst_error_pct(taus, tau_design=TAU1_DESIGN):
+    """The error of largest magnitude, with its sign."""
+    errors = [tau_error_pct(tau, tau_design) for tau in taus]
+    if not errors:
+        raise ValueError("no time constant to judge")
+    return max(errors, key=abs)

@@ -1,0 +1,257 @@
+"""Trim bench: the production trim procedure at 27 C on transistors, then tau1 by .ac at the code it found."""
+
+import pathlib
+import re
+import resource
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "model"))
+
+from kaskade import spicerun, trim  # noqa: E402
+from kaskade.spicerun import ROOT, BenchError  # noqa: E402
+
+START_CODE = 8
+TRIM_TEMPERATURE = 27.0
+CHECK_TEMPERATURES = (-40.0, 85.0)
+AC_FREQUENCY = 10e3
+CONTROL_IMAGE = ROOT / "build" / "rtl" / "kaskade_ctrl.vvp"
+
+# The release comes about 14 clocks into the run and no code reaches design beyond a count of 126, so a run of
+# 160 clocks that has seen no DOUT change has failed. The run stops at the change.
+RUN_CLOCKS = 160
+STOP_AFTER_CLOCKS = 20
+
+# ngspice now and then stalls at a clock edge of this circuit ("timestep too small"), once in 100 to 300 clocks
+# and whatever the tolerances. A ramp that stalls runs again with another maximum step and clock edge, which
+# move the time points but not the count.
+ATTEMPTS = (("20n", "1n"), ("17n", "1.3n"), ("14n", "0.8n"), ("11n", "1.6n"))
+
+# The operating point of the small-signal deck failed once in 24 (tt, 1.08 V, -40 C, but not at -39 C) and
+# converged when ngspice went straight to gmin stepping. The second attempt does that.
+OP_ATTEMPTS = ("", ".options noopiter")
+
+RAMPS = {"up": 0, "down": 1}
+PARALLEL = 2
+
+STALL = "Timestep too small"
+ANALYSIS_TEMPERATURE = re.compile(r"Doing analysis at TEMP = (\S+)")
+
+
+# environment
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+    settings = spicerun.environment(names)
+    settings["vdd"] = float(settings["SIGNOFF_VDD"])
+    if float(settings["SIGNOFF_TEMP"]) != TRIM_TEMPERATURE:
+        raise BenchError(f"the trim procedure runs at {TRIM_TEMPERATURE:g} C, not at {settings['SIGNOFF_TEMP']} C")
+    if not CONTROL_IMAGE.is_file():
+        raise BenchError(f"{CONTROL_IMAGE} is missing: run make rtl")
+    return settings
+
+
+def harness(name):
+    return (ROOT / "benches" / "lib" / name).read_text().replace("$ROOT", str(ROOT))
+
+
+# decks
+def ramp_deck(settings, direction, code, max_step, clock_edge):
+    vdd = settings["vdd"]
+    tclk = trim.T_CLOCK
+
+    # DOUT is low while V1 is held negative, so the upward ramp (direction 0) stops when DOUT rises
+    sense = ">" if direction == 0 else "<"
+    return spicerun.deck(f"trim ramp, direction {direction}, code {code}", settings, f"""\
+.param direction={direction} code={code} tedge={clock_edge}
+{harness('trim_harness.spice')}
+* XSPICE devices make ngspice cut trtol from 7 to 1. The count needs only clock-level timing, and V1 agreed
+* within 1 uV with trtol at 1 over a whole ramp, so the analog default stands at 40 % fewer time points.
+.options xtrtol=7
+.save v(clk) v(trst) v(dout) v(xafe.out1p) v(xafe.out1n)
+
+.control
+set wr_singlescale
+set wr_vecnames
+stop when time > {STOP_AFTER_CLOCKS * tclk:.6e} when v(dout) {sense} {vdd / 2:.6g}
+tran 10n {RUN_CLOCKS * tclk:.6e} 0 {max_step}
+wrdata ramp_{direction}.txt v(clk) v(trst) v(dout) v(xafe.out1p) v(xafe.out1n)
+.endc
+.end""")
+
+
+def ac_deck(settings, code, temperature, name, options=""):
+    return spicerun.deck(f"trim small signal, code {code}, {temperature:g} C", settings, f"""\
+.temp {temperature:g}
+.param code={code}
+{harness('trim_ac.spice')}
+{options}
+
+.control
+set wr_singlescale
+set wr_vecnames
+ac dec 1 1k 10k
+let h = (v(xafe.out1p) - v(xafe.out1n))/(v(vinp) - v(vinn))
+wrdata {name}.txt h
+.endc
+.end""")
+
+
+# runs
+def run_decks(directory, decks):
+    """Runs ngspice on each deck, two at a time, and fails on any error in a log.
+
+    A deck given as a list of attempts moves on to the next one when ngspice stalls on its time step. Returns the
+    number of runs that each deck took.
+    """
+    pending = [(name, [text] if isinstance(text, str) else list(text)) for name, text in decks.items()]
+    runs = {name: 0 for name in decks}
+    running = []
+    try:
+        while pending or running:
+            while pending and len(running) < PARALLEL:
+                name, attempts = pending.pop(0)
+                (directory / f"{name}.sp").write_text(attempts.pop(0))
+                with open(directory / f"{name}.log", "w") as log:
+                    process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=directory, stdout=log,
+                                               stderr=subprocess.STDOUT)
+                runs[name] += 1
+                running.append((name, process, attempts))
+            name, process, attempts = running.pop(0)
+            process.wait()
+            text = (directory / f"{name}.log").read_text()
+            stall = [line.strip() for line in text.splitlines() if STALL in line]
+            if stall and attempts:
+                (directory / f"{name}.log").rename(directory / f"{name}.{runs[name]}.log")
+                pending.insert(0, (name, attempts))
+                continue
+            if stall and runs[name] > 1:
+                raise BenchError(f"{name} stalled in each of its {runs[name]} runs: {stall[0]}")
+
+            # The log's first error names the fault better than the exit code, so it is read first
+            spicerun.check_log(name, text, 0)
+            spicerun.check_log(name, text, process.returncode)
+    finally:
+        for _, process, _ in running:
+            process.kill()
+            process.wait()
+    return runs
+
+
+def analysis_temperatures(text):
+    return [float(value) for value in ANALYSIS_TEMPERATURE.findall(text)]
+
+
+def read_columns(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path.name} was not written")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise BenchError(f"{path.name} holds no waveform")
+    header = lines[0].split()
+    try:
+        data = np.array([[float(field) for field in line.split()] for line in lines[1:]])
+    except ValueError as error:
+        raise BenchError(f"{path.name}: {error}") from None
+    if data.ndim != 2 or data.shape[1] != len(header):
+        raise BenchError(f"{path.name}: rows do not match the header")
+    columns = {}
+    for name in names:
+        found = [index for index, column in enumerate(header) if column == name]
+        if not found:
+            raise BenchError(f"{path.name} has no column {name}")
+        columns[name] = data[:, found[0]] if len(found) == 1 else data[:, found[0]] + 1j * data[:, found[1]]
+    return columns
+
+
+def ramp_result(path, vdd, direction):
+    columns = read_columns(path, ["time", "v(clk)", "v(trst)", "v(dout)", "v(xafe.out1p)", "v(xafe.out1n)"])
+    try:
+        count, start_high = trim.ramp_count(columns["time"], columns["v(clk)"], columns["v(trst)"],
+                                            columns["v(dout)"], vdd / 2)
+    except ValueError as error:
+        raise BenchError(f"{pathlib.Path(path).name}: {error}") from None
+    if start_high != (direction == 1):
+        raise BenchError(f"{pathlib.Path(path).name}: DOUT starts {'high' if start_high else 'low'} on the "
+                         f"{'down' if direction else 'up'}ward ramp")
+    return count
+
+
+def start_level(path):
+    """V1 at the last point before the release, for the log."""
+    columns = read_columns(path, ["time", "v(trst)", "v(xafe.out1p)", "v(xafe.out1n)"])
+    held = np.flatnonzero(columns["v(trst)"] > 0.5 * np.max(columns["v(trst)"]))
+    if held.size == 0:
+        raise BenchError(f"{pathlib.Path(path).name}: TRST is never high")
+    index = held[-1]
+    return columns["v(xafe.out1p)"][index] - columns["v(xafe.out1n)"][index]
+
+
+def ac_result(path, log_text, temperature):
+    found = analysis_temperatures(log_text)
+    if not found or any(abs(value - temperature) > 1e-6 for value in found):
+        raise BenchError(f"{pathlib.Path(path).name}: ran at {found} C, not {temperature:g} C")
+    columns = read_columns(path, ["frequency", "h"])
+    frequency, response = columns["frequency"], columns["h"]
+    index = int(np.argmin(np.abs(frequency - AC_FREQUENCY)))
+    if abs(frequency[index] / AC_FREQUENCY - 1) > 1e-3 or not np.iscomplexobj(response):
+        raise BenchError(f"{pathlib.Path(path).name} holds no complex transfer at {AC_FREQUENCY:g} Hz")
+    try:
+        return trim.tau_from_transfer(float(frequency[index]), complex(response[index]))
+    except ValueError as error:
+        raise BenchError(f"{pathlib.Path(path).name}: {error}") from None
+
+
+def main():
+    settings = environment()
+    directory = pathlib.Path(settings["SIGNOFF_DIR"])
+    directory.mkdir(parents=True, exist_ok=True)
+    vdd = settings["vdd"]
+
+    # the two ramps at the start code
+    ramp_runs = run_decks(directory, {f"ramp_{direction}": [ramp_deck(settings, direction, START_CODE, *attempt)
+                                                            for attempt in ATTEMPTS]
+                                      for direction in RAMPS.values()})
+    counts = {name: ramp_result(directory / f"ramp_{direction}.txt", vdd, direction)
+              for name, direction in RAMPS.items()}
+    starts = {name: start_level(directory / f"ramp_{direction}.txt") for name, direction in RAMPS.items()}
+    tau_ramp = trim.tau_from_counts(counts["up"], counts["down"])
+    code = trim.best_code(tau_ramp, START_CODE)
+
+    # tau1 small-signal at the found code over temperature, and at the start code for the ramp's own error
+    points = {"tau": (code, TRIM_TEMPERATURE), "tau_cold": (code, CHECK_TEMPERATURES[0]),
+              "tau_hot": (code, CHECK_TEMPERATURES[1]), "tau_start": (START_CODE, TRIM_TEMPERATURE)}
+    deck_of = {}
+    for name, point in points.items():
+        deck_of.setdefault(point, name)
+    run_decks(directory, {name: [ac_deck(settings, c, t, name, options) for options in OP_ATTEMPTS]
+                          for (c, t), name in deck_of.items()})
+    taus = {name: ac_result(directory / f"{deck_of[point]}.txt", (directory / f"{deck_of[point]}.log").read_text(),
+                            point[1])
+            for name, point in points.items()}
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"ramp_runs = {sum(ramp_runs.values())}")
+    print(f"count_up = {counts['up']}")
+    print(f"count_down = {counts['down']}")
+    print(f"start_up_mv = {1e3 * starts['up']:.2f}")
+    print(f"start_down_mv = {1e3 * starts['down']:.2f}")
+    print(f"tau_ramp_us = {1e6 * tau_ramp:.4f}")
+    print(f"ramp_error_pct = {100 * (tau_ramp / taus['tau_start'] - 1):.3f}")
+    print(f"code = {code}")
+    for name, tau in taus.items():
+        print(f"{name}_us = {1e6 * tau:.4f}")
+    print(f"cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.2f}")
+    print(f"tau_error_pct = {trim.tau_error_pct(taus['tau']):.3f}")
+    print(f"tau_temp_residual_pct = {trim.worst_error_pct([taus['tau_cold'], taus['tau_hot']]):.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ValueError, OSError) as error:
+        print(f"trim bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

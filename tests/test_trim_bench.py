@@ -1,0 +1,238 @@
+import importlib.util
+import math
+import os
+import pathlib
+
+import numpy as np
+import pytest
+
+from kaskade import trim
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+SPEC = importlib.util.spec_from_file_location("trim_bench", ROOT / "benches" / "trim.py")
+bench = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(bench)
+
+T = trim.T_CLOCK
+VDD = 1.2
+
+
+def edge(values, time, at, low, high, width=1e-9):
+    """A straight edge from low to high starting at time at."""
+    return np.where(time < at, values, np.where(time >= at + width, high, low + (high - low) * (time - at) / width))
+
+
+def ramp_waveforms(count, start_high, release_edge=14, clocks=None, extra_pulse=False):
+    """Clock with rising edges at (n + 1/2) T, TRST held from edge 6 to the release edge, DOUT changing after
+    the edge count clocks later."""
+    clocks = clocks or release_edge + count + 4
+    time = np.sort(np.concatenate([np.arange(0, clocks * T, T / 40),
+                                   np.array([(n + 0.5) * T + d for n in range(clocks) for d in (1e-10, 1e-9)])]))
+    phase = (time / T) % 1.0
+    clock = np.where((phase >= 0.5) & (phase < 1.0), VDD, 0.0)
+    trst = np.zeros_like(time)
+    trst = edge(trst, time, (6 + 0.5) * T + 1e-9, 0.0, VDD)
+    trst = edge(trst, time, (release_edge + 0.5) * T + 1e-9, VDD, 0.0)
+    if extra_pulse:
+        trst = edge(trst, time, (release_edge + 3.5) * T + 1e-9, 0.0, VDD)
+    first, last = (VDD, 0.0) if start_high else (0.0, VDD)
+    dout = np.full_like(time, first)
+    dout = edge(dout, time, (release_edge + count + 0.5) * T + 2e-9, first, last)
+    return time, clock, trst, dout
+
+
+# counting
+@pytest.mark.parametrize("start_high", [False, True])
+@pytest.mark.parametrize("count", [71, 96, 126])
+def test_known_count_in_both_directions(count, start_high):
+    found, high = trim.ramp_count(*ramp_waveforms(count, start_high), VDD / 2)
+    assert found == count
+    assert high is start_high
+
+
+def test_counts_of_both_ramps_give_the_code_in_either_order():
+    # 116 and 106 clocks: tau 15 % long at code 8, 3.6 steps up
+    up = trim.ramp_count(*ramp_waveforms(116, False), VDD / 2)[0]
+    down = trim.ramp_count(*ramp_waveforms(106, True), VDD / 2)[0]
+    assert (up, down) == (116, 106)
+    assert trim.code_from_counts(up, down, 8) == trim.code_from_counts(down, up, 8) == 12
+
+
+def test_change_before_the_release_is_not_counted():
+    time, clock, trst, dout = ramp_waveforms(96, False)
+    dout = np.where(time < 3.5 * T, VDD, dout)
+    assert trim.ramp_count(time, clock, trst, dout, VDD / 2)[0] == 96
+
+
+def test_missing_change_fails():
+    time, clock, trst, _ = ramp_waveforms(96, False)
+    with pytest.raises(ValueError, match="does not change"):
+        trim.ramp_count(time, clock, trst, np.zeros_like(time), VDD / 2)
+
+
+def test_missing_release_fails():
+    time, clock, _, dout = ramp_waveforms(96, False)
+    trst = np.where(time > 6.5 * T + 2e-9, VDD, 0.0)
+    with pytest.raises(ValueError, match="released"):
+        trim.ramp_count(time, clock, trst, dout, VDD / 2)
+    with pytest.raises(ValueError, match="released"):
+        trim.ramp_count(time, clock, np.zeros_like(time), dout, VDD / 2)
+
+
+def test_second_hold_fails():
+    with pytest.raises(ValueError, match="rises again"):
+        trim.ramp_count(*ramp_waveforms(96, False, extra_pulse=True), VDD / 2)
+
+
+def test_dout_between_levels_at_the_release_fails():
+    time, clock, trst, dout = ramp_waveforms(96, False)
+    with pytest.raises(ValueError, match="between levels"):
+        trim.ramp_count(time, clock, trst, np.where(time < 20 * T, VDD / 2, dout), VDD / 2)
+
+
+def test_missing_clock_edges_fail():
+    time, clock, trst, dout = ramp_waveforms(96, False)
+    gap = (time > 40 * T) & (time < 43 * T)
+    with pytest.raises(ValueError, match="evenly"):
+        trim.ramp_count(time, np.where(gap, 0.0, clock), trst, dout, VDD / 2)
+
+
+def test_garbled_waveforms_fail():
+    time, clock, trst, dout = ramp_waveforms(96, False)
+    bad = dout.copy()
+    bad[100] = math.nan
+    with pytest.raises(ValueError, match="finite"):
+        trim.ramp_count(time, clock, trst, bad, VDD / 2)
+    with pytest.raises(ValueError, match="points"):
+        trim.ramp_count(time, clock[:-1], trst, dout, VDD / 2)
+    with pytest.raises(ValueError, match="backwards"):
+        trim.ramp_count(time[::-1], clock, trst, dout, VDD / 2)
+    with pytest.raises(ValueError):
+        trim.ramp_count([], [], [], [], VDD / 2)
+
+
+# small signal
+def integrator(tau, gain, frequency):
+    return gain / (1 + 2j * math.pi * frequency * gain * tau)
+
+
+@pytest.mark.parametrize("gain", [100.0, 1e4])
+def test_tau_from_transfer_whatever_the_gain(gain):
+    tau = trim.tau_from_transfer(10e3, integrator(7.8125e-6, gain, 10e3))
+    assert tau == pytest.approx(7.8125e-6, rel=1e-9)
+    assert trim.tau_from_transfer(1e3, integrator(15.625e-6, gain, 1e3)) == pytest.approx(15.625e-6, rel=1e-9)
+
+
+def test_inverted_or_garbled_transfer_fails():
+    with pytest.raises(ValueError, match="integrator"):
+        trim.tau_from_transfer(10e3, -integrator(7.8125e-6, 1e3, 10e3))
+    for bad in (0, complex(math.nan, 1.0), complex(math.inf, 0.0)):
+        with pytest.raises(ValueError):
+            trim.tau_from_transfer(10e3, bad)
+    with pytest.raises(ValueError):
+        trim.tau_from_transfer(0.0, integrator(7.8125e-6, 1e3, 10e3))
+
+
+def test_errors_and_the_worst_in_both_orders():
+    assert trim.tau_error_pct(7.8125e-6 * 1.03) == pytest.approx(3.0)
+    assert trim.tau_error_pct(7.8125e-6 * 0.5) == pytest.approx(-50.0)
+    cold, hot = 7.8125e-6 * 1.021, 7.8125e-6 * 0.965
+    assert trim.worst_error_pct([cold, hot]) == pytest.approx(-3.5)
+    assert trim.worst_error_pct([hot, cold]) == pytest.approx(-3.5)
+    assert trim.worst_error_pct([7.8125e-6 * 1.05, hot]) == pytest.approx(5.0)
+    with pytest.raises(ValueError):
+        trim.worst_error_pct([])
+
+
+# the bench's files
+def write_wrdata(path, header, rows):
+    path.write_text(" ".join(header) + "\n" + "\n".join(" ".join(f"{v:.9e}" for v in row) for row in rows) + "\n")
+
+
+def test_ramp_file_gives_the_count(tmp_path):
+    time, clock, trst, dout = ramp_waveforms(97, True)
+    v1 = np.full_like(time, 0.7)
+    write_wrdata(tmp_path / "ramp_1.txt", ["time", "v(clk)", "v(trst)", "v(dout)", "v(xafe.out1p)", "v(xafe.out1n)"],
+                 np.column_stack([time, clock, trst, dout, v1, v1 - 0.29]))
+    assert bench.ramp_result(tmp_path / "ramp_1.txt", VDD, 1) == 97
+    assert bench.start_level(tmp_path / "ramp_1.txt") == pytest.approx(0.29)
+    with pytest.raises(bench.BenchError, match="starts high"):
+        bench.ramp_result(tmp_path / "ramp_1.txt", VDD, 0)
+
+
+def test_missing_or_garbled_files_fail(tmp_path):
+    with pytest.raises(bench.BenchError, match="not written"):
+        bench.read_columns(tmp_path / "none.txt", ["time"])
+    (tmp_path / "short.txt").write_text("time v(dout)\n")
+    with pytest.raises(bench.BenchError, match="no waveform"):
+        bench.read_columns(tmp_path / "short.txt", ["time"])
+    (tmp_path / "bad.txt").write_text("time v(dout)\n0 0\n1e-9 x\n2e-9 1\n")
+    with pytest.raises(bench.BenchError):
+        bench.read_columns(tmp_path / "bad.txt", ["time", "v(dout)"])
+    (tmp_path / "ragged.txt").write_text("time v(dout)\n0 0\n1e-9 1 2\n2e-9 1\n")
+    with pytest.raises(bench.BenchError):
+        bench.read_columns(tmp_path / "ragged.txt", ["time", "v(dout)"])
+    write_wrdata(tmp_path / "ok.txt", ["time", "v(dout)"], [[0, 0], [1e-9, 1], [2e-9, 1]])
+    with pytest.raises(bench.BenchError, match="no column"):
+        bench.read_columns(tmp_path / "ok.txt", ["time", "v(trst)"])
+
+
+def test_ac_file_gives_tau_at_its_temperature(tmp_path):
+    frequency = np.array([1e3, 1e4])
+    response = integrator(8.0e-6, 2000.0, frequency)
+    write_wrdata(tmp_path / "ac.txt", ["frequency", "h", "h"],
+                 np.column_stack([frequency, response.real, response.imag]))
+    log = "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n"
+    assert bench.ac_result(tmp_path / "ac.txt", log, 27.0) == pytest.approx(8.0e-6, rel=1e-6)
+    with pytest.raises(bench.BenchError, match="ran at"):
+        bench.ac_result(tmp_path / "ac.txt", log, 85.0)
+    with pytest.raises(bench.BenchError, match="ran at"):
+        bench.ac_result(tmp_path / "ac.txt", "", 27.0)
+    write_wrdata(tmp_path / "real.txt", ["frequency", "h"], np.column_stack([frequency, response.real]))
+    with pytest.raises(bench.BenchError, match="complex"):
+        bench.ac_result(tmp_path / "real.txt", log, 27.0)
+
+
+
+
+# runs
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    """An ngspice that stalls on decks holding 'stall', fails on 'broken', and otherwise succeeds."""
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    script = tools / "ngspice"
+    script.write_text("#!/bin/sh\n"
+                      "deck=\"$2\"\n"
+                      "if grep -q stall \"$deck\"; then echo 'doAnalyses: TRAN:  Timestep too small; time = 1e-05'; "
+                      "echo 'tran simulation(s) aborted'; exit 1; fi\n"
+                      "if grep -q broken \"$deck\"; then echo 'Error: unknown subckt'; exit 0; fi\n"
+                      "echo 'Note: Simulation executed from .control section'\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    work = tmp_path / "work"
+    work.mkdir()
+    return work
+
+
+def test_a_stalled_ramp_runs_again(fake_ngspice):
+    runs = bench.run_decks(fake_ngspice, {"ramp_0": ["stall", "stall", "fine"], "ramp_1": ["fine", "stall"],
+                                          "ac": "fine"})
+    assert runs == {"ramp_0": 3, "ramp_1": 1, "ac": 1}
+    assert (fake_ngspice / "ramp_0.2.log").read_text().startswith("doAnalyses")
+
+
+def test_a_ramp_that_always_stalls_fails(fake_ngspice):
+    with pytest.raises(bench.BenchError, match="stalled in each of its 2 runs"):
+        bench.run_decks(fake_ngspice, {"ramp_0": ["stall", "stall"], "ramp_1": ["fine"]})
+
+
+def test_other_errors_are_not_run_again(fake_ngspice):
+    with pytest.raises(bench.BenchError, match="unknown subckt"):
+        bench.run_decks(fake_ngspice, {"ramp_0": ["broken", "fine"]})
+    assert not (fake_ngspice / "ramp_0.1.log").exists()
+
+
+def test_a_single_deck_that_stalls_fails_on_its_log(fake_ngspice):
+    with pytest.raises(bench.BenchError, match="Timestep too small"):
+        bench.run_decks(fake_ngspice, {"tau_cold": "stall"})

@@ -127,3 +127,14 @@ In about one run in twenty, ngspice stopped with "timestep too small" while a ki
 a bench source was switching. gmin, itl4, sparse, rshunt, maxord and chgtol did not help, and slower source edges
 made it worse. Bench sources now switch in 100 ps, and the kit inverters behind them shape the edges that the
 circuit sees.
+
+Trim start level and temperature residual
+-----------------------------------------
+
+The trim bench (schematic, signoff sim) finds that int1, while held on the VTH and VTL taps, starts at 291 to
+294 mV instead of 300 mV, with the same sign in both directions. Averaging the two ramps does not cancel it, so
+the procedure reads tau1 2.4 to 3.3 % short and every trimmed tau1 comes out long, up to +5.2 % at fast_hot and
+1.32 V. Lower tap and switch resistance, or a procedure that allows for the known hold level, is the next step.
+The temperature residual with the code found at 27 C is 17 to 24 %, because g1 falls about as T^-2 while the PTAT
+V_DS cancels only T^-1. At slow_cold and 1.32 V one ramp stops with "timestep too small" on a clock edge, as the
+slow_cold DC runs do. Open.

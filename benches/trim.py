@@ -3,7 +3,6 @@
 import pathlib
 import re
 import resource
-import subprocess
 import sys
 
 import numpy as np
@@ -36,7 +35,6 @@ OP_ATTEMPTS = ("", ".options noopiter")
 RAMPS = {"up": 0, "down": 1}
 PARALLEL = 2
 
-STALL = "Timestep too small"
 ANALYSIS_TEMPERATURE = re.compile(r"Doing analysis at TEMP = (\S+)")
 
 
@@ -53,7 +51,7 @@ def environment():
 
 
 def harness(name):
-    return (ROOT / "benches" / "lib" / name).read_text().replace("$ROOT", str(ROOT))
+    return f".include $ROOT/benches/lib/{name}"
 
 
 # decks
@@ -100,42 +98,9 @@ wrdata {name}.txt h
 
 # runs
 def run_decks(directory, decks):
-    """Runs ngspice on each deck, two at a time, and fails on any error in a log.
-
-    A deck given as a list of attempts moves on to the next one when ngspice stalls on its time step. Returns the
-    number of runs that each deck took.
-    """
-    pending = [(name, [text] if isinstance(text, str) else list(text)) for name, text in decks.items()]
-    runs = {name: 0 for name in decks}
-    running = []
-    try:
-        while pending or running:
-            while pending and len(running) < PARALLEL:
-                name, attempts = pending.pop(0)
-                (directory / f"{name}.sp").write_text(attempts.pop(0))
-                with open(directory / f"{name}.log", "w") as log:
-                    process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=directory, stdout=log,
-                                               stderr=subprocess.STDOUT)
-                runs[name] += 1
-                running.append((name, process, attempts))
-            name, process, attempts = running.pop(0)
-            process.wait()
-            text = (directory / f"{name}.log").read_text()
-            stall = [line.strip() for line in text.splitlines() if STALL in line]
-            if stall and attempts:
-                (directory / f"{name}.log").rename(directory / f"{name}.{runs[name]}.log")
-                pending.insert(0, (name, attempts))
-                continue
-            if stall and runs[name] > 1:
-                raise BenchError(f"{name} stalled in each of its {runs[name]} runs: {stall[0]}")
-
-            # The log's first error names the fault better than the exit code, so it is read first
-            spicerun.check_log(name, text, 0)
-            spicerun.check_log(name, text, process.returncode)
-    finally:
-        for _, process, _ in running:
-            process.kill()
-            process.wait()
+    """Runs the decks, a stalled one again with its next attempt, and returns the number of runs of each."""
+    runs = {}
+    spicerun.run_decks(directory, decks, parallel=PARALLEL, runs=runs)
     return runs
 
 

@@ -47,38 +47,58 @@ def deck(title, settings, body):
     ])
 
 
+STALL = "Timestep too small"
+
+
 def check_log(name, text, returncode):
-    if returncode != 0:
-        raise BenchError(f"ngspice on {name} exited with {returncode}")
+    # the log's first error names the fault better than the exit code, so it is read first
     for line in text.splitlines():
         if (re.match(r"\s*error", line, re.IGNORECASE) or "aborted" in line or "too small" in line
                 or "Unable to open" in line):
             raise BenchError(f"{name}: {line.strip()}")
+    if returncode != 0:
+        raise BenchError(f"ngspice on {name} exited with {returncode}")
 
 
-def run_decks(directory, decks, parallel=2):
-    """Runs ngspice on each deck, a few at a time, and returns the logs; any error in a log fails."""
+def run_decks(directory, decks, parallel=2, runs=None):
+    """Runs ngspice on each deck, a few at a time, and returns the logs; any error in a log fails.
+
+    A deck given as a list of attempts moves on to the next one when ngspice stalls on its time step. runs, when
+    given, receives the number of runs that each deck took.
+    """
     directory = pathlib.Path(directory)
-    pending = list(decks.items())
+    pending = [(name, [text] if isinstance(text, str) else list(text)) for name, text in decks.items()]
+    counts = {name: 0 for name in decks}
     running = []
     logs = {}
     try:
         while pending or running:
             while pending and len(running) < parallel:
-                name, text = pending.pop(0)
-                (directory / f"{name}.sp").write_text(text)
+                name, attempts = pending.pop(0)
+                (directory / f"{name}.sp").write_text(attempts.pop(0))
                 with open(directory / f"{name}.log", "w") as log:
                     process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=directory, stdout=log,
                                                stderr=subprocess.STDOUT)
-                running.append((name, process))
-            name, process = running.pop(0)
+                counts[name] += 1
+                running.append((name, process, attempts))
+            name, process, attempts = running.pop(0)
             process.wait()
-            logs[name] = (directory / f"{name}.log").read_text()
-            check_log(name, logs[name], process.returncode)
+            text = (directory / f"{name}.log").read_text()
+            stall = [line.strip() for line in text.splitlines() if STALL in line]
+            if stall and attempts:
+                (directory / f"{name}.log").rename(directory / f"{name}.{counts[name]}.log")
+                pending.insert(0, (name, attempts))
+                continue
+            if stall and counts[name] > 1:
+                raise BenchError(f"{name} stalled in each of its {counts[name]} runs: {stall[0]}")
+            logs[name] = text
+            check_log(name, text, process.returncode)
     finally:
-        for _, process in running:
+        for _, process, _ in running:
             process.kill()
             process.wait()
+    if runs is not None:
+        runs.update(counts)
     return logs
 
 

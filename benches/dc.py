@@ -9,12 +9,17 @@ from kaskade import spicerun  # noqa: E402
 
 SIDES = {"plus": 0.4, "minus": -0.4}
 CODE = 8
+
+# ngspice now and then stalls on a clock edge of the whole modulator ("timestep too small"). A side that stalls
+# runs again with another maximum step, which moves the time points and not the mean of the bits.
+MAX_STEPS = ("20n", "17n", "14n")
 NAMES = ("mean_fs", "mean_error_fs", "swing_margin_mv", "points_per_clock")
 
 
-def side_deck(settings, vin_fs):
+def side_deck(settings, vin_fs, max_step):
     body = (spicerun.ROOT / "benches" / "lib" / "dc_side.spice").read_text()
-    return spicerun.deck(f"kaskade-sdm dc at {vin_fs:+.1f} FS", settings, f".param vin_fs={vin_fs} code={CODE}\n{body}")
+    return spicerun.deck(f"kaskade-sdm dc at {vin_fs:+.1f} FS", settings,
+                         f".param vin_fs={vin_fs} code={CODE} max_step={max_step}\n{body}")
 
 
 def combine(results):
@@ -27,12 +32,14 @@ def combine(results):
 
 def main():
     settings = spicerun.environment()
-    decks = {f"dc_{name}": side_deck(settings, vin_fs) for name, vin_fs in SIDES.items()}
-    logs = spicerun.run_decks(settings["SIGNOFF_DIR"], decks)
+    decks = {f"dc_{name}": [side_deck(settings, vin_fs, step) for step in MAX_STEPS] for name, vin_fs in SIDES.items()}
+    runs = {}
+    logs = spicerun.run_decks(settings["SIGNOFF_DIR"], decks, runs=runs)
     results = {name: spicerun.figures(logs[f"dc_{name}"], NAMES) for name in SIDES}
     for name, result in results.items():
         print(f"mean_fs_{name} = {result['mean_fs']:.5f}")
         print(f"points_per_clock_{name} = {result['points_per_clock']:.1f}")
+        print(f"runs_{name} = {runs[f'dc_{name}']}")
     for name, value in combine(results).items():
         print(f"{name} = {value:.5g}")
 

@@ -40,4 +40,15 @@ cwvds2 vds2 VSS 10f
 cwocm vocm VSS 15f
 cwbn1 vbn1 VSS 5f
 cwbn2 vbn2 VSS 5f
+* logic nets from the entry buffers across the macro, each to two or three blocks
+cwrst1 rst1_a VSS 10f
+cwrst2 rst2_a VSS 5f
+cwtrim trim_a VSS 10f
+cwtrst trst_a VSS 5f
+cwdir dir_a VSS 5f
+cwbyp byp_a VSS 10f
+cwtc0 tc0_a VSS 5f
+cwtc1 tc1_a VSS 5f
+cwtc2 tc2_a VSS 5f
+cwtc3 tc3_a VSS 5f
 .ends kaskade_afe

@@ -111,4 +111,20 @@ cwsl sl VSS 1f
 cwrl rl VSS 1f
 cwql ql VSS 2f
 cwqbl qbl VSS 2f
+* every other logic node carries its short local wire as well: left bare, a node with no more than
+* its junctions let ngspice stop with 'timestep too small' on a clock edge at slow_cold
+cwclkb clkb VSS 2f
+cwla la VSS 1f
+cwrun run VSS 2f
+cwlf lf VSS 1f
+cwmg mg VSS 1f
+cwte te VSS 3f
+cwteb teb VSS 3f
+cwtail tail VSS 1f
+cws s VSS 1f
+cwr r VSS 1f
+cwmq mq VSS 1f
+cwmb mb VSS 1f
+cwq Q VSS 2f
+cwqb QB VSS 2f
 .ends sdm_comp

@@ -22,6 +22,10 @@ cwgp gp VSS 2f
 cwgn gn VSS 2f
 cwgt gt VSS 2f
 cwgb gb VSS 2f
+cwtb trim_b VSS 1f
+cwbb byp_b VSS 1f
+cwnp norp_m VSS 1f
+cwnn norn_m VSS 1f
 
 * tail bias low-pass
 * Thin-oxide gate leakage (about 3 pA/um2 at 27 C, 20 pA/um2 at 85 C) keeps the corner far above the

@@ -136,5 +136,16 @@ The trim bench (schematic, signoff sim) finds that int1, while held on the VTH a
 the procedure reads tau1 2.4 to 3.3 % short and every trimmed tau1 comes out long, up to +5.2 % at fast_hot and
 1.32 V. Lower tap and switch resistance, or a procedure that allows for the known hold level, is the next step.
 The temperature residual with the code found at 27 C is 17 to 24 %, because g1 falls about as T^-2 while the PTAT
-V_DS cancels only T^-1. At slow_cold and 1.32 V one ramp stops with "timestep too small" on a clock edge, as the
-slow_cold DC runs do. Open.
+V_DS cancels only T^-1. Open.
+
+Simulator stops on clock edges of the whole modulator
+------------------------------------------------------
+
+Both slow_cold DC runs stopped with "timestep too small" on a rising clock edge (158 us and 193 us), and the trim
+ramps did so about once in 100 to 300 clocks at every corner. A comparator with two kit buffers reproduces it in
+seconds. The stop is a Newton failure at every step size from the first step after the edge, and it moved or
+went away with the node capacitances and the maximum step, not with gmin, tolerances, trtol, the solver or the
+integration method. Many logic nodes of sdm_comp, the DAC switch drivers and the macro's logic nets had no wire
+load of their own. With estimated wire loads on all of them (1 to 3 fF inside the blocks, 5 to 10 fF on the nets
+that cross the macro) the slow_cold DC run went through (signoff sim, schematic). The stops are rarer, not gone,
+so the DC and trim benches run a stalled deck again with another maximum step and print how many runs it took.

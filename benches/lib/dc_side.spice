@@ -2,6 +2,7 @@
 .include $ROOT/benches/lib/modulator.spice
 .csparam vsup={vdd}
 .csparam side={vin_fs}
+.csparam max_step={max_step}
 
 * input from VCMO, reset released after two clocks, normal mode
 vvin vind 0 {vin_fs*vref}
@@ -13,7 +14,7 @@ vtdir tdir 0 0
 
 .control
 let tclk = 781.25e-9
-tran 781.25n 320u 0 20n
+tran 781.25n 320u 0 $&max_step
 rusage totcputime
 let points_per_clock = length(time)*tclk/320e-6
 echo "points_per_clock = $&points_per_clock"

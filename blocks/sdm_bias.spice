@@ -201,8 +201,8 @@ cwr_top r_top VSS 20f
 * VREF ladder, 20 uA, units of 1.25 kohm
 xrlad_r_top_0 r_top r_top_1 VSS rppd w=1u l=4.8u
 xrlad_r_top_1 r_top_1 r_top_2 VSS rppd w=1u l=4.8u
-xrlad_r_top_2 r_top_2 VTH VSS rppd w=1u l=4.8u
-xrlad_vth_0 VTH vth_1 VSS rppd w=1u l=4.8u
+xrlad_r_top_2 r_top_2 vth_tap VSS rppd w=1u l=4.8u
+xrlad_vth_0 vth_tap vth_1 VSS rppd w=1u l=4.8u
 xrlad_vth_1 vth_1 r065 VSS rppd w=1u l=4.8u
 xrlad_r065_0 r065 r065_1 VSS rppd w=1u l=4.8u
 xrlad_r065_1 r065_1 r065_2 VSS rppd w=1u l=4.8u
@@ -230,6 +230,29 @@ xrlad_vtl_12 vtl_12 vtl_13 VSS rppd w=1u l=4.8u
 xrlad_vtl_13 vtl_13 vtl_14 VSS rppd w=1u l=4.8u
 xrlad_vtl_14 vtl_14 vtl_15 VSS rppd w=1u l=4.8u
 xrlad_vtl_15 vtl_15 VSS VSS rppd w=1u l=4.8u
+
+* VTH series units
+* While int1 is held, each output sources the same common-mode current into its tap. On VTL, below the
+* regulated node, it lifts VTL and lowers VTH by 9.6 units times the current together, so the held level
+* fell 7 to 9 mV short. The output on VTH passes the same 9.6 units here (8 + 2 || 8), which cancels it.
+xrvth_s0 vth_tap vth_s1 VSS rppd w=1u l=4.8u
+xrvth_s1 vth_s1 vth_s2 VSS rppd w=1u l=4.8u
+xrvth_s2 vth_s2 vth_s3 VSS rppd w=1u l=4.8u
+xrvth_s3 vth_s3 vth_s4 VSS rppd w=1u l=4.8u
+xrvth_s4 vth_s4 vth_s5 VSS rppd w=1u l=4.8u
+xrvth_s5 vth_s5 vth_s6 VSS rppd w=1u l=4.8u
+xrvth_s6 vth_s6 vth_s7 VSS rppd w=1u l=4.8u
+xrvth_s7 vth_s7 vth_s8 VSS rppd w=1u l=4.8u
+xrvth_a0 vth_s8 vth_a1 VSS rppd w=1u l=4.8u
+xrvth_a1 vth_a1 VTH VSS rppd w=1u l=4.8u
+xrvth_b0 vth_s8 vth_b1 VSS rppd w=1u l=4.8u
+xrvth_b1 vth_b1 vth_b2 VSS rppd w=1u l=4.8u
+xrvth_b2 vth_b2 vth_b3 VSS rppd w=1u l=4.8u
+xrvth_b3 vth_b3 vth_b4 VSS rppd w=1u l=4.8u
+xrvth_b4 vth_b4 vth_b5 VSS rppd w=1u l=4.8u
+xrvth_b5 vth_b5 vth_b6 VSS rppd w=1u l=4.8u
+xrvth_b6 vth_b6 vth_b7 VSS rppd w=1u l=4.8u
+xrvth_b7 vth_b7 VTH VSS rppd w=1u l=4.8u
 
 * VCMO buffer
 * The load swings from open to 100 kohm at either rail with 0 to 1 nF. The bleed sinks the current of

@@ -131,10 +131,16 @@ circuit sees.
 Trim start level and temperature residual
 -----------------------------------------
 
-The trim bench (schematic, signoff sim) finds that int1, while held on the VTH and VTL taps, starts at 291 to
-294 mV instead of 300 mV, with the same sign in both directions. Averaging the two ramps does not cancel it, so
-the procedure reads tau1 2.4 to 3.3 % short and every trimmed tau1 comes out long, up to +5.2 % at fast_hot and
-1.32 V. Lower tap and switch resistance, or a procedure that allows for the known hold level, is the next step.
+The trim bench (schematic, signoff sim) found int1 held at 291 to 294 mV instead of 300 mV, with the same sign in
+both directions, so the procedure read tau1 2.4 to 3.3 % short and every trimmed tau1 came out long, up to +5.2 %
+at fast_hot and 1.32 V. While int1 is held, its CMFB cannot move the output common mode, and each output sources
+0.5 to 0.8 uA into its tap. On VTH, above the node that A_REF regulates, A_REF takes it up. On VTL it lifts VTL
+and lowers VTH, 9.6 ladder units times the current in all (8.8 mV at tt). The level was not lost at release. The
+VTH port now passes 9.6 units of the ladder's own rppd (8 in series, then 2 beside 8), which makes the two sides
+equal for any common-mode current. The held level is 298.9 to 300.3 mV, and the ramp reads tau1 within 0.9 % at
+tt 1.2 V, ff 1.32 V and ss 1.08 V (signoff sim, schematic). The rest is the input's Gm current through the hold
+path.
+
 The temperature residual with the code found at 27 C is 17 to 24 %, because g1 falls about as T^-2 while the PTAT
 V_DS cancels only T^-1. Open.
 

@@ -20,8 +20,17 @@ xm1p DP VINP VSS VSS sg13_lv_nmos w=1u l=12u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xm1n DN VINN VSS VSS sg13_lv_nmos w=1u l=12u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * drain cascodes, the P device draws from OUTN
-xmcp OUTN GP DP VSS sg13_lv_nmos w=16u l=12u ad=5.44p as=5.44p pd=32.68u ps=32.68u
-xmcn OUTP GN DN VSS sg13_lv_nmos w=16u l=12u ad=5.44p as=5.44p pd=32.68u ps=32.68u
+* W/L of 1/6 lifts GN to about 0.53 V, above the folded amplifier's NMOS cascode. A longer gate tunnels more
+* into OUT and GN at fast_hot than it gains in output resistance.
+xmcp OUTN GP DP VSS sg13_lv_nmos w=4u l=24u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmcn OUTP GN DN VSS sg13_lv_nmos w=4u l=24u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+* regulation amplifiers, folded cascode
+* A PMOS pair over an NMOS mirror left GN near 0.3 V at fast_hot, with the mirror cascode in triode and a gain of
+* about 35. Folded, the pair works into NMOS sinks and GN hangs between two cascodes, for a gain above 1000.
+* sink bias, one unit
+xmsb BS BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmsbd BS BS VSS VSS sg13_lv_nmos w=4u l=24u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * regulation amplifier, P side
 * tail of four 0.5 uA units
@@ -29,15 +38,23 @@ xmtp1 TP BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmtp2 TP BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmtp3 TP BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmtp4 TP BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-* input pair 72 um2 each for offset and flicker, wide for weak inversion so the mirror's noise counts less
-xmap1 XP VDS TP TP sg13_lv_pmos w=24u l=3u ad=8.16p as=8.16p pd=48.68u ps=48.68u
-xmap2 GP DP TP TP sg13_lv_pmos w=24u l=3u ad=8.16p as=8.16p pd=48.68u ps=48.68u
-* cascoded mirror, the gain of the amplifier sets the drain's share of the output resistance
-* 24 um long, since its flicker is referred to the input by the pair's gm
-xmmp1 KP1 XP VSS VSS sg13_lv_nmos w=8u l=24u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xmmp2 KP2 XP VSS VSS sg13_lv_nmos w=8u l=24u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xmkp1 XP BK KP1 VSS sg13_lv_nmos w=8u l=4u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xmkp2 GP BK KP2 VSS sg13_lv_nmos w=8u l=4u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+* input pair 72 um2 each for offset and flicker, wide for weak inversion so the sinks' noise counts less
+xmap1 FP1 VDS TP TP sg13_lv_pmos w=24u l=3u ad=8.16p as=8.16p pd=48.68u ps=48.68u
+xmap2 FP2 DP TP TP sg13_lv_pmos w=24u l=3u ad=8.16p as=8.16p pd=48.68u ps=48.68u
+* sinks of three units, 0.5 uA left for each output branch
+xmfp1a FP1 BS VSS VSS sg13_lv_nmos w=4u l=24u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmfp1b FP1 BS VSS VSS sg13_lv_nmos w=4u l=24u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmfp1c FP1 BS VSS VSS sg13_lv_nmos w=4u l=24u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmfp2a FP2 BS VSS VSS sg13_lv_nmos w=4u l=24u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmfp2b FP2 BS VSS VSS sg13_lv_nmos w=4u l=24u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmfp2c FP2 BS VSS VSS sg13_lv_nmos w=4u l=24u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmkp1 XP BK FP1 VSS sg13_lv_nmos w=8u l=4u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmkp2 GP BK FP2 VSS sg13_lv_nmos w=8u l=4u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+* cascoded PMOS mirror
+xmqp1 XP CP HP1 VDD sg13_lv_pmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
+xmqp2 GP CP HP2 VDD sg13_lv_pmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
+xmmp1 HP1 XP VDD VDD sg13_lv_pmos w=4u l=12u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmmp2 HP2 XP VDD VDD sg13_lv_pmos w=4u l=12u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 * dominant pole of the regulation loop
 xcgp GP VSS cap_cmim w=7u l=7u
 
@@ -46,12 +63,20 @@ xmtn1 TN BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmtn2 TN BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmtn3 TN BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmtn4 TN BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xman1 XN VDS TN TN sg13_lv_pmos w=24u l=3u ad=8.16p as=8.16p pd=48.68u ps=48.68u
-xman2 GN DN TN TN sg13_lv_pmos w=24u l=3u ad=8.16p as=8.16p pd=48.68u ps=48.68u
-xmmn1 KN1 XN VSS VSS sg13_lv_nmos w=8u l=24u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xmmn2 KN2 XN VSS VSS sg13_lv_nmos w=8u l=24u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xmkn1 XN BK KN1 VSS sg13_lv_nmos w=8u l=4u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xmkn2 GN BK KN2 VSS sg13_lv_nmos w=8u l=4u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xman1 FN1 VDS TN TN sg13_lv_pmos w=24u l=3u ad=8.16p as=8.16p pd=48.68u ps=48.68u
+xman2 FN2 DN TN TN sg13_lv_pmos w=24u l=3u ad=8.16p as=8.16p pd=48.68u ps=48.68u
+xmfn1a FN1 BS VSS VSS sg13_lv_nmos w=4u l=24u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmfn1b FN1 BS VSS VSS sg13_lv_nmos w=4u l=24u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmfn1c FN1 BS VSS VSS sg13_lv_nmos w=4u l=24u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmfn2a FN2 BS VSS VSS sg13_lv_nmos w=4u l=24u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmfn2b FN2 BS VSS VSS sg13_lv_nmos w=4u l=24u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmfn2c FN2 BS VSS VSS sg13_lv_nmos w=4u l=24u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmkn1 XN BK FN1 VSS sg13_lv_nmos w=8u l=4u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmkn2 GN BK FN2 VSS sg13_lv_nmos w=8u l=4u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmqn1 XN CP HN1 VDD sg13_lv_pmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
+xmqn2 GN CP HN2 VDD sg13_lv_pmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
+xmmn1 HN1 XN VDD VDD sg13_lv_pmos w=4u l=12u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmmn2 HN2 XN VDD VDD sg13_lv_pmos w=4u l=12u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xcgn GN VSS cap_cmim w=7u l=7u
 
 * cascoded PMOS loads, gates driven by the CMFB
@@ -66,19 +91,20 @@ xmkn OUTN CP LN VDD sg13_lv_pmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
 * replica of the reference branch sets its drains near 40 mV
 xmrb VBC BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmbc VBC VBC CB VSS sg13_lv_nmos w=16u l=4u ad=5.44p as=5.44p pd=32.68u ps=32.68u
-xmq1 CB VOCM VSS VSS sg13_lv_nmos w=0.3u l=6u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmq2 CB VOCM VSS VSS sg13_lv_nmos w=0.3u l=6u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmq1 CB VOCM VSS VSS sg13_lv_nmos w=0.2u l=4u ad=0.068p as=0.068p pd=1.08u ps=1.08u
+xmq2 CB VOCM VSS VSS sg13_lv_nmos w=0.2u l=4u ad=0.068p as=0.068p pd=1.08u ps=1.08u
 
 * CMFB sense branch
-* Small gates, since their tunnelling current loads the outputs at fast_hot.
-xmsp CS OUTP VSS VSS sg13_lv_nmos w=0.3u l=6u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmsn CS OUTN VSS VSS sg13_lv_nmos w=0.3u l=6u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* Small gates, since their tunnelling current loads the outputs at fast_hot. The W/L of 1/20 holds the drains
+* near 60 mV, in triode at slow_cold.
+xmsp CS OUTP VSS VSS sg13_lv_nmos w=0.2u l=4u ad=0.068p as=0.068p pd=1.08u ps=1.08u
+xmsn CS OUTN VSS VSS sg13_lv_nmos w=0.2u l=4u ad=0.068p as=0.068p pd=1.08u ps=1.08u
 xmcs YS VBC CS VSS sg13_lv_nmos w=16u l=4u ad=5.44p as=5.44p pd=32.68u ps=32.68u
 xmps YS YS VDD VDD sg13_lv_pmos w=8u l=6u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 
 * CMFB reference branch
-xmrp CR VOCM VSS VSS sg13_lv_nmos w=0.3u l=6u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmrn CR VOCM VSS VSS sg13_lv_nmos w=0.3u l=6u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmrp CR VOCM VSS VSS sg13_lv_nmos w=0.2u l=4u ad=0.068p as=0.068p pd=1.08u ps=1.08u
+xmrn CR VOCM VSS VSS sg13_lv_nmos w=0.2u l=4u ad=0.068p as=0.068p pd=1.08u ps=1.08u
 xmcr Z VBC CR VSS sg13_lv_nmos w=16u l=4u ad=5.44p as=5.44p pd=32.68u ps=32.68u
 xmpr Z YS VDD VDD sg13_lv_pmos w=8u l=6u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 
@@ -132,6 +158,8 @@ cwdp DP VSS 3f
 cwdn DN VSS 3f
 cwgp GP VSS 3f
 cwgn GN VSS 3f
+cwfp FP2 VSS 3f
+cwfn FN2 VSS 3f
 cwz Z VSS 5f
 cwys YS VSS 2f
 cwcs CS VSS 2f

@@ -74,12 +74,20 @@ to 36 degrees at fast_hot, so the CMFB Miller capacitors were doubled and C1 tri
 First integrator's DC gain at fast_hot
 --------------------------------------
 
-int1 reaches 65 dB at tt but 54 to 56 dB at fast_hot, below the 60 dB that the trim needs. At fast_hot about
-4 nS of the 6.7 nS per output comes through the drain cascodes, whose regulation amplifier reaches a gain of only
-about 35 there: its output GN sits at 0.30 V, which leaves the mirror cascode in triode and the PMOS input pair
-with 145 mV. The gate tunnelling of int2's inputs (1.1 nS) and of the CMFB sense devices (0.9 nS) is most of the
-rest. Resizing the amplifier reached 56 dB at best. A folded-cascode regulation amplifier, so that GN no longer
-shares the stack, together with smaller CMFB sense devices, is the next step. Open.
+int1 reached 65 dB at tt but 54 to 56 dB at fast_hot, below the 60 dB that the trim needs. At fast_hot about
+4 nS of the 6.7 nS per output came through the drain cascodes, whose regulation amplifier (a PMOS pair over a
+cascoded NMOS mirror) reached a gain of only about 35 there: its output GN sat at 0.30 V, which left the mirror
+cascode in triode and the PMOS input pair with 145 mV. Resizing that amplifier reached 56 dB at best.
+
+Each drain cascode is now driven by a folded-cascode amplifier. Its PMOS pair works into NMOS sinks, and GN sits
+between an NMOS and a PMOS cascode, for a gain of 1300 to 2200. The drain cascodes went to 4/24 um, which lifts GN
+to about 0.53 V, clear of the NMOS cascode; at 4/48 um their gate tunnelling cost more at fast_hot than the output
+resistance gained. The CMFB sense, reference and replica devices went from 0.3/6 to 0.2/4 um at the same W/L
+(0.15 um wide ones saturated at slow_cold or left the stability bench without an operating point). int1 now
+reaches 73.7 dB at tt, 74.5 dB at slow_cold and 63.5 dB at fast_hot (int1_gain, signoff sim, schematic), for
+3.2 uW more. g1 rose 1.7 % at fast_hot, because the old amplifier's gain and its 0.9 mV drain error had lowered
+it; the trim takes that up. The gate tunnelling of int2's inputs (about 1.1 nS per output at fast_hot) is now
+the largest load on int1's outputs.
 
 Replica full scale at slow_cold
 -------------------------------

@@ -25,8 +25,8 @@ STOP_AFTER_CLOCKS = 20
 
 # ngspice now and then stalls at a clock edge of this circuit ("timestep too small"), once in 100 to 300 clocks
 # and whatever the tolerances. A ramp that stalls runs again with another maximum step and clock edge, which
-# move the time points but not the count.
-ATTEMPTS = (("20n", "1n"), ("17n", "1.3n"), ("14n", "0.8n"), ("11n", "1.6n"))
+# move the time points but not the count. One slow_cold ramp at 1.32 V took three runs.
+ATTEMPTS = (("20n", "1n"), ("17n", "1.3n"), ("14n", "0.8n"), ("11n", "1.6n"), ("19n", "1.1n"), ("16n", "0.9n"))
 
 # The operating point of the small-signal deck failed once in 24 (tt, 1.08 V, -40 C, but not at -39 C) and
 # converged when ngspice went straight to gmin stepping. The second attempt does that.

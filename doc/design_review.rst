@@ -55,7 +55,8 @@ whether the covering test or run exists in the project now.
      - The Gm current through a 40 kohm tap shifts the trim start by 1.7 %, and an offset leaves a product term
        after averaging.
      - medium
-     - 20 uA reference ladder (taps of 10 kohm or less), taps symmetric around V_OCM.
+     - 20 uA reference ladder (taps of 10 kohm or less), taps symmetric around V_OCM; VTH passes 9.6 ladder
+       units, so the common-mode current of the held outputs moves both taps alike.
      - ``trim`` row; the trim procedure over mismatch samples as a make target.
      - row yes, sweep no
    * - R7

@@ -253,6 +253,24 @@ xrvth_b4 vth_b4 vth_b5 VSS rppd w=1u l=4.8u
 xrvth_b5 vth_b5 vth_b6 VSS rppd w=1u l=4.8u
 xrvth_b6 vth_b6 vth_b7 VSS rppd w=1u l=4.8u
 xrvth_b7 vth_b7 VTH VSS rppd w=1u l=4.8u
+* straps between the units; left bare, these nodes carry no current in normal mode and stopped ngspice
+* with 'timestep too small' in the running modulator
+cwvth_s1 vth_s1 VSS 1f
+cwvth_s2 vth_s2 VSS 1f
+cwvth_s3 vth_s3 VSS 1f
+cwvth_s4 vth_s4 VSS 1f
+cwvth_s5 vth_s5 VSS 1f
+cwvth_s6 vth_s6 VSS 1f
+cwvth_s7 vth_s7 VSS 1f
+cwvth_s8 vth_s8 VSS 1f
+cwvth_a1 vth_a1 VSS 1f
+cwvth_b1 vth_b1 VSS 1f
+cwvth_b2 vth_b2 VSS 1f
+cwvth_b3 vth_b3 VSS 1f
+cwvth_b4 vth_b4 VSS 1f
+cwvth_b5 vth_b5 VSS 1f
+cwvth_b6 vth_b6 VSS 1f
+cwvth_b7 vth_b7 VSS 1f
 
 * VCMO buffer
 * The load swings from open to 100 kohm at either rail with 0 to 1 nF. The bleed sinks the current of

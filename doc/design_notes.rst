@@ -162,4 +162,7 @@ went away with the node capacitances and the maximum step, not with gmin, tolera
 integration method. Many logic nodes of sdm_comp, the DAC switch drivers and the macro's logic nets had no wire
 load of their own. With estimated wire loads on all of them (1 to 3 fF inside the blocks, 5 to 10 fF on the nets
 that cross the macro) the slow_cold DC run went through (signoff sim, schematic). The stops are rarer, not gone,
-so the DC and trim benches run a stalled deck again with another maximum step and print how many runs it took.
+so the DC, trim and power benches run a stalled deck again with another maximum step and print how many runs
+it took. Later the power run stopped in each of three attempts, each time naming a node of the new VTH series
+units, which carry no current in normal mode and had no wire load. With 1 fF on each of them it ran at 14 and
+20 ns maximum steps (schematic, tt).

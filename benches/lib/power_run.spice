@@ -1,7 +1,8 @@
-kaskade-sdm power: analog supply power of the whole modulator running at zero input
+* the whole modulator running at zero input, max_step set by the caller
 .param vin_fs=0 code=8
 .include $ROOT/benches/lib/modulator.spice
 .csparam vsup={vdd}
+.csparam max_step={max_step}
 
 * zero input, reset released after two clocks, normal mode
 vvin vind 0 {vin_fs*vref}
@@ -13,7 +14,7 @@ vtdir tdir 0 0
 
 .control
 let tclk = 781.25e-9
-tran 781.25n 145u 0 20n
+tran 781.25n 145u 0 $&max_step
 
 * 32 clocks of the running loop, 16 clocks after the hold ends
 let half = vsup/2

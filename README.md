@@ -29,32 +29,54 @@ every Gm and the replica together to trim the loop time constant in production.
 | VCMO | buffered 0.65 V input common mode | 100 kohm or more to either rail, 0 to 1 nF |
 | CLK | 1.28 MHz clock | digital levels |
 
+## Production trim
+
+The trim sets the first integrator's time constant tau1 (7.8125 us by design) at 27 C. The tester sets TRIM and
+TDIR during reset, with code 8 on TC[3:0], and drives +VREF/16 (TDIR low) or -VREF/16 (TDIR high) at the input.
+kaskade_ctrl then holds int1 at 0.6 VREF (0.3 V) differential from the reference ladder and releases it, and
+DOUT changes when int1 crosses zero. The tester counts the clocks from the release to the first DOUT change, in
+both directions. With t = (count - 0.5) T_clk for each ramp,
+
+    tau1 = 1 / (9.6 * (1/t_up + 1/t_down) / 2)
+
+and averaging the two rates cancels the comparator offset and the Gm offset to first order. The code whose V_DS
+scale (0.72 x 1.0391^code) brings tau1 closest to design is then written to TC[3:0]. The procedure is in
+`model/kaskade/trim.py`, and the trim bench runs it on the whole macro; the counts are 80 to 120 clocks.
+
 ## Results
 
-The figures below come from one `signoff run signoff/kaskade.toml` on the schematics (no block is drawn yet),
-at the three corners of the specification: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C) and fast_hot (ff,
-1.32 V, 85 C). Rows that are not met, and parts not built yet, stand in `signoff/pending`.
+The figures below come from one `.ci/run` on a clean clone of commit a3c0418 with an empty HOME (1993 s of wall
+time), whose `signoff run signoff/kaskade.toml` ended SIGNOFF OPEN. They are simulated on the schematics (no block
+is drawn yet), at the three corners of the specification: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C) and
+fast_hot (ff, 1.32 V, 85 C). Rows that are not met, and parts not built yet, stand in `signoff/pending`.
 
 | Row | Limit | tt | slow_cold | fast_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| DC test error at +-0.4 FS (dc_tt, dc_all) | 0.02 FS | 0.0016 | no value, see below | 0.0094 | schematic | met at tt and fast_hot |
-| DC test swing margin (dc_swing) | 0 mV | 214 | no value | 196 | schematic | met at tt and fast_hot |
-| Analog power (power) | 250 uW | 112 | | | schematic | met |
-| Core offset, worst of 40 samples (offset) | 15 mV | | 8.4 | | schematic | met on the schematic |
+| DC test error at +-0.4 FS (dc_tt, dc_all) | 0.02 FS | 0.0094 | 0.0016 | 0.0016 | schematic | met |
+| DC test swing margin (dc_swing) | 0 mV | 213 | 231 | 196 | schematic | met |
+| tau1 after the 27 C trim, at 1.08 V / 1.32 V (trim) | +-4 % | 0.7 / -1.5 | -0.4 / 0.7 | 2.3 / 0.4 | schematic | met on the schematic |
+| tau1 residual at -40 C and 85 C after the trim (trim_temperature) | reported | -18.3 / -20.2 | -19.1 / 20.3 | -16.6 / -18.2 | schematic | stretch, reported |
+| Analog power (power) | 250 uW | 115 | | | schematic | met |
+| Core offset, worst of 40 samples (offset) | 15 mV | | 6.5 | | schematic | met on the schematic |
 | Comparator offset sigma, 30 samples (comparator_offset) | 10 mV | 2.9 | 2.5 | 3.2 | schematic | met |
 | Phase margin, every loop (stability) | 45 deg | 63.0 | 62.9 | 60.1 | schematic | met |
 | Start-up settling (startup) | 100 us | 25.7 | 37.5 | 14.7 | schematic | met |
-| Input noise, 100 Hz to 10 kHz (noise) | 60 uV | 121 | 170 | 96 | schematic, .noise estimate | unmet |
-| int1 DC gain (own row, R4) | 60 dB | 65.3 | 67.6 | 54.0 | schematic | unmet at fast_hot |
+| Input noise, 100 Hz to 10 kHz (noise) | 60 uV | 122 | 170 | 97 | schematic, .noise estimate | unmet |
+| int1 DC gain (own row, R4) | 60 dB | 73.7 | 74.5 | 63.5 | schematic | met |
 | Replica full scale I_DAC1 / (g1 VREF) (own row, R11) | 0.985 .. 1.015 | 1.002 | 0.988 | 1.000 | schematic | met |
-| int1 HD3 at -6 dBFS (own row, R9) | -70 dBc | -52.5 | -48.1 | -55.0 | schematic | unmet |
+| int1 HD3 at -6 dBFS (own row, R9) | -70 dBc | -52.5 | -48.0 | -55.8 | schematic | unmet |
 | int2 linear range (own row, R1) | 320 mV | 497 | 428 | 495 | schematic | met |
 | Gate-leakage shift (own row, R15) | 0.05 % | 0.005 | 0.002 | 0.030 | schematic | met |
 
-At slow_cold both DC runs stopped with "timestep too small" on a clock edge, so dc_all and dc_swing have no value
-there yet. The trim and model rows have no bench in sign-off yet, and the decimator, the OpenROAD flow, the drawn
-core and the planted faults are not built. A whole-modulator DC run takes about 270 time points per clock and
-about 25 minutes per corner for the two inputs side by side.
+The trim row is judged on the schematic because the core is not drawn yet, and the specification holds it to the
+extracted core. The model rows, the decimator, the OpenROAD flow, the drawn core and the planted faults are not
+built. A whole-modulator DC run takes about 270 time points per clock, about 22 CPU-minutes per input at tt, and
+about 33 minutes of wall time per corner for the two inputs side by side while CI runs everything else. A trim run
+takes 9 to 22 CPU-minutes per supply, the longer ones being those that ran a stalled ramp again. ngspice still
+stops now and then with "timestep too small" on a clock edge of the whole modulator, so the dc, trim and power
+benches run a stalled deck again with another maximum step and print how many runs it took (runs_plus, runs_minus,
+ramp_runs, runs). In the run above the two slow_cold trim points took three and four ramp runs for their two
+ramps, the other trim points two, and every dc and power deck ran once.
 
 ## Set-up
 

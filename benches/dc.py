@@ -9,10 +9,6 @@ from kaskade import spicerun  # noqa: E402
 
 SIDES = {"plus": 0.4, "minus": -0.4}
 CODE = 8
-
-# ngspice now and then stalls on a clock edge of the whole modulator ("timestep too small"). A side that stalls
-# runs again with another maximum step, which moves the time points and not the mean of the bits.
-MAX_STEPS = ("20n", "17n", "14n")
 NAMES = ("mean_fs", "mean_error_fs", "swing_margin_mv", "points_per_clock")
 
 
@@ -32,7 +28,8 @@ def combine(results):
 
 def main():
     settings = spicerun.environment()
-    decks = {f"dc_{name}": [side_deck(settings, vin_fs, step) for step in MAX_STEPS] for name, vin_fs in SIDES.items()}
+    decks = {f"dc_{name}": [side_deck(settings, vin_fs, step) for step in spicerun.MAX_STEPS]
+             for name, vin_fs in SIDES.items()}
     runs = {}
     logs = spicerun.run_decks(settings["SIGNOFF_DIR"], decks, runs=runs)
     results = {name: spicerun.figures(logs[f"dc_{name}"], NAMES) for name in SIDES}

@@ -7,9 +7,6 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "model"))
 
 from kaskade import spicerun  # noqa: E402
 
-# A run that stalls on a clock edge ("timestep too small") runs again with another maximum step, as in the dc
-# bench.
-MAX_STEPS = ("20n", "17n", "14n")
 NAMES = ("analog_uw", "digital_uw")
 
 
@@ -22,7 +19,7 @@ def main():
     settings = spicerun.environment()
     runs = {}
     logs = spicerun.run_decks(settings["SIGNOFF_DIR"],
-                              {"power": [power_deck(settings, step) for step in MAX_STEPS]}, runs=runs)
+                              {"power": [power_deck(settings, step) for step in spicerun.MAX_STEPS]}, runs=runs)
     result = spicerun.figures(logs["power"], NAMES)
     print(f"runs = {runs['power']}")
     for name in NAMES:

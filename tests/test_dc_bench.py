@@ -83,8 +83,8 @@ def test_check_log_fails_when_the_logic_image_does_not_open():
 
 def test_each_attempt_of_a_side_has_its_own_maximum_step():
     settings = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
-    decks = [dc_bench.side_deck(settings, -0.4, step) for step in dc_bench.MAX_STEPS]
-    assert dc_bench.MAX_STEPS[0] == "20n"
-    for step, text in zip(dc_bench.MAX_STEPS, decks):
+    decks = [dc_bench.side_deck(settings, -0.4, step) for step in spicerun.MAX_STEPS]
+    assert spicerun.MAX_STEPS[0] == "20n"
+    for step, text in zip(spicerun.MAX_STEPS, decks):
         assert f".param vin_fs=-0.4 code=8 max_step={step}\n" in text
         assert "tran 781.25n 320u 0 $&max_step" in text

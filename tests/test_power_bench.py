@@ -13,8 +13,8 @@ SETTINGS = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
 
 
 def test_each_attempt_has_its_own_maximum_step():
-    assert power_bench.MAX_STEPS[0] == "20n"
-    for step in power_bench.MAX_STEPS:
+    assert spicerun.MAX_STEPS[0] == "20n"
+    for step in spicerun.MAX_STEPS:
         text = power_bench.power_deck(SETTINGS, step)
         assert f".param max_step={step}\n" in text
         assert "tran 781.25n 145u 0 $&max_step" in text

@@ -49,6 +49,10 @@ def deck(title, settings, body):
 
 STALL = "Timestep too small"
 
+# ngspice now and then stalls on a clock edge of the whole modulator ("timestep too small"). A transient run of
+# it is given as one attempt for each of these maximum steps, which move the time points and not the figures.
+MAX_STEPS = ("20n", "17n", "14n")
+
 
 def check_log(name, text, returncode):
     # the log's first error names the fault better than the exit code, so it is read first

@@ -3,7 +3,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/kaskade.toml
 
-.PHONY: all rtl test dc signoff clean
+.PHONY: all rtl test dc trim-map signoff clean
 
 all: rtl
 
@@ -22,6 +22,10 @@ test: all
 # DC test at the typical corner
 dc: all
 	$(SIGNOFF) sim $(CONFIG) dc --corner tt
+
+# g1 of the int1 composite at every trim code at tt, written to the trim procedure's map
+trim-map:
+	KASKADE_TRIM_MAP=$(CURDIR)/model/kaskade/trim_map.csv $(SIGNOFF) sim $(CONFIG) trim_map --corner tt
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)

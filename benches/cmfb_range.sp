@@ -6,6 +6,9 @@ bvds vdsref 0 v = 0.12*(temper+273.15)/300.15*0.979
 rvds vdsref vds 10k
 bvds2 vds2ref 0 v = 0.06*(temper+273.15)/300.15*0.979
 rvds2 vds2ref vds2 10k
+* V_S as sdm_bias makes it, about 0.151 V at 27 C rising 0.1 mV/K, from a buffer
+bvs vsref 0 v = 0.151 + 1e-4*(temper - 27)
+rvs vsref vs 1k
 vocm ocmref 0 0.55
 rocm ocmref vocm 10k
 vth thref 0 0.70
@@ -23,7 +26,7 @@ rinp inpref vinp 1k
 rinn innref vinn 1k
 
 * int1 loaded by int2 and the DAC stand-in
-xdut vinp vinn outp outn vds vocm vth vtl rst1 trst dir ibn vdd 0 sdm_int1
+xdut vinp vinn outp outn vds vs vocm vth vtl rst1 trst dir ibn vdd 0 sdm_int1
 ibn vdd ibn 1u
 idap outp 0 1u
 idan outn 0 1u

@@ -10,7 +10,7 @@ rt3 t3_src t3 1k
 rt0 t0 0 1k
 rt1 t1 0 1k
 rt2 t2 0 1k
-xbias vref t0 t1 t2 t3 vds vds2 vocm vth vtl vcmo vbn1 vbn2 ib1 ib2 vdd 0 sdm_bias
+xbias vref t0 t1 t2 t3 vds vds2 vs vocm vth vtl vcmo vbn1 vbn2 ib1 ib2 vdd 0 sdm_bias
 xload1 ib1 ib1 0 0 sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xload2 ib2 ib2 0 0 sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 rcmo vcmo 0 100k

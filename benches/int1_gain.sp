@@ -8,6 +8,9 @@ bvds vdsref 0 v = 0.12*(temper+273.15)/300.15*0.979
 rvds vdsref vds 10k
 bvds2 vds2ref 0 v = 0.06*(temper+273.15)/300.15*0.979
 rvds2 vds2ref vds2 10k
+* V_S as sdm_bias makes it, about 0.151 V at 27 C rising 0.1 mV/K, from a buffer
+bvs vsref 0 v = 0.151 + 1e-4*(temper - 27)
+rvs vsref vs 1k
 vocm ocmref 0 0.55
 rocm ocmref vocm 10k
 vth thref 0 0.70
@@ -18,7 +21,9 @@ vlow low 0 0
 rrst low rst1 1k
 rtrst low trst 1k
 rdir low dir 1k
-rrst2 low rst2 1k
+* int2 in reset, as in trim mode, where the DC gain counts. Running, its outputs hang on int1's offset
+* times both gains, and ngspice found the operating point only by its transient fallback.
+rrst2 vdd rst2 1k
 
 * input at 0.65 V common mode
 vinp inpref 0 dc 0.65 ac 0.5
@@ -27,7 +32,7 @@ rinp inpref vinp 1k
 rinn innref vinn 1k
 
 * integrator under test, loaded by int2 and the DAC stand-in
-xa vinp vinn outp outn vds vocm vth vtl rst1 trst dir ibna vddi1 0 sdm_int1
+xa vinp vinn outp outn vds vs vocm vth vtl rst1 trst dir ibna vddi1 0 sdm_int1
 ibna vdd ibna 1u
 idap outp 0 1u
 idan outn 0 1u
@@ -39,13 +44,13 @@ co2p o2p 0 10f
 co2n o2n 0 10f
 
 * g1: outputs held at V_OCM, same input
-xg vinp vinn hp hn vds vocm vth vtl rst1 trst dir ibng vdd 0 sdm_int1
+xg vinp vinn hp hn vds vs vocm vth vtl rst1 trst dir ibng vdd 0 sdm_int1
 ibng vdd ibng 1u
 vhp hp 0 0.55
 vhn hn 0 0.55
 
 * C1 as loaded: differential test current into the outputs, inputs quiet
-xc cinp cinn cp cn vds vocm vth vtl rst1 trst dir ibnc vdd 0 sdm_int1
+xc cinp cinn cp cn vds vs vocm vth vtl rst1 trst dir ibnc vdd 0 sdm_int1
 ibnc vdd ibnc 1u
 vcinp cinp 0 0.65
 vcinn cinn 0 0.65

@@ -19,16 +19,16 @@ vlow low 0 0
 .include $ROOT/benches/lib/bias_loads.spice
 
 * system a, as built
-xa_bias vref t0 t1 t2 t3 xa_vds xa_vds2 xa_vocm xa_vth xa_vtl xa_vcmo xa_vbn1 xa_vbn2 xa_ib1 xa_ib2 vdd 0 sdm_bias
+xa_bias vref t0 t1 t2 t3 xa_vds xa_vds2 xa_vs xa_vocm xa_vth xa_vtl xa_vcmo xa_vbn1 xa_vbn2 xa_ib1 xa_ib2 vdd 0 sdm_bias
 rcmo_a xa_vcmo 0 100k
 ccmo_a xa_vcmo 0 1n
-xa_loads xa_vcmo xa_vds xa_vds2 xa_vocm xa_vocm xa_vth xa_vtl xa_vbn1 xa_vbn2 xa_ib1 xa_ib2 low low low vdd 0 bias_loads
+xa_loads xa_vcmo xa_vds xa_vds2 xa_vs xa_vocm xa_vocm xa_vth xa_vtl xa_vbn1 xa_vbn2 xa_ib1 xa_ib2 low low low vdd 0 bias_loads
 
 * system b, the reference
-xb_bias vref t0 t1 t2 t3 xb_vds xb_vds2 xb_vocm xb_vth xb_vtl xb_vcmo xb_vbn1 xb_vbn2 xb_ib1 xb_ib2 vdd 0 sdm_bias
+xb_bias vref t0 t1 t2 t3 xb_vds xb_vds2 xb_vs xb_vocm xb_vth xb_vtl xb_vcmo xb_vbn1 xb_vbn2 xb_ib1 xb_ib2 vdd 0 sdm_bias
 rcmo_b xb_vcmo 0 100k
 ccmo_b xb_vcmo 0 1n
-xb_loads xb_vcmo xb_vds xb_vds2 xb_vocm xb_vocm xb_vth xb_vtl xb_vbn1 xb_vbn2 xb_ib1 xb_ib2 low low low vdd 0 bias_loads
+xb_loads xb_vcmo xb_vds xb_vds2 xb_vs xb_vocm xb_vocm xb_vth xb_vtl xb_vbn1 xb_vbn2 xb_ib1 xb_ib2 low low low vdd 0 bias_loads
 
 .options klu
 
@@ -40,7 +40,10 @@ set pmos = ( xb_loads.x1.xmap1 xb_loads.x1.xman1 xb_bias.xloops.xmrega_ref xb_bi
 + xb_bias.xloops.xmaref_pass4 xb_bias.xloops.xmaref_pass5 xb_bias.xloops.xmaref_pass6 xb_bias.xloops.xmaref_pass7
 + xb_bias.xloops.xmaref_pass8 xb_bias.xloops.xmaref_pass9 xb_bias.xloops.xmaref_pass10 xb_bias.xloops.xmaref_pass11
 + xb_bias.xloops.xmaref_pass12 xb_bias.xloops.xmaref_pass13 xb_bias.xloops.xmaref_pass14 xb_bias.xloops.xmaref_pass15
-+ xb_bias.xloops.xmaref_pass16 xb_bias.xloops.xmaref_pass17 xb_bias.xloops.xmaref_pass18 xb_bias.xloops.xmaref_pass19 )
++ xb_bias.xloops.xmaref_pass16 xb_bias.xloops.xmaref_pass17 xb_bias.xloops.xmaref_pass18 xb_bias.xloops.xmaref_pass19
++ xb_loads.x1.xmvf xb_loads.x1.xmaap1 xb_loads.x1.xmaan1 xb_loads.x1.xmva xb_loads.x1.xmvb
++ xb_bias.xloops.xmvsd_fb xb_bias.xloops.xmvsd_pa xb_bias.xloops.xmvsd_pb xb_bias.xloops.xmregxa_ref
++ xb_bias.xloops.xmregxb_ref xb_bias.xloops.xmvs_ref xb_bias.xloops.xmvs_fb )
 set nmos = ( xb_loads.x1.xmq1 xb_loads.x1.xmq2 xb_loads.x1.xmrp xb_loads.x1.xmrn
 + xb_loads.x2.xmq1 xb_loads.x2.xmq2 xb_loads.x2.xmrp xb_loads.x2.xmrn
 + xb_bias.xloops.xmvcm_in xb_bias.xloops.xmrepa1 xb_bias.xloops.xmrepa2 xb_bias.xloops.xmrepb1 xb_bias.xloops.xmrepb2
@@ -48,7 +51,10 @@ set nmos = ( xb_loads.x1.xmq1 xb_loads.x1.xmq2 xb_loads.x1.xmrp xb_loads.x1.xmrn
 + xb_loads.x1.xmcp xb_loads.x1.xmcn xb_loads.x2.xmcp xb_loads.x2.xmcn
 + xb_loads.xdac1.xmtail0 xb_loads.xdac1.xmtail1 xb_loads.xdac1.xmtail2 xb_loads.xdac1.xmtail3
 + xb_loads.xdac1.xmcb_copy xb_loads.xdac1.xmlp_bypass
-+ xb_loads.xdac2.xmtail0 xb_loads.xdac2.xmcb_copy xb_loads.xdac2.xmlp_bypass )
++ xb_loads.xdac2.xmtail0 xb_loads.xdac2.xmcb_copy xb_loads.xdac2.xmlp_bypass
++ xb_loads.x1.xmcap xb_loads.x1.xmcan xb_bias.xloops.xmrepxa_cas xb_bias.xloops.xmrepxb_cas xb_bias.xloops.xmvs_sink
++ xb_bias.xloops.xmrepxa1a xb_bias.xloops.xmrepxa1b xb_bias.xloops.xmrepxa2a xb_bias.xloops.xmrepxa2b
++ xb_bias.xloops.xmrepxb1a xb_bias.xloops.xmrepxb1b xb_bias.xloops.xmrepxb2a xb_bias.xloops.xmrepxb2b )
 foreach device $pmos
   altermod {$device}:sg13g2_lv_pmos_psp swigate=0
 end
@@ -76,11 +82,16 @@ echo "switched_gate_current_pa = $&residue_pa"
 set names = ( vds vds2 vocm vcmo_in replica_b_gate dac1_filter dac2_filter
 + replica_a_out replica_a_drain replica_b_out replica_b_drain
 + int1_p_out int1_p_drain int1_n_out int1_n_drain int2_p_out int2_p_drain int2_n_out int2_n_drain
-+ aref_out ref_top vcmo_out vcmo )
++ aref_out ref_top vcmo_out vcmo
++ vs vs_tap vs_feedback vs_out replica_vsd replica_r2 replica_vsd_out replica_aux_a_out replica_aux_b_out
++ int1_vsd int1_r2 int1_vsd_out int1_aux_p_out int1_aux_n_out )
 set nodes = ( _vds _vds2 _vocm _bias.xloops.r065 _bias.xloops.r0525 _loads.xdac1.gf _loads.xdac2.gf
 + _bias.xloops.rga _bias.da _bias.xloops.rgb _bias.db
 + _loads.x1.gp _loads.x1.dp _loads.x1.gn _loads.x1.dn _loads.x2.gp _loads.x2.dp _loads.x2.gn _loads.x2.dn
-+ _bias.xloops.aref_o _bias.xloops.r_top _bias.xloops.vcm_o _vcmo )
++ _bias.xloops.aref_o _bias.xloops.r_top _bias.xloops.vcm_o _vcmo
++ _vs _bias.xloops.vtl_11 _bias.vsf _bias.xloops.vs_o _bias.xloops.vsd _bias.r2t _bias.xloops.vsd_o
++ _bias.xloops.rxa _bias.xloops.rxb
++ _loads.x1.vsd _loads.x1.r2t _loads.x1.vo _loads.x1.gap _loads.x1.gan )
 let worst = 0
 let k = 0
 foreach name $names

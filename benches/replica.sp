@@ -1,4 +1,4 @@
-Full-scale check: I_DAC1 against g1 VREF of an int1 unit device
+Full-scale check: I_DAC1 against g1 VREF of the int1 composite cell
 .options method=gear
 
 * supply, reference and trim code 8
@@ -10,7 +10,7 @@ rt3 t3_src t3 1k
 rt0 t0 0 1k
 rt1 t1 0 1k
 rt2 t2 0 1k
-xbias vref t0 t1 t2 t3 vds vds2 vocm vth vtl vcmo vbn1 vbn2 ib1 ib2 vdd 0 sdm_bias
+xbias vref t0 t1 t2 t3 vds vds2 vs vocm vth vtl vcmo vbn1 vbn2 ib1 ib2 vdd 0 sdm_bias
 xload1 ib1 ib1 0 0 sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xload2 ib2 ib2 0 0 sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 rcmo vcmo 0 100k
@@ -29,15 +29,21 @@ von on 0 0.55
 xdac1 op1 on d db trim byp vbn1 vdd 0 sdm_dac1
 xdac2 op2 on d db trim byp vbn2 vdd 0 sdm_dac2
 
-* int1 unit device, drain held at V(VDS)
+* int1 composite cell: main device with its drain at V(VDS), auxiliary stack from V(VS) with its drain at
+* V(VS) + V(VDS). Both take the swept gate, and g1 is the main slope less the auxiliary one, as the
+* cross-coupled pair gives it for a differential input.
 edrain drain_src 0 vds 0 1
 vmu drain_src drain 0
+eaux aux_src 0 vol='v(vds) + v(vs)'
+vma aux_src aux_drain 0
 vgate gate 0 0.65
-xunit drain gate 0 0 sg13_lv_nmos w=1u l=12u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xunit drain gate 0 0 sg13_lv_nmos w=1.46u l=12u ad=0.4964p as=0.4964p pd=3.6u ps=3.6u
+xaux1 aux_drain gate aux_mid 0 sg13_lv_nmos w=0.934u l=12u ad=0.3176p as=0.3176p pd=2.548u ps=2.548u
+xaux2 aux_mid gate vs 0 sg13_lv_nmos w=0.934u l=12u ad=0.3176p as=0.3176p pd=2.548u ps=2.548u
 
 .control
 dc vgate 0.649 0.651 0.002
-let g1 = (i(vmu)[1] - i(vmu)[0]) / 0.002
+let g1 = (i(vmu)[1] - i(vmu)[0] - i(vma)[1] + i(vma)[0]) / 0.002
 let idac1 = i(vmp1)[0]
 let idac2 = i(vmp2)[0]
 let i_dac1_ua = idac1 * 1e6
@@ -50,5 +56,7 @@ echo "g1_us = $&g1_us"
 echo "ratio = $&ratio"
 echo "i_dac2_ratio = $&i_dac2_ratio"
 echo "vds_mv = $&vds_mv"
+let vs_mv = v(vs)[0] * 1000
+echo "vs_mv = $&vs_mv"
 .endc
 .end

@@ -14,19 +14,19 @@ vlow low 0 0
 .include $ROOT/benches/lib/bias_loads.spice
 
 * bias and integrators as built, with injection in series with the integrators' reference pins
-xbias vref t0 t1 t2 t3 vds vds2 vocm vth vtl vcmo vbn1 vbn2 ib1 ib2 vdd 0 sdm_bias
+xbias vref t0 t1 t2 t3 vds vds2 vs vocm vth vtl vcmo vbn1 vbn2 ib1 ib2 vdd 0 sdm_bias
 rcmo vcmo 0 100k
 ccmo vcmo 0 1n
 vinj_ocm1 ocm1 vocm dc 0 ac 0
 vinj_ocm2 ocm2 vocm dc 0 ac 0
 vinj_vds1 vds1 vds dc 0 ac 0
 vinj_vds2 vds2i vds2 dc 0 ac 0
-xloads vcmo vds1 vds2i ocm1 ocm2 vth vtl vbn1 vbn2 ib1 ib2 low low low vdd 0 bias_loads
+xloads vcmo vds1 vds2i vs ocm1 ocm2 vth vtl vbn1 vbn2 ib1 ib2 low low low vdd 0 bias_loads
 
 * the same with sdm_bias_open, each bias loop opened by a 0 V source in series and a 0 A source into
 * its feedback input
-xopen vref t0 t1 t2 t3 ovds ovds2 ovocm ovth ovtl vcmo_o ovbn1 ovbn2 oib1 oib2 vdd 0
-+ core_o core_f ref_o ref_f vcmo_f ra_o ra_f rb_o rb_f sdm_bias_open
+xopen vref t0 t1 t2 t3 ovds ovds2 ovs ovocm ovth ovtl vcmo_o ovbn1 ovbn2 oib1 oib2 vdd 0
++ core_o core_f ref_o ref_f vcmo_f ra_o ra_f rb_o rb_f vs_o vs_f xa_o xa_f xb_o xb_f r2_o r2_f sdm_bias_open
 vbrk_core core_f core_o dc 0 ac 0
 ibrk_core 0 core_f dc 0 ac 0
 vbrk_ref ref_f ref_o dc 0 ac 0
@@ -37,9 +37,17 @@ vbrk_ra ra_f ra_o dc 0 ac 0
 ibrk_ra 0 ra_f dc 0 ac 0
 vbrk_rb rb_f rb_o dc 0 ac 0
 ibrk_rb 0 rb_f dc 0 ac 0
+vbrk_vs vs_f vs_o dc 0 ac 0
+ibrk_vs 0 vs_f dc 0 ac 0
+vbrk_xa xa_f xa_o dc 0 ac 0
+ibrk_xa 0 xa_f dc 0 ac 0
+vbrk_xb xb_f xb_o dc 0 ac 0
+ibrk_xb 0 xb_f dc 0 ac 0
+vbrk_r2 r2_f r2_o dc 0 ac 0
+ibrk_r2 0 r2_f dc 0 ac 0
 rocmo vcmo_o 0 100k
 cocmo vcmo_o 0 1n
-xoloads vcmo_o ovds ovds2 ovocm ovocm ovth ovtl ovbn1 ovbn2 oib1 oib2 low low low vdd 0 bias_loads
+xoloads vcmo_o ovds ovds2 ovs ovocm ovocm ovth ovtl ovbn1 ovbn2 oib1 oib2 low low low vdd 0 bias_loads
 
 .options klu
 
@@ -48,7 +56,7 @@ op
 
 * Opening the loops must leave the operating point as it is.
 let offset = 0
-foreach node vds vds2 vocm vbn1 vbn2
+foreach node vds vds2 vs vocm vbn1 vbn2
   let offset = max(offset, abs(v({$node}) - v(o{$node})))
 end
 let offset = max(offset, abs(v(vcmo) - v(vcmo_o)))
@@ -68,10 +76,10 @@ echo "int2_cm_mv = $&int2_cm_mv"
 * bias loops
 * Middlebrook's double injection: tv from the series voltage, ti from the shunt current, combined so that
 * the loading at the break is exact. VCMO is taken at both ends of its load capacitance.
-set loops = ( ref ra rb vcmo vcmo )
-set names = ( ref ra rb vcmo_0f vcmo_1nf )
-set loads = ( 1n 1n 1n 0 1n )
-foreach k 1 2 3 4 5
+set loops = ( ref ra rb vcmo vcmo vs xa xb r2 )
+set names = ( ref ra rb vcmo_0f vcmo_1nf vs replica_aux_a replica_aux_b aux_reference )
+set loads = ( 1n 1n 1n 0 1n 1n 1n 1n 1n )
+foreach k 1 2 3 4 5 6 7 8 9
   set brk = $loops[$k]
   set name = $names[$k]
   alter cocmo $loads[$k]
@@ -114,12 +122,13 @@ echo "core_loop_gain = $&gain"
 
 * integrator loops
 * Their feedback inputs are inside sdm_int1 and sdm_int2, so each loop is estimated from the closed-loop
-* response to its reference pin, T = H/(1 - H). That holds where the reference and the fed-back signal
-* enter one differential pair (drain loops). In the CMFB the sense branch has a mirror pole that the
-* reference branch lacks, so there it is an estimate near the crossover.
-set names = ( int1_cmfb int2_cmfb int1_drain int2_drain )
-set sources = ( vinj_ocm1 vinj_ocm2 vinj_vds1 vinj_vds2 )
-foreach k 1 2 3 4
+* response to its reference, T = H/(1 - H). That holds where the reference and the fed-back signal
+* enter one differential pair (drain loops, the auxiliary reference, and the auxiliary drains, whose
+* reference VSD is taken inside the same V_DS run). In the CMFB the sense branch has a mirror pole that
+* the reference branch lacks, so there it is an estimate near the crossover.
+set names = ( int1_cmfb int2_cmfb int1_drain int2_drain int1_aux_reference int1_aux_drain )
+set sources = ( vinj_ocm1 vinj_ocm2 vinj_vds1 vinj_vds2 vinj_vds1 vinj_vds1 )
+foreach k 1 2 3 4 5 6
   set name = $names[$k]
   alter @{$sources[$k]}[acmag] = 1
   ac dec 20 1 1g
@@ -135,6 +144,12 @@ foreach k 1 2 3 4
   end
   if $k = 4
     let h = v(xloads.x2.dp)/v(vds2i)
+  end
+  if $k = 5
+    let h = v(xloads.x1.r2t)/v(vds1)
+  end
+  if $k = 6
+    let h = v(xloads.x1.ap)/v(xloads.x1.vsd)
   end
   let t = h/(1 - h)
   let tdb = db(t)

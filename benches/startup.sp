@@ -16,16 +16,16 @@ vlow low 0 0
 
 .include $ROOT/benches/lib/bias_loads.spice
 
-xbias vref t0 t1 t2 t3 vds vds2 vocm vth vtl vcmo vbn1 vbn2 ib1 ib2 vdd 0 sdm_bias
+xbias vref t0 t1 t2 t3 vds vds2 vs vocm vth vtl vcmo vbn1 vbn2 ib1 ib2 vdd 0 sdm_bias
 rcmo vcmo 0 100k
 ccmo vcmo 0 1n
 vmib1 ib1 ib1_load dc 0
 vmib2 ib2 ib2_load dc 0
-xloads vcmo vds vds2 vocm vocm vth vtl vbn1 vbn2 ib1_load ib2_load vdd vdd low vdd 0 bias_loads
+xloads vcmo vds vds2 vs vocm vocm vth vtl vbn1 vbn2 ib1_load ib2_load vdd vdd low vdd 0 bias_loads
 
 .options method=gear reltol=1e-4 klu
-.save v(vdd) v(vds) v(vds2) v(vocm) v(vth) v(vtl) v(vcmo) v(vbn1) v(vbn2) i(vmib1) i(vmib2)
-+ v(xbias.xloops.ns) v(xbias.xloops.r_top) v(xloads.xdac1.gf) v(xloads.xdac2.gf)
+.save v(vdd) v(vds) v(vds2) v(vs) v(vocm) v(vth) v(vtl) v(vcmo) v(vbn1) v(vbn2) i(vmib1) i(vmib2)
++ v(xbias.xloops.ns) v(xbias.xloops.r_top) v(xbias.xloops.vsd) v(xloads.x1.vsd) v(xloads.xdac1.gf) v(xloads.xdac2.gf)
 
 .control
 tran 10n 300u 0 100n
@@ -40,17 +40,18 @@ let tailmask = time ge tail_start
 let core_final = v(xbias.xloops.ns)[length(time) - 1]
 let core_mv = 1e3*core_final
 echo "core_mv = $&core_mv"
-set names = ( vds vds2 vocm vth vtl vcmo vbn1 vbn2 core ref_top dac1_gate dac2_gate ib1 ib2 )
-set nodes = ( vds vds2 vocm vth vtl vcmo vbn1 vbn2 xbias.xloops.ns xbias.xloops.r_top xloads.xdac1.gf xloads.xdac2.gf )
-foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14
+set names = ( vds vds2 vocm vth vtl vcmo vbn1 vbn2 core ref_top dac1_gate dac2_gate vs replica_vsd int1_vsd ib1 ib2 )
+set nodes = ( vds vds2 vocm vth vtl vcmo vbn1 vbn2 xbias.xloops.ns xbias.xloops.r_top xloads.xdac1.gf xloads.xdac2.gf
++ vs xbias.xloops.vsd xloads.x1.vsd )
+foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17
   set name = $names[$k]
-  if $k = 13
+  if $k = 16
     let wave = i(vmib1)
   end
-  if $k = 14
+  if $k = 17
     let wave = i(vmib2)
   end
-  if $k lt 13
+  if $k lt 16
     let wave = v($nodes[$k])
   end
   let final = wave[length(time) - 1]

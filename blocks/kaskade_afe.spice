@@ -15,10 +15,10 @@ xbtc2 tc2_a TC2 VDDD VSS sg13g2_buf_1
 xbtc3 tc3_a TC3 VDDD VSS sg13g2_buf_1
 
 * bias and references
-xbias VREF tc0_a tc1_a tc2_a tc3_a vds vds2 vocm vth vtl VCMO vbn1 vbn2 ib1 ib2 VDDA VSS sdm_bias
+xbias VREF tc0_a tc1_a tc2_a tc3_a vds vds2 vs vocm vth vtl VCMO vbn1 vbn2 ib1 ib2 VDDA VSS sdm_bias
 
 * loop
-xint1 VINP VINN out1p out1n vds vocm vth vtl rst1_a trst_a dir_a ib1 VDDA VSS sdm_int1
+xint1 VINP VINN out1p out1n vds vs vocm vth vtl rst1_a trst_a dir_a ib1 VDDA VSS sdm_int1
 xint2 out1p out1n out2p out2n vds2 vocm rst2_a ib2 VDDA VSS sdm_int2
 xcomp clk_a rst1_a out2p out2n out1p out1n trim_a q qb VDDA VSS sdm_comp
 xdac1 out1p out1n q qb trim_a byp_a vbn1 VDDA VSS sdm_dac1
@@ -37,6 +37,7 @@ cwqb qb VSS 10f
 cwclk clk_a VSS 10f
 cwvds vds VSS 10f
 cwvds2 vds2 VSS 10f
+cwvs vs VSS 10f
 cwocm vocm VSS 15f
 cwbn1 vbn1 VSS 5f
 cwbn2 vbn2 VSS 5f

@@ -1,12 +1,13 @@
 * sdm_bias: PTAT core, V_DS trim ladders, A_REF and VREF ladder, triode replica, DAC and integrator biases
-.subckt sdm_bias VREF T0 T1 T2 T3 VDS VDS2 VOCM VTH VTL VCMO VBN1 VBN2 IB1 IB2 VDD VSS
-xloops VREF T0 T1 T2 T3 VDS VDS2 VOCM VTH VTL VCMO VBN1 VBN2 IB1 IB2 VDD VSS y y r050 r050 VCMO da da db db sdm_bias_open
+.subckt sdm_bias VREF T0 T1 T2 T3 VDS VDS2 VS VOCM VTH VTL VCMO VBN1 VBN2 IB1 IB2 VDD VSS
+xloops VREF T0 T1 T2 T3 VDS VDS2 VS VOCM VTH VTL VCMO VBN1 VBN2 IB1 IB2 VDD VSS y y r050 r050 VCMO da da db db
++ vsf vsf dxa dxa dxb dxb r2t r2t sdm_bias_open
 .ends sdm_bias
 
 * The same circuit with each feedback input on its own pin, so that the stability bench can inject
 * into one loop at a time. sdm_bias ties every pair.
-.subckt sdm_bias_open VREF T0 T1 T2 T3 VDS VDS2 VOCM VTH VTL VCMO VBN1 VBN2 IB1 IB2 VDD VSS
-+ Y CORE_FB R050 REF_FB VCMO_FB DA RA_FB DB RB_FB
+.subckt sdm_bias_open VREF T0 T1 T2 T3 VDS VDS2 VS VOCM VTH VTL VCMO VBN1 VBN2 IB1 IB2 VDD VSS
++ Y CORE_FB R050 REF_FB VCMO_FB DA RA_FB DB RB_FB VSF VS_FB DXA RXA_FB DXB RXB_FB R2T R2_FB
 
 * PTAT core
 * Weak-inversion pair 1:8 with the rppd R_P, so I_P = n U_T ln(8) / R_P, about 4 uA. The core runs at
@@ -298,25 +299,69 @@ xmvcm_bleed7 VCMO x VSS VSS sg13_lv_nmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps
 cwvcm_o vcm_o VSS 5f
 cwvcmo VCMO VSS 20f
 
+* V_S for the auxiliary pairs
+* The 0.125 V ladder tap plus a PTAT unit current through about 28 kohm (26 mV at 27 C) gives 0.151 V rising
+* about 0.1 mV/K, which follows the auxiliary pair's third-harmonic null over temperature. It takes neither
+* the trim code nor V_DS, because a V_S that follows either leaves the null. The auxiliary sources sink their
+* current into V_S, so the output is an NMOS sink under a Miller loop, and two pull-up units keep it
+* conducting at any input level.
+xmvs_tail vs_s Y VDD VDD sg13_lv_pmos w=8u l=16u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmvs_ref vs_o vtl_11 vs_s vs_s sg13_lv_pmos w=8u l=2u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmvs_fb vs_d VS_FB vs_s vs_s sg13_lv_pmos w=8u l=2u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmvs_ld vs_d vs_d VSS VSS sg13_lv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmvs_lo vs_o vs_d VSS VSS sg13_lv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmvs_sink VS vs_o VSS VSS sg13_lv_nmos w=12u l=4u ad=4.08p as=4.08p pd=24.68u ps=24.68u
+xrvs_z vs_o vs_z VSS rppd w=1u l=40u $ zero nulling
+xcvs_c vs_z VS cap_cmim w=25u l=25u $ Miller compensation, about 1 pF
+xmvs_pull0 VS Y VDD VDD sg13_lv_pmos w=8u l=16u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmvs_pull1 VS Y VDD VDD sg13_lv_pmos w=8u l=16u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xrvs_shift VS VSF VSS rppd w=1u l=113.5u
+* The shift current is a PMOS unit turned around by an NMOS mirror. A direct copy of x, whose diode sits at
+* 72 mV at fast_hot, came out 15% high there and made V_S rise 0.17 mV/K.
+xmvs_shift_feed vs_n Y VDD VDD sg13_lv_pmos w=8u l=16u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmvs_shift_diode vs_n vs_n VSS VSS sg13_lv_nmos w=16u l=4u ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xmvs_shift VSF vs_n VSS VSS sg13_lv_nmos w=16u l=4u ad=5.44p as=5.44p pd=32.68u ps=32.68u
+cwvs_n vs_n VSS 2f
+cwvs_o vs_o VSS 3f
+cwvs VS VSS 10f
+cwvsf VSF VSS 2f
+
 * triode replica
-* Two devices of twice the int1 unit, gates VREF/2 apart, drains held at V_DS.
-* Gates at 0.75 V and 0.50 V, centred 25 mV below the int1 input level. Mobility degradation bends the
-* triode current down toward the top gate, so a span centred on 0.65 V came out 1.5% under g1 at
-* slow_cold and 0.9% at tt. The lower centre leaves 1.2% at slow_cold, 0.3% at tt and none at
-* fast_hot.
-xmrepa1 DA r_top_1 VSS VSS sg13_lv_nmos w=1u l=12u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmrepa2 DA r_top_1 VSS VSS sg13_lv_nmos w=1u l=12u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmrepb1 DB R050 VSS VSS sg13_lv_nmos w=1u l=12u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmrepb2 DB R050 VSS VSS sg13_lv_nmos w=1u l=12u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmrepa_cas ga rga DA VSS sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmrepb_cas gb rgb DB VSS sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ half of repa_cas, so both amplifier outputs sit alike
+* Two copies of the int1 composite cell (main device and auxiliary stack), gates VREF/2 apart and centred on
+* the 0.65 V input level: A has its main devices on 0.775 V and its auxiliary stacks on 0.525 V, B the
+* reverse. I_A - I_B is then g1 VREF with the composite's own curvature, which is nearly symmetric, so
+* the 25 mV shift that the plain pair needed would now read full scale about 2% high.
+xmrepa1 DA r_top VSS VSS sg13_lv_nmos w=1.46u l=12u ad=0.4964p as=0.4964p pd=3.6u ps=3.6u
+xmrepa2 DA r_top VSS VSS sg13_lv_nmos w=1.46u l=12u ad=0.4964p as=0.4964p pd=3.6u ps=3.6u
+xmrepb1 DB r0525 VSS VSS sg13_lv_nmos w=1.46u l=12u ad=0.4964p as=0.4964p pd=3.6u ps=3.6u
+xmrepb2 DB r0525 VSS VSS sg13_lv_nmos w=1.46u l=12u ad=0.4964p as=0.4964p pd=3.6u ps=3.6u
+xmrepxa1a DXA r0525 dxa1_m VSS sg13_lv_nmos w=0.934u l=12u ad=0.3176p as=0.3176p pd=2.548u ps=2.548u
+xmrepxa1b dxa1_m r0525 VS VSS sg13_lv_nmos w=0.934u l=12u ad=0.3176p as=0.3176p pd=2.548u ps=2.548u
+xmrepxa2a DXA r0525 dxa2_m VSS sg13_lv_nmos w=0.934u l=12u ad=0.3176p as=0.3176p pd=2.548u ps=2.548u
+xmrepxa2b dxa2_m r0525 VS VSS sg13_lv_nmos w=0.934u l=12u ad=0.3176p as=0.3176p pd=2.548u ps=2.548u
+xmrepxb1a DXB r_top dxb1_m VSS sg13_lv_nmos w=0.934u l=12u ad=0.3176p as=0.3176p pd=2.548u ps=2.548u
+xmrepxb1b dxb1_m r_top VS VSS sg13_lv_nmos w=0.934u l=12u ad=0.3176p as=0.3176p pd=2.548u ps=2.548u
+xmrepxb2a DXB r_top dxb2_m VSS sg13_lv_nmos w=0.934u l=12u ad=0.3176p as=0.3176p pd=2.548u ps=2.548u
+xmrepxb2b dxb2_m r_top VS VSS sg13_lv_nmos w=0.934u l=12u ad=0.3176p as=0.3176p pd=2.548u ps=2.548u
+xmrepa_cas ga rga DA VSS sg13_lv_nmos w=6u l=1u ad=2.04p as=2.04p pd=12.68u ps=12.68u
+xmrepb_cas gb rgb DB VSS sg13_lv_nmos w=3u l=1u ad=1.02p as=1.02p pd=6.68u ps=6.68u $ half of repa_cas, so both amplifier outputs sit alike
+* The cascode gates sit at the level of their amplifier's load gates, which keeps the amplifiers free of
+* systematic offset.
+xmrepxa_cas ga rxa DXA VSS sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmrepxb_cas gb rxb DXB VSS sg13_lv_nmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 cwda DA VSS 3f
 cwdb DB VSS 3f
+cwdxa DXA VSS 3f
+cwdxb DXB VSS 3f
+cwdxa1 dxa1_m VSS 1f
+cwdxa2 dxa2_m VSS 1f
+cwdxb1 dxb1_m VSS 1f
+cwdxb2 dxb2_m VSS 1f
 
 * drain regulation A
 xmrega_tail rega_s Y VDD VDD sg13_lv_pmos w=8u l=16u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xmrega_ref rega_d VDS rega_s rega_s sg13_lv_pmos w=28u l=5u ad=9.52p as=9.52p pd=56.68u ps=56.68u $ 140 um2 in weak inversion, its noise reaches the input about 8 times
-xmrega_fb rga RA_FB rega_s rega_s sg13_lv_pmos w=28u l=5u ad=9.52p as=9.52p pd=56.68u ps=56.68u
+xmrega_ref rega_d VDS rega_s VDD sg13_lv_pmos w=28u l=5u ad=9.52p as=9.52p pd=56.68u ps=56.68u $ 140 um2 in weak inversion, its noise reaches the input about 8 times
+xmrega_fb rga RA_FB rega_s VDD sg13_lv_pmos w=28u l=5u ad=9.52p as=9.52p pd=56.68u ps=56.68u
 xmrega_ld rega_d rega_d rega_ls VSS sg13_lv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmrega_lo rga rega_d rega_los VSS sg13_lv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xrrega_ld rega_ls VSS VSS rhigh w=0.5u l=90u $ lifts the load gates to the cascode gate level
@@ -325,13 +370,63 @@ xcrega rga VSS cap_cmim w=18u l=18u $ dominant pole
 
 * drain regulation B
 xmregb_tail regb_s Y VDD VDD sg13_lv_pmos w=8u l=16u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xmregb_ref regb_d VDS regb_s regb_s sg13_lv_pmos w=28u l=5u ad=9.52p as=9.52p pd=56.68u ps=56.68u $ as in regulation A
-xmregb_fb rgb RB_FB regb_s regb_s sg13_lv_pmos w=28u l=5u ad=9.52p as=9.52p pd=56.68u ps=56.68u
+xmregb_ref regb_d VDS regb_s VDD sg13_lv_pmos w=28u l=5u ad=9.52p as=9.52p pd=56.68u ps=56.68u $ as in regulation A
+xmregb_fb rgb RB_FB regb_s VDD sg13_lv_pmos w=28u l=5u ad=9.52p as=9.52p pd=56.68u ps=56.68u
 xmregb_ld regb_d regb_d regb_ls VSS sg13_lv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmregb_lo rgb regb_d regb_los VSS sg13_lv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xrregb_ld regb_ls VSS VSS rhigh w=0.5u l=90u $ lifts the load gates to the cascode gate level
 xrregb_lo regb_los VSS VSS rhigh w=0.5u l=90u
 xcregb rgb VSS cap_cmim w=18u l=18u $ dominant pole
+
+* auxiliary drain reference VSD = V_S + V_DS, as in sdm_int1
+* A folded amplifier holds V_DS across R2, and a cascoded copy of its current flows through the matched R1
+* from vsd into V_S. The simple amplifiers of the drain regulations have a gain of 30 to 70, which left
+* vsd 6 to 14 mV off at fast_hot as V_DS moved with the code.
+xmvsd_tail vsd_s Y VDD VDD sg13_lv_pmos w=8u l=16u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmvsd_fb vsd_f1 R2_FB vsd_s vsd_s sg13_lv_pmos w=12u l=3u ad=4.08p as=4.08p pd=24.68u ps=24.68u
+xmvsd_ref vsd_f2 VDS vsd_s vsd_s sg13_lv_pmos w=12u l=3u ad=4.08p as=4.08p pd=24.68u ps=24.68u
+xmvsd_sink1 vsd_f1 x VSS VSS sg13_lv_nmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
+xmvsd_sink2 vsd_f2 x VSS VSS sg13_lv_nmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
+xmvsd_nc1 vsd_x ncas vsd_f1 VSS sg13_lv_nmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmvsd_nc2 vsd_o ncas vsd_f2 VSS sg13_lv_nmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmvsd_pc1 vsd_x pcas vsd_h1 VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xmvsd_pc2 vsd_o pcas vsd_h2 VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xmvsd_pm1 vsd_h1 vsd_x VDD VDD sg13_lv_pmos w=4u l=12u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmvsd_pm2 vsd_h2 vsd_x VDD VDD sg13_lv_pmos w=4u l=12u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xcvsd vsd_o VDD cap_cmim w=48u l=48u $ dominant pole
+xmvsd_pa vsd_am vsd_o VDD VDD sg13_lv_pmos w=4u l=8u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmvsd_pac R2T pcas vsd_am VDD sg13_lv_pmos w=8u l=2u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmvsd_pb vsd_bm vsd_o VDD VDD sg13_lv_pmos w=4u l=8u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmvsd_pbc vsd pcas vsd_bm VDD sg13_lv_pmos w=8u l=2u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xrvsd2 R2T VSS VSS rhigh w=1u l=160u
+xrvsd1 vsd VS VSS rhigh w=1u l=160u
+cwvsd_o vsd_o VSS 3f
+cwvsd vsd VSS 3f
+cwr2t R2T VSS 3f
+cwvsd_f1 vsd_f1 VSS 2f
+cwvsd_f2 vsd_f2 VSS 2f
+
+* auxiliary drain regulation A
+* Narrow input pair, whose larger gate-source voltage leaves room under the tail for an output near 0.5 V, and
+* longer load resistors, since the cascode gate sits V_S higher than in the main regulation.
+xmregxa_tail regxa_s Y VDD VDD sg13_lv_pmos w=8u l=16u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmregxa_ref regxa_d vsd regxa_s regxa_s sg13_lv_pmos w=4u l=8u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmregxa_fb rxa RXA_FB regxa_s regxa_s sg13_lv_pmos w=4u l=8u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmregxa_ld regxa_d regxa_d regxa_ls VSS sg13_lv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmregxa_lo rxa regxa_d regxa_los VSS sg13_lv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xrregxa_ld regxa_ls VSS VSS rhigh w=0.5u l=130u
+xrregxa_lo regxa_los VSS VSS rhigh w=0.5u l=130u
+xcregxa rxa VSS cap_cmim w=18u l=18u $ dominant pole
+
+* auxiliary drain regulation B
+xmregxb_tail regxb_s Y VDD VDD sg13_lv_pmos w=8u l=16u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmregxb_ref regxb_d vsd regxb_s regxb_s sg13_lv_pmos w=4u l=8u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmregxb_fb rxb RXB_FB regxb_s regxb_s sg13_lv_pmos w=4u l=8u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmregxb_ld regxb_d regxb_d regxb_ls VSS sg13_lv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmregxb_lo rxb regxb_d regxb_los VSS sg13_lv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xrregxb_ld regxb_ls VSS VSS rhigh w=0.5u l=130u
+xrregxb_lo regxb_los VSS VSS rhigh w=0.5u l=130u
+xcregxb rxb VSS cap_cmim w=18u l=18u $ dominant pole
 
 * subtracting mirrors
 * Low-voltage cascodes on every copy, because the larger replica current is twice I_DAC1. Each mirror
@@ -339,17 +434,23 @@ xcregb rgb VSS cap_cmim w=18u l=18u $ dominant pole
 * current cancels between the A and B sides, but that of the NMOS pair adds to I_DAC1 (1.5% at
 * fast_hot with 500 um2), so the NMOS pair stays at 72 um2 with a low W/L.
 xmpa1 pa1_m ga VDD VDD sg13_lv_pmos w=45u l=22.5u ad=15.3p as=15.3p pd=90.68u ps=90.68u
-xmpa1_cas ga pcas pa1_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xmpa1_cas0 ga pcas pa1_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xmpa1_cas1 ga pcas pa1_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
 xmpa2 pa2_m ga VDD VDD sg13_lv_pmos w=45u l=22.5u ad=15.3p as=15.3p pd=90.68u ps=90.68u
-xmpa2_cas VBN1 pcas pa2_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xmpa2_cas0 VBN1 pcas pa2_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xmpa2_cas1 VBN1 pcas pa2_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
 xmpb1 pb1_m gb VDD VDD sg13_lv_pmos w=45u l=22.5u ad=15.3p as=15.3p pd=90.68u ps=90.68u
-xmpb1_cas gb pcas pb1_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xmpb1_cas0 gb pcas pb1_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xmpb1_cas1 gb pcas pb1_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
 xmpb2 pb2_m gb VDD VDD sg13_lv_pmos w=45u l=22.5u ad=15.3p as=15.3p pd=90.68u ps=90.68u
-xmpb2_cas nb pcas pb2_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
-xmnb1_cas nb ncas nb1_m VSS sg13_lv_nmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xmnb1 nb1_m nb VSS VSS sg13_lv_nmos w=6u l=12u ad=2.04p as=2.04p pd=12.68u ps=12.68u
-xmnb2_cas VBN1 ncas nb2_m VSS sg13_lv_nmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xmnb2 nb2_m nb VSS VSS sg13_lv_nmos w=6u l=12u ad=2.04p as=2.04p pd=12.68u ps=12.68u
+xmpb2_cas0 nb pcas pb2_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xmpb2_cas1 nb pcas pb2_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xmnb1_cas0 nb ncas nb1_m VSS sg13_lv_nmos w=16u l=1u ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xmnb1_cas1 nb ncas nb1_m VSS sg13_lv_nmos w=16u l=1u ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xmnb1 nb1_m nb VSS VSS sg13_lv_nmos w=9u l=12u ad=3.06p as=3.06p pd=18.68u ps=18.68u
+xmnb2_cas0 VBN1 ncas nb2_m VSS sg13_lv_nmos w=16u l=1u ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xmnb2_cas1 VBN1 ncas nb2_m VSS sg13_lv_nmos w=16u l=1u ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xmnb2 nb2_m nb VSS VSS sg13_lv_nmos w=9u l=12u ad=3.06p as=3.06p pd=18.68u ps=18.68u
 cwga ga VSS 5f
 cwgb gb VSS 5f
 cwnb nb VSS 5f

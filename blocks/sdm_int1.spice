@@ -1,5 +1,5 @@
 * sdm_int1: first Gm-C integrator, triode transconductor with regulated drains
-.subckt sdm_int1 VINP VINN OUTP OUTN VDS VOCM VTH VTL RST1 TRST DIR IBN VDD VSS
+.subckt sdm_int1 VINP VINN OUTP OUTN VDS VS VOCM VTH VTL RST1 TRST DIR IBN VDD VSS
 
 * bias from IBN
 * unit NMOS mirror device, 1 uA at W/L 0.5
@@ -15,9 +15,21 @@ xmbkd BK BK VSS VSS sg13_lv_nmos w=1u l=16u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * load cascode bias, low W/L leaves about 0.2 V across each load
 xmcb CP CP VDD VDD sg13_lv_pmos w=1u l=6u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* triode pair, unit device of g1
-xm1p DP VINP VSS VSS sg13_lv_nmos w=1u l=12u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xm1n DN VINN VSS VSS sg13_lv_nmos w=1u l=12u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* triode pair
+* 1.46 times the first unit, so that the composite with the auxiliary pair keeps g1 at 4 uS
+xm1p DP VINP VSS VSS sg13_lv_nmos w=1.46u l=12u ad=0.4964p as=0.4964p pd=3.6u ps=3.6u
+xm1n DN VINN VSS VSS sg13_lv_nmos w=1.46u l=12u ad=0.4964p as=0.4964p pd=3.6u ps=3.6u
+
+* auxiliary triode pair
+* Each output also draws the current of a device gated by the opposite input, with its source on V_S and its
+* drain at V_S + V_DS. Nearer threshold, its cubic term cancels the main pair's at 0.32 of the main W/L, and
+* it takes back about 0.31 of the main pair's g. Two 0.934/12 um devices in series give that W/L at the main
+* device's width (a narrower single device moved the null by 7 mV) and 22 um2 of gate for a threshold
+* mismatch of about 0.8 mV.
+xm2p1 AP VINP AP_M VSS sg13_lv_nmos w=0.934u l=12u ad=0.3176p as=0.3176p pd=2.548u ps=2.548u
+xm2p2 AP_M VINP VS VSS sg13_lv_nmos w=0.934u l=12u ad=0.3176p as=0.3176p pd=2.548u ps=2.548u
+xm2n1 AN VINN AN_M VSS sg13_lv_nmos w=0.934u l=12u ad=0.3176p as=0.3176p pd=2.548u ps=2.548u
+xm2n2 AN_M VINN VS VSS sg13_lv_nmos w=0.934u l=12u ad=0.3176p as=0.3176p pd=2.548u ps=2.548u
 
 * drain cascodes, the P device draws from OUTN
 * W/L of 1/6 lifts GN to about 0.53 V, above the folded amplifier's NMOS cascode. A longer gate tunnels more
@@ -79,13 +91,83 @@ xmmn1 HN1 XN VDD VDD sg13_lv_pmos w=4u l=12u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmmn2 HN2 XN VDD VDD sg13_lv_pmos w=4u l=12u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xcgn GN VSS cap_cmim w=7u l=7u
 
+* auxiliary drain cascodes, the P device feeds OUTP
+* Wide, because their gates sit near 0.65 V over a drain at V_S + V_DS.
+xmcap OUTP GAP AP VSS sg13_lv_nmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmcan OUTN GAN AN VSS sg13_lv_nmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+* auxiliary drain reference VSD = V_S + V_DS
+* A folded amplifier holds V_DS across R2, and a copy of its current flows through the matched R1 from VSD
+* into V_S. A second input pair in each auxiliary amplifier would have had to take the whole V_DS as its
+* input, which switches a weak-inversion pair fully. Noise here is common to both auxiliary drains.
+xmvt1 VT BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmvt2 VT BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmvf FV1 R2T VT VT sg13_lv_pmos w=12u l=3u ad=4.08p as=4.08p pd=24.68u ps=24.68u
+xmvr FV2 VDS VT VT sg13_lv_pmos w=12u l=3u ad=4.08p as=4.08p pd=24.68u ps=24.68u
+xmfv1a FV1 BS VSS VSS sg13_lv_nmos w=4u l=24u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmfv1b FV1 BS VSS VSS sg13_lv_nmos w=4u l=24u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmfv2a FV2 BS VSS VSS sg13_lv_nmos w=4u l=24u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmfv2b FV2 BS VSS VSS sg13_lv_nmos w=4u l=24u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmkv1 XV BK FV1 VSS sg13_lv_nmos w=8u l=4u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmkv2 VO BK FV2 VSS sg13_lv_nmos w=8u l=4u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmqv1 XV CP HV1 VDD sg13_lv_pmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
+xmqv2 VO CP HV2 VDD sg13_lv_pmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
+xmmv1 HV1 XV VDD VDD sg13_lv_pmos w=4u l=12u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmmv2 HV2 XV VDD VDD sg13_lv_pmos w=4u l=12u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xcvo VO VDD cap_cmim w=48u l=48u
+xmva VA VO VDD VDD sg13_lv_pmos w=4u l=8u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmvac R2T CP VA VDD sg13_lv_pmos w=8u l=2u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmvb VB VO VDD VDD sg13_lv_pmos w=4u l=8u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmvbc VSD CP VB VDD sg13_lv_pmos w=8u l=2u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xrv2 R2T VSS VSS rhigh w=1u l=160u
+xrv1 VSD VS VSS rhigh w=1u l=160u
+
+* auxiliary regulation amplifiers, folded cascodes like the main ones at half the tail
+* auxiliary regulation amplifier, P side
+xmtap1 TAP BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmtap2 TAP BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmaap1 FAP1 VSD TAP TAP sg13_lv_pmos w=12u l=3u ad=4.08p as=4.08p pd=24.68u ps=24.68u
+xmaap2 FAP2 AP TAP TAP sg13_lv_pmos w=12u l=3u ad=4.08p as=4.08p pd=24.68u ps=24.68u
+xmfap1a FAP1 BS VSS VSS sg13_lv_nmos w=4u l=24u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmfap1b FAP1 BS VSS VSS sg13_lv_nmos w=4u l=24u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmfap2a FAP2 BS VSS VSS sg13_lv_nmos w=4u l=24u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmfap2b FAP2 BS VSS VSS sg13_lv_nmos w=4u l=24u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmkap1 XAP BK FAP1 VSS sg13_lv_nmos w=8u l=4u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmkap2 GAP BK FAP2 VSS sg13_lv_nmos w=8u l=4u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmqap1 XAP CP HAP1 VDD sg13_lv_pmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
+xmqap2 GAP CP HAP2 VDD sg13_lv_pmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
+xmmap1 HAP1 XAP VDD VDD sg13_lv_pmos w=4u l=12u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmmap2 HAP2 XAP VDD VDD sg13_lv_pmos w=4u l=12u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xcgap GAP VSS cap_cmim w=30u l=30u
+
+* auxiliary regulation amplifier, N side
+xmtan1 TAN BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmtan2 TAN BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmaan1 FAN1 VSD TAN TAN sg13_lv_pmos w=12u l=3u ad=4.08p as=4.08p pd=24.68u ps=24.68u
+xmaan2 FAN2 AN TAN TAN sg13_lv_pmos w=12u l=3u ad=4.08p as=4.08p pd=24.68u ps=24.68u
+xmfan1a FAN1 BS VSS VSS sg13_lv_nmos w=4u l=24u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmfan1b FAN1 BS VSS VSS sg13_lv_nmos w=4u l=24u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmfan2a FAN2 BS VSS VSS sg13_lv_nmos w=4u l=24u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmfan2b FAN2 BS VSS VSS sg13_lv_nmos w=4u l=24u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmkan1 XAN BK FAN1 VSS sg13_lv_nmos w=8u l=4u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmkan2 GAN BK FAN2 VSS sg13_lv_nmos w=8u l=4u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmqan1 XAN CP HAN1 VDD sg13_lv_pmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
+xmqan2 GAN CP HAN2 VDD sg13_lv_pmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
+xmman1 HAN1 XAN VDD VDD sg13_lv_pmos w=4u l=12u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmman2 HAN2 XAN VDD VDD sg13_lv_pmos w=4u l=12u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xcgan GAN VSS cap_cmim w=30u l=30u
+
 * cascoded PMOS loads, gates driven by the CMFB
 * They carry the DAC common mode, so their noise is large against g1. L of 18 um against flicker at W/L
-* 2.7 for a lower gm.
-xmlp LP Z VDD VDD sg13_lv_pmos w=48u l=18u ad=16.32p as=16.32p pd=96.68u ps=96.68u
-xmln LN Z VDD VDD sg13_lv_pmos w=48u l=18u ad=16.32p as=16.32p pd=96.68u ps=96.68u
-xmkp OUTP CP LP VDD sg13_lv_pmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
-xmkn OUTN CP LN VDD sg13_lv_pmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
+* 4 for a lower gm. The composite cell raised their current from 2.5 to 3.5 uA, which at 48 um and with
+* one cascode left each load 0.20 V at slow_cold, near its knee, and tripled the load's output conductance.
+* The cascodes are two units each, since a single 40 um device sits higher in this model.
+xmlp LP Z VDD VDD sg13_lv_pmos w=72u l=18u ad=24.48p as=24.48p pd=144.68u ps=144.68u
+xmln LN Z VDD VDD sg13_lv_pmos w=72u l=18u ad=24.48p as=24.48p pd=144.68u ps=144.68u
+xmlkp1 OUTP CP LP VDD sg13_lv_pmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
+xmlkp2 OUTP CP LP VDD sg13_lv_pmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
+xmlkn1 OUTN CP LN VDD sg13_lv_pmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
+xmlkn2 OUTN CP LN VDD sg13_lv_pmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
 
 * CMFB cascode bias
 * replica of the reference branch sets its drains near 40 mV
@@ -160,6 +242,18 @@ cwgp GP VSS 3f
 cwgn GN VSS 3f
 cwfp FP2 VSS 3f
 cwfn FN2 VSS 3f
+cwap AP VSS 3f
+cwan AN VSS 3f
+cwapm AP_M VSS 1f
+cwanm AN_M VSS 1f
+cwgap GAP VSS 3f
+cwgan GAN VSS 3f
+cwfap FAP2 VSS 3f
+cwfan FAN2 VSS 3f
+cwvs VS VSS 5f
+cwvsd VSD VSS 3f
+cwr2t R2T VSS 3f
+cwvo VO VSS 3f
 cwz Z VSS 5f
 cwys YS VSS 2f
 cwcs CS VSS 2f

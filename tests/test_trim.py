@@ -13,11 +13,55 @@ def test_geometric_codes_at_0_7_and_15():
 
 
 def test_code_steps_leave_at_most_half_a_step():
-    # any tau inside the trim range lands within 1.95 % of design
-    for scale in [0.75 + 0.001 * k for k in range(500)]:
-        code = trim.best_code(trim.TAU1_DESIGN * scale / trim.vds_scale(8), 8)
-        error = trim.tau_at_code(trim.TAU1_DESIGN * scale / trim.vds_scale(8), 8, code) / trim.TAU1_DESIGN - 1
-        assert abs(error) <= 0.0196
+    # any tau inside the trim range lands within half the largest step of g1, about 2.1 %
+    steps = [trim.gain_scale(code + 1) / trim.gain_scale(code) for code in range(15)]
+    half_step = max(steps) ** 0.5 - 1
+    assert 0.0195 < half_step < 0.021
+    for scale in [0.75 + 0.001 * k for k in range(550)]:
+        code = trim.best_code(trim.TAU1_DESIGN * scale, 8)
+        error = trim.tau_at_code(trim.TAU1_DESIGN * scale, 8, code) / trim.TAU1_DESIGN - 1
+        assert abs(error) <= half_step + 1e-9
+
+
+def test_map_takes_the_measured_gain_not_the_vds_ratio():
+    # the composite's g1 at code 0 is about 1.2 % below the V_DS ratio, at code 15 about 1.5 % above
+    assert trim.gain_scale(8) == 1.0
+    assert trim.gain_scale(0) / (trim.vds_scale(0) / trim.vds_scale(8)) == pytest.approx(0.988, abs=0.004)
+    assert trim.gain_scale(15) / (trim.vds_scale(15) / trim.vds_scale(8)) == pytest.approx(1.015, abs=0.004)
+    assert trim.tau_at_code(10e-6, 8, 0) == pytest.approx(10e-6 / trim.gain_scale(0))
+    assert trim.tau_at_code(10e-6, 0, 8) == pytest.approx(10e-6 * trim.gain_scale(0))
+
+
+def write_map(path, rows):
+    path.write_text("# test map\ncode,g_us,ratio\n" + "".join(f"{row}\n" for row in rows))
+    return path
+
+
+def test_map_file_reads_every_code(tmp_path):
+    rows = [f"{code},{4 * 1.04 ** (code - 8):.5f},{1.04 ** (code - 8):.6f}" for code in range(16)]
+    ratios = trim.read_gain_map(write_map(tmp_path / "map.csv", rows))
+    assert ratios[8] == 1.0
+    assert ratios[15] == pytest.approx(1.04 ** 7, rel=1e-6)
+    assert ratios[0] == pytest.approx(1.04 ** -8, rel=1e-6)
+
+
+@pytest.mark.parametrize("broken", ["missing", "duplicate", "garbled", "not_one_at_8", "falling", "negative"])
+def test_broken_map_files_fail(tmp_path, broken):
+    rows = [f"{code},{4 * 1.04 ** (code - 8):.5f},{1.04 ** (code - 8):.6f}" for code in range(16)]
+    if broken == "missing":
+        del rows[3]
+    elif broken == "duplicate":
+        rows[3] = rows[4]
+    elif broken == "garbled":
+        rows[5] = "5,4.0"
+    elif broken == "not_one_at_8":
+        rows[8] = "8,4.0,1.01"
+    elif broken == "falling":
+        rows[10], rows[11] = rows[10].replace(",1.", ",1.9"), rows[11]
+    elif broken == "negative":
+        rows[0] = "0,4.0,-0.7"
+    with pytest.raises(ValueError):
+        trim.read_gain_map(write_map(tmp_path / "map.csv", rows))
 
 
 def test_design_tau_gives_96_clocks_and_keeps_the_code():
@@ -28,9 +72,10 @@ def test_design_tau_gives_96_clocks_and_keeps_the_code():
 
 
 def test_slow_integrator_asks_for_a_higher_code():
-    # 116 clocks is tau 20.3 % long: V_DS up by 4.8 steps; 78 clocks is 19.3 % short: down by 5.6 steps
+    # 116 clocks is tau 20.3 % long: g1 up by about 4.7 steps; 78 clocks is 19.3 % short: down by about 5.3
+    # steps, where the V_DS ratio would have taken code 2
     assert trim.code_from_counts(116, 116, 8) == 13
-    assert trim.code_from_counts(78, 78, 8) == 2
+    assert trim.code_from_counts(78, 78, 8) == 3
 
 
 def test_rates_not_times_are_averaged():

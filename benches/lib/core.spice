@@ -34,8 +34,8 @@ vdir dir 0 0
 vrst2 rst2 0 {vdd}
 
 * the core and its loads
-xbias vref tc0 tc1 tc2 tc3 vds vds2 vocm vth vtl vcmo vbn1 vbn2 ib1 ib2 vdda 0 sdm_bias
-xint1 vinp vinn out1p out1n vds vocm vth vtl rst1 trst dir ib1 vdda 0 sdm_int1
+xbias vref tc0 tc1 tc2 tc3 vds vds2 vs vocm vth vtl vcmo vbn1 vbn2 ib1 ib2 vdda 0 sdm_bias
+xint1 vinp vinn out1p out1n vds vs vocm vth vtl rst1 trst dir ib1 vdda 0 sdm_int1
 xint2 out1p out1n out2p out2n vds2 vocm rst2 ib2 vdda 0 sdm_int2
 xcomp 0 rst1 out2p out2n out1p out1n trimen q qb vdda 0 sdm_comp
 xdac1 out1p out1n d db trimen byp vbn1 vdda 0 sdm_dac1

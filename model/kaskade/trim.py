@@ -1,6 +1,7 @@
 """Production trim of the first integrator's time constant."""
 
 import math
+import pathlib
 
 import numpy as np
 
@@ -17,10 +18,48 @@ CODES = range(16)
 RAMP_RATIO = 0.6 * 16
 
 
-def vds_scale(code):
+# g1 over its value at code 8, measured on the int1 composite cell at tt (benches/trim_map.py). The
+# auxiliary pair's share of g1 grows with V_DS, so g1 departs from the V_DS ratio by up to 1.5 % at the ends.
+GAIN_MAP = pathlib.Path(__file__).with_name("trim_map.csv")
+
+
+def _check_code(code):
     if isinstance(code, bool) or not isinstance(code, int) or code not in CODES:
         raise ValueError(f"trim code {code!r} is not one of 0..15")
+
+
+def vds_scale(code):
+    _check_code(code)
     return CODE_BASE * CODE_STEP**code
+
+
+def read_gain_map(path):
+    """The g1 ratio of each code from a map file; a missing code, a duplicate or a bad ratio fails."""
+    ratios = {}
+    for line in pathlib.Path(path).read_text().splitlines():
+        if not line.strip() or line.startswith("#") or line.startswith("code,"):
+            continue
+        fields = line.split(",")
+        try:
+            code, ratio = int(fields[0]), float(fields[2])
+        except (ValueError, IndexError):
+            raise ValueError(f"{path}: garbled line {line!r}") from None
+        if code not in CODES or code in ratios or not (ratio > 0 and math.isfinite(ratio)):
+            raise ValueError(f"{path}: bad entry {line!r}")
+        ratios[code] = ratio
+    if sorted(ratios) != list(CODES) or abs(ratios[8] - 1) > 1e-6:
+        raise ValueError(f"{path} does not give every code, with 1 at code 8")
+    if any(ratios[code + 1] <= ratios[code] for code in CODES[:-1]):
+        raise ValueError(f"{path} does not rise with the code")
+    return ratios
+
+
+GAIN_RATIO = read_gain_map(GAIN_MAP)
+
+
+def gain_scale(code):
+    _check_code(code)
+    return GAIN_RATIO[code]
 
 
 def ramp_time(count, clock_period=T_CLOCK):
@@ -40,8 +79,8 @@ def tau_from_counts(count_up, count_down, clock_period=T_CLOCK):
 
 
 def tau_at_code(tau_measured, code_measured, code):
-    """tau scales as 1 / g1, and g1 as V_DS."""
-    return tau_measured * vds_scale(code_measured) / vds_scale(code)
+    """tau scales as 1 / g1, with g1 of each code from the measured map."""
+    return tau_measured * gain_scale(code_measured) / gain_scale(code)
 
 
 def best_code(tau_measured, code_measured, tau_design=TAU1_DESIGN):

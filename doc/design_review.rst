@@ -139,3 +139,81 @@ whether the covering test or run exists in the project now.
      - Both switches fully on, and the pair's own entries left out of the balanced sum.
      - ``noise`` bench prints the left-out part as vn_switch_pair_uvrms.
      - yes
+   * - R19
+     - The noise bench counted the steered DAC current at its in-band density, although the bitstream multiplies
+       it, and referred it by an assumed g1 of 4 uS x V_DS / 0.12 V, which is wrong at slow_cold.
+     - high
+     - The steered current's density from 100 Hz to 8 fs is weighted by the spectrum of the ideal loop's
+       -6 dBFS bitstream and referred by the g1 measured at the corner and trimmed code.
+     - Unit tests of the weighting; ``noise`` row at every corner, printing the unweighted figure beside it.
+     - no
+   * - R20
+     - The balanced part alone was 57 uV at tt with g1 = 4 uS, an excess of about 80 in power over 4kT/g1.
+     - high
+     - g1 = 8 uS with C1 31.3 pF and I_DAC1 4 uA, loads and amplifiers scaled with it; 12 uS if 8 uS leaves
+       less than 10 % margin.
+     - ``noise`` row with its parts at every corner; ``power`` row.
+     - no
+   * - R21
+     - The bare triode pair gives -52, -47 and -56 dBc at -6 dBFS at a 0.65 V input CM, at any size or V_DS.
+     - high
+     - An auxiliary triode device per output, gate on the opposite input, source raised to V_S, about 0.32 of
+       the main W/L, whose cubic term cancels the main pair's.
+     - ``int1_hd3`` row at every corner; the model's ``sndr`` row.
+     - no
+   * - R22
+     - After the 27 C trim, tau1 moves 17 to 20 % at -40 C and 85 C, and both integrator gains reach 1.23 times
+       design at slow_cold.
+     - medium
+     - The model runs each corner at its temperature with the code that a 27 C trim picks there.
+     - ``trim_temperature`` row (reported); the model's ``stable`` and ``sndr`` rows.
+     - row yes, model no
+   * - R23
+     - CI took 36 minutes before the model, the faults and the extracted core.
+     - medium
+     - See R29.
+     - .ci/run prints its wall time.
+     - yes
+   * - R24
+     - One bit of the 256-bit DC window is 0.0078 FS against the agreement row's 0.01 FS.
+     - medium
+     - The model starts from the same reset state and 16-clock start and takes the corner's delay, offsets,
+       hysteresis, time constants and full scale.
+     - The model's ``agreement`` row at every corner.
+     - no
+   * - R25
+     - With the composite cell, replica gates still 25 mV below the input CM read full scale 1.7 to 2.7 % high.
+     - high
+     - Replica of the composite cell with gates at 0.775 and 0.525 V, cascoded subtracting mirrors sized for a
+       copy-error gain of about 3.6.
+     - ``replica_full_scale`` row at every corner.
+     - no
+   * - R26
+     - A V_S that follows the trim code or the PTAT V_DS leaves the HD3 null (-55 to -61 dBc), and a fixed V_S
+       meets -70 dBc at every corner only within 2 mV.
+     - high
+     - V_S buffered from the VREF ladder and the PTAT current ahead of the trim, rising about 0.1 mV/K through
+       0.151 V at 27 C; auxiliary devices sized for under 1 mV of threshold mismatch.
+     - ``int1_hd3`` row at the trimmed code at every corner and at the crossings.
+     - no
+   * - R27
+     - A regulation amplifier's noise reaches the input by g_ds,main / g_net (3.7 at tt) whatever g1, so doubling
+       g1 alone leaves the balanced part at 63 uV.
+     - high
+     - About four times the first cut's amplifier input gm and area, their gate current held under R15.
+     - ``noise`` row with its per-device listing; ``offset`` row.
+     - no
+   * - R28
+     - The composite's g is no longer proportional to V_DS across codes (-1.5 % at code 0, +1.7 % at code 15),
+       which the trim's code map assumed.
+     - medium
+     - The code map takes g(code) / g(8) measured on the composite at tt, or the procedure ramps again at the
+       chosen code.
+     - ``trim`` row at every corner and supply; the trim mismatch sweep.
+     - no
+   * - R29
+     - With the model bench and a model fault, CI needs about 500 CPU-minutes, 60 to 69 minutes on 8 cores.
+     - medium
+     - xtrtol=7 on the DC, power and model runs once a slow_cold run agrees; .ci/run prints its CPU-minutes.
+     - .ci/run's wall time and CPU-minutes; the dc rows unchanged.
+     - no

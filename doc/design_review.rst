@@ -1,9 +1,10 @@
 Design review
 =============
 
-The plan was reviewed three times before and during the first transistor work, each time by reviewers who had no
-part in it and got only the requirements and the plan. They worked concrete cases through it by hand, with a
-behavioural loop model and with single-device runs of the kit's models, and reported only faults they could show.
+The plan was reviewed three times before the first transistor work (R1 to R18) and twice after it (R19 to R29),
+each time by reviewers who had no part in it and got only the requirements, the plan and, in the later rounds, the
+first design's figures. They worked concrete cases through it by hand, with a behavioural loop model and with
+single-device runs of the kit's models, and reported only faults they could show.
 Every finding below was fixed in the plan or in the design, and none eased a requirement. The last column says
 whether the covering test or run exists in the project now.
 

@@ -10,6 +10,7 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "model"))
 
 from kaskade import spicerun, trim  # noqa: E402
+from kaskade.trimmed import ac_deck  # noqa: E402
 from kaskade.spicerun import ROOT, BenchError  # noqa: E402
 
 START_CODE = 8
@@ -75,23 +76,6 @@ set wr_vecnames
 stop when time > {STOP_AFTER_CLOCKS * tclk:.6e} when v(dout) {sense} {vdd / 2:.6g}
 tran 10n {RUN_CLOCKS * tclk:.6e} 0 {max_step}
 wrdata ramp_{direction}.txt v(clk) v(trst) v(dout) v(xafe.out1p) v(xafe.out1n)
-.endc
-.end""")
-
-
-def ac_deck(settings, code, temperature, name, options=""):
-    return spicerun.deck(f"trim small signal, code {code}, {temperature:g} C", settings, f"""\
-.temp {temperature:g}
-.param code={code}
-{harness('trim_ac.spice')}
-{options}
-
-.control
-set wr_singlescale
-set wr_vecnames
-ac dec 1 1k 10k
-let h = (v(xafe.out1p) - v(xafe.out1n))/(v(vinp) - v(vinn))
-wrdata {name}.txt h
 .endc
 .end""")
 

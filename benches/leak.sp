@@ -46,8 +46,6 @@ set nmos = ( xb_loads.x1.xmq1 xb_loads.x1.xmq2 xb_loads.x1.xmrp xb_loads.x1.xmrn
 + xb_bias.xloops.xmvcm_in xb_bias.xloops.xmrepa1 xb_bias.xloops.xmrepa2 xb_bias.xloops.xmrepb1 xb_bias.xloops.xmrepb2
 + xb_bias.xloops.xmrepa_cas xb_bias.xloops.xmrepb_cas
 + xb_loads.x1.xmcp xb_loads.x1.xmcn xb_loads.x2.xmcp xb_loads.x2.xmcn
-+ xb_loads.xdac1.xmtail0 xb_loads.xdac1.xmtail1 xb_loads.xdac1.xmtail2 xb_loads.xdac1.xmtail3
-+ xb_loads.xdac1.xmcb_copy xb_loads.xdac1.xmlp_bypass
 + xb_loads.xdac2.xmtail0 xb_loads.xdac2.xmcb_copy xb_loads.xdac2.xmlp_bypass )
 foreach device $pmos
   altermod {$device}:sg13g2_lv_pmos_psp swigate=0
@@ -73,11 +71,11 @@ echo "switched_gates = $&switched"
 echo "switched_gate_current_pa = $&residue_pa"
 
 * shift of each node
-set names = ( vds vds2 vocm vcmo_in replica_b_gate dac1_filter dac2_filter
+set names = ( vds vds2 vocm vcmo_in replica_b_gate dac1_bias dac2_filter
 + replica_a_out replica_a_drain replica_b_out replica_b_drain
 + int1_p_out int1_p_drain int1_n_out int1_n_drain int2_p_out int2_p_drain int2_n_out int2_n_drain
 + aref_out ref_top vcmo_out vcmo )
-set nodes = ( _vds _vds2 _vocm _bias.xloops.r065 _bias.xloops.r0525 _loads.xdac1.gf _loads.xdac2.gf
+set nodes = ( _vds _vds2 _vocm _bias.xloops.r065 _bias.xloops.r0525 _vbn1 _loads.xdac2.gf
 + _bias.xloops.rga _bias.da _bias.xloops.rgb _bias.db
 + _loads.x1.gp _loads.x1.dp _loads.x1.gn _loads.x1.dn _loads.x2.gp _loads.x2.dp _loads.x2.gn _loads.x2.dn
 + _bias.xloops.aref_o _bias.xloops.r_top _bias.xloops.vcm_o _vcmo )
@@ -90,6 +88,12 @@ foreach name $names
   echo "leak_{$name}_pct = $&shift_pct"
   let worst = max(worst, shift_pct)
 end
+* DAC1 is simulated from its extraction, whose devices have no names to switch, so its filter is judged by
+* the drop across its resistor in system a, which only gate and switch leakage can cause.
+let dac1_shift_pct = 100*abs(v(xa_loads.xdac1.gf) - v(xa_vbn1))/abs(v(xa_vbn1))
+echo "leak_dac1_filter_pct = $&dac1_shift_pct"
+let worst = max(worst, dac1_shift_pct)
+
 if residue gt 0
   let worst = 100
 end

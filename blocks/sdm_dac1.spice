@@ -18,14 +18,6 @@ xmbyp_inv1n byp_b BYP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1
 xmbyp_inv1p byp_b BYP VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmbyp_inv2n gb byp_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xmbyp_inv2p gb byp_b VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-cwgp gp VSS 2f
-cwgn gn VSS 2f
-cwgt gt VSS 2f
-cwgb gb VSS 2f
-cwtb trim_b VSS 1f
-cwbb byp_b VSS 1f
-cwnp norp_m VSS 1f
-cwnn norn_m VSS 1f
 
 * tail bias low-pass
 * Thin-oxide gate leakage (about 3 pA/um2 at 27 C, 20 pA/um2 at 85 C) keeps the corner far above the
@@ -34,7 +26,6 @@ cwnn norn_m VSS 1f
 xrlp VBN gf VSS rhigh w=0.5u l=85u
 xmlp_bypass gf gb VBN VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xclp gf VSS cap_cmim w=60u l=60u
-cwgf gf VSS 5f
 
 * degenerated tail and cascode
 xmtail0 tail_d gf tail_s VSS sg13_lv_nmos w=1u l=5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -43,8 +34,6 @@ xmtail2 tail_d gf tail_s VSS sg13_lv_nmos w=1u l=5u ad=0.34p as=0.34p pd=2.68u p
 xmtail3 tail_d gf tail_s VSS sg13_lv_nmos w=1u l=5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xrdeg tail_s VSS VSS rppd w=1u l=210u $ matches the VBN1 diode in sdm_bias
 xmcas sw vcas tail_d VSS sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-cwtail_d tail_d VSS 3f
-cwsw sw VSS 5f
 
 * steering switches
 xmswp OUTP gp sw VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ wide enough for a small drop at slow_cold
@@ -65,6 +54,5 @@ xrcb0 cb_r cb_r1 VSS rppd w=1u l=210u
 xrcb1 cb_r1 cb_r2 VSS rppd w=1u l=210u
 xrcb2 cb_r2 cb_r3 VSS rppd w=1u l=210u
 xrcb3 cb_r3 VSS VSS rppd w=1u l=210u
-cwvcas vcas VSS 3f
 
 .ends sdm_dac1

@@ -1,11 +1,13 @@
 # kaskade-sdm: build, tests and longer sweeps
 PYTHON ?= python3
 SIGNOFF ?= signoff
+# a Python with KLayout's module, for the drawn core
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 CONFIG = signoff/kaskade.toml
 
-.PHONY: all rtl test dc signoff clean
+.PHONY: all rtl layout test dc signoff clean
 
-all: rtl
+all: rtl layout
 
 # kaskade_ctrl for d_cosim under Icarus
 RTL = rtl/kaskade_ctrl.sv rtl/kaskade_ctrl_cosim.sv
@@ -15,6 +17,17 @@ rtl: build/rtl/kaskade_ctrl.vvp
 build/rtl/kaskade_ctrl.vvp: $(RTL)
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -s kaskade_ctrl_cosim -o $@ $(RTL)
+
+# drawn core, never committed
+layout: build/layout/sdm_dac1.gds
+
+build/layout/sdm_dac1.gds: layout/core.py blocks/sdm_dac1.spice
+	@test -n "$(KLAYOUT_PYTHON)" || { echo "set KLAYOUT_PYTHON (or PYTHON_EXE) to a Python with the klayout module" >&2; exit 1; }
+	$(KLAYOUT_PYTHON) layout/core.py --out build/layout
+
+# picture of the drawn core for the documents
+doc/core_layout.png: build/layout/sdm_dac1.gds
+	$(KLAYOUT_PYTHON) layout/core.py --out build/layout --png $@
 
 test: all
 	$(PYTHON) -m pytest -q tests

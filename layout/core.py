@@ -25,7 +25,7 @@ METAL3_PIN, METAL3_TEXT = (30, 2), (30, 25)
 PITCH = 0.6
 WIRE = 0.2
 DEVICE_GAP = 1.0
-WELL_GAP = 3.0
+WELL_GAP = 5.0
 CHANNEL_GAP = 1.5
 
 
@@ -65,6 +65,7 @@ class Sheet:
     def pcell(self, name, params, x, y):
         child = self.layout.create_cell(name, "SG13_dev", params)
         self.cell.insert(pya.DCellInstArray(child.cell_index(), pya.DTrans(x, y)))
+        self.last = child
         return child.dbbox().moved(x, y)
 
     def via(self, bottom, top, x, y):
@@ -82,19 +83,31 @@ class Sheet:
 
 
 # devices
+def snap(value, grid=0.01):
+    return round(value / grid) * grid
+
+
 def mos(sheet, row, y, x, kind, drain, gate, source, w, l):
-    """One finger with its active from y to y + w: drain on the left, gate contact below."""
+    """One finger with its channel from about y to y + w: drain on the left, gate contact below."""
     box = sheet.pcell(kind, {"w": f"{w}u", "l": f"{l}u", "ng": "1"}, x, y)
-    gate_x = x + 0.34 + l / 2
-    sheet.box(GATPOLY, x + 0.34, y - 0.25, x + 0.34 + l, y)
-    sheet.via("GatPoly", "Metal1", gate_x, y - 0.36)
-    sheet.box(METAL1, gate_x - 0.15, y - 0.51, gate_x + 0.15, y - 0.21)
-    sheet.via("Metal1", "Metal2", gate_x, y - 0.36)
-    sheet.pins.append((gate, gate_x, y - 0.36, (row, "gate")))
-    for net, strip in ((drain, x + 0.15), (source, x + 0.53 + l)):
-        sheet.box(METAL1, strip - 0.15, y + w / 2 - 0.15, strip + 0.15, y + w / 2 + 0.15)
-        sheet.via("Metal1", "Metal2", strip, y + w / 2)
-        sheet.pins.append((net, strip, y + w / 2, (row, "drain")))
+    # a narrow device's channel sits between wider contact heads, so the poly is taken from the cell itself
+    poly = pya.DBox()
+    for shape in sheet.last.shapes(sheet.layout.layer(*GATPOLY)).each():
+        poly += shape.dbbox()
+    poly = poly.moved(x, y)
+    gate_x = snap(poly.center().x)
+    contact_y = snap(poly.bottom - 0.3)
+    sheet.box(GATPOLY, poly.left, contact_y, poly.right, poly.bottom + 0.01)
+    sheet.via("GatPoly", "Metal1", gate_x, contact_y)
+    sheet.box(METAL1, gate_x - 0.15, contact_y - 0.15, gate_x + 0.15, contact_y + 0.15)
+    sheet.via("Metal1", "Metal2", gate_x, contact_y)
+    sheet.pins.append((gate, gate_x, contact_y, (row, "gate")))
+    middle = snap(y + max(w, 0.3) / 2)
+    for net, strip in ((drain, x + 0.15), (source, poly.right + 0.19)):
+        strip = snap(strip)
+        sheet.box(METAL1, strip - 0.15, middle - 0.15, strip + 0.15, middle + 0.15)
+        sheet.via("Metal1", "Metal2", strip, middle)
+        sheet.pins.append((net, strip, middle, (row, "drain")))
     return box
 
 
@@ -106,42 +119,51 @@ def tap(sheet, row, y, x, kind, net):
 
 
 def finger(devices, entry):
-    """A row entry as one drawn finger: a device name, name/N for one of its N fingers of w/N, or 'dummy'."""
+    """A row entry as one drawn finger: NAME, NAME/N for one of its N fingers of w/N, dummy:NAME/N for a dummy
+    of that finger's size with every terminal on VSS, or 'dummy' for a short one."""
     if entry == "dummy":
         return ("nmos", "VSS", "VSS", "VSS", 1.0, 0.13)
-    name, _, count = entry.partition("/")
+    dummy = entry.startswith("dummy:")
+    name, _, count = entry.removeprefix("dummy:").partition("/")
     model, (drain, gate, source, _bulk), size = devices[name]
     kind = "pmos" if model.endswith("pmos") else "nmos"
+    if dummy:
+        drain = gate = source = "VSS" if kind == "nmos" else "VDD"
     return (kind, drain, gate, source, size["w"] / int(count or 1), size["l"])
 
 
-def mos_row(sheet, row, y, entries, devices, wells):
-    """NMOS entries, then each n-well's PMOS entries with ntaps to the well's net; returns the right edge.
+# Every active must lie within the kit's latch-up distance (20 um) of a substrate or well tie.
+TIE_SPACING = 14.0
 
-    An ntap opens each well, follows every fourth PMOS and closes it, which keeps every PMOS within the kit's
-    latch-up distance of a tie.
-    """
-    x = 0.0
-    for entry in entries:
-        if entry == "ptap":
-            box = tap(sheet, row, y, x, "ptap1", "VSS")
-        else:
-            box = mos(sheet, row, y, x, *finger(devices, entry))
-        x = box.right + DEVICE_GAP
+
+def mos_row(sheet, row, y, entries, devices, wells=()):
+    """NMOS entries with ptaps, then each n-well's PMOS entries with ntaps to the well's net; returns the right
+    edge. A tie is drawn at each end and wherever a device would end farther than TIE_SPACING from the last."""
+
+    def group(x, entries, tie, net):
+        boxes = [tap(sheet, row, y, x, tie, net)]
+        x = boxes[-1].right + DEVICE_GAP
+        last = boxes[-1].right
+        for entry in entries:
+            drawn = finger(devices, entry)
+            if x + drawn[5] + 0.7 - last > TIE_SPACING and x > last + DEVICE_GAP:
+                boxes.append(tap(sheet, row, y, x, tie, net))
+                x = last = boxes[-1].right + DEVICE_GAP
+                last -= DEVICE_GAP
+            boxes.append(mos(sheet, row, y, x, *drawn))
+            x = boxes[-1].right + DEVICE_GAP
+        boxes.append(tap(sheet, row, y, x, tie, net))
+        return boxes
+
+    boxes = group(0.0, entries, "ptap1", "VSS") if entries else []
+    x = boxes[-1].right + DEVICE_GAP if boxes else 0.0
     for well_net, entries in wells:
         x += WELL_GAP
-        start = x
-        boxes = []
-        for index, entry in enumerate(entries):
-            if index % 4 == 0:
-                boxes.append(tap(sheet, row, y, x, "ntap1", well_net))
-                x = boxes[-1].right + DEVICE_GAP
-            boxes.append(mos(sheet, row, y, x, *finger(devices, entry)))
-            x = boxes[-1].right + DEVICE_GAP
-        boxes.append(tap(sheet, row, y, x, "ntap1", well_net))
-        x = boxes[-1].right + DEVICE_GAP
+        boxes = group(x, entries, "ntap1", well_net)
         top = max(box.top for box in boxes)
-        sheet.box(NWELL, start - 0.3, y - 0.7, x - DEVICE_GAP + 0.3, top + 0.3)
+        # wide margins keep each tie's buried layer inside the one the kit's rules generate from the well
+        sheet.box(NWELL, x - 1.5, y - 1.5, boxes[-1].right + 1.5, top + 0.3)
+        x = boxes[-1].right + DEVICE_GAP
     return x
 
 
@@ -167,20 +189,41 @@ def chain(sheet, row, top, x, kind, w, length, units, first, last):
     return x + units * pitch
 
 
+def resistor_pair(sheet, row, top, x, kind, w, length, first, second):
+    """Two equal resistors, each two series units, in the order A B B A. A's units are joined at their bottoms
+    by Metal2 over B's, B's by Metal1, so all four ends are at the top; first and second are (top, end) nets."""
+    unit = length / 2
+    pitch = w + 1.2
+    y = top - unit - 0.43
+    centres = [x + index * pitch + w / 2 for index in range(4)]
+    for index in range(4):
+        sheet.pcell(kind, {"w": f"{w}u", "l": f"{unit}u"}, x + index * pitch, y)
+    bottom, upper = y - 0.28, y + unit + 0.28
+    sheet.box(METAL1, centres[1] - w / 2 + 0.02, bottom - 0.13, centres[2] + w / 2 - 0.02, bottom + 0.13)
+    for index in (0, 3):
+        sheet.via("Metal1", "Metal2", centres[index], bottom)
+    sheet.box(METAL2, centres[0], bottom - 0.1, centres[3], bottom + 0.1)
+    for index, net in ((0, first[0]), (3, first[1]), (1, second[0]), (2, second[1])):
+        sheet.via("Metal1", "Metal2", centres[index], upper)
+        sheet.pins.append((net, centres[index], upper, (row, "drain")))
+    return x + 4 * pitch
+
+
 def capacitor(sheet, row, top, x, size, top_net, bottom_net):
     """cap_cmim with its plates brought out above: a TopMetal1 strap and a Metal5 tongue, each down to Metal2."""
     y = top - 3.0 - size
     sheet.pcell("cmim", {"w": f"{size}u", "l": f"{size}u"}, x, y)
     plate = y + size
-    sheet.box(TOPMETAL1, x + size / 2 - 6.0, plate - 1.0, x + size / 2 - 4.0, plate + 4.0)
-    sheet.box(METAL5, x + size / 2 + 4.0, plate, x + size / 2 + 5.0, plate + 3.6)
-    for net, centre, top_layer in ((top_net, x + size / 2 - 5.0, "TopMetal1"), (bottom_net, x + size / 2 + 4.5, "Metal5")):
+    strap, tongue = x + 0.25 * size, x + 0.75 * size
+    sheet.box(TOPMETAL1, strap - 1.0, plate - 1.0, strap + 1.0, plate + 4.0)
+    sheet.box(METAL5, tongue - 0.5, plate, tongue + 0.5, plate + 3.6)
+    for net, centre, top_layer in ((top_net, strap, "TopMetal1"), (bottom_net, tongue, "Metal5")):
         sheet.via("Metal2", top_layer, centre, plate + 3.2)
         # the stack's inner pads are below the Metal3 and Metal4 minimum area
         for layer in (METAL3, METAL4):
             sheet.box(layer, centre - 0.3, plate + 2.9, centre + 0.3, plate + 3.5)
         sheet.pins.append((net, centre, plate + 3.2, (row, "drain")))
-    return x + size + 1.0
+    return x + size + 2.0
 
 
 # wiring
@@ -245,10 +288,10 @@ def dac1(layout):
     devices = schematic("sdm_dac1")
     logic = ["xmnorp_n1", "xmnorp_n2", "xmnorn_n1", "xmnorn_n2", "xmtrim_inv1n", "xmtrim_inv2n", "xmbyp_inv1n",
              "xmbyp_inv2n"]
-    analog = ["xmlp_bypass", "xmtail0", "xmtail1", "ptap", "xmtail2", "xmtail3", "xmcas", "ptap",
+    analog = ["xmlp_bypass", "xmtail0", "xmtail1", "xmtail2", "xmtail3", "xmcas",
               # switch pair in common centroid between dummies
               "dummy", "xmswp/2", "xmswn/2", "xmswn/2", "xmswp/2", "dummy",
-              "xmswt", "ptap", "xmcb_copy", "xmcb_diode", "ptap"]
+              "xmswt", "xmcb_copy", "xmcb_diode"]
     pmos = ["xmnorp_p1", "xmnorp_p2", "xmnorn_p1", "xmnorn_p2", "xmtrim_inv1p", "xmtrim_inv2p", "xmbyp_inv1p",
             "xmbyp_inv2p", "xmcb_p1", "xmcb_p2"]
 
@@ -263,7 +306,7 @@ def dac1(layout):
         return 63.0
 
     def transistors(row, y):
-        mos_row(sheet, row, y, ["ptap"] + logic + ["ptap"] + analog, devices, [("VDD", pmos)])
+        mos_row(sheet, row, y, logic + analog, devices, [("VDD", pmos)])
         return 4.0
 
     stack(sheet, [passives, transistors])
@@ -271,7 +314,82 @@ def dac1(layout):
     return sheet
 
 
-CELLS = {"sdm_dac1": dac1}
+# sdm_int1
+def int1(layout):
+    sheet = Sheet(layout, "sdm_int1")
+    devices = schematic("sdm_int1")
+
+    def pairs(*names, split=1):
+        """Alternating fingers of matched devices, A B B A for two."""
+        fingers = [f"{name}/{split}" if split > 1 else name for name in names]
+        order = []
+        for index in range(split):
+            order += fingers if index % 2 == 0 else fingers[::-1]
+        return order
+
+    def passives(row, y):
+        # C1 in four units, A B B A, each plate seeing the same bottom-plate side
+        top = y + 84.0
+        x = 0.0
+        for top_net, bottom_net in (("OUTP", "OUTN"), ("OUTN", "OUTP"), ("OUTN", "OUTP"), ("OUTP", "OUTN")):
+            x = capacitor(sheet, row, top, x, 50.22, top_net, bottom_net)
+        x = capacitor(sheet, row, top, x, 22.6, "Z", "OUTP")
+        x = capacitor(sheet, row, top, x, 22.6, "Z", "OUTN")
+        x = capacitor(sheet, row, top, x, 36, "VO", "VDD")
+        for net in ("GP", "GN", "GAP", "GAN"):
+            x = capacitor(sheet, row, top, x, 7, net, "VSS")
+        # R1 and R2 of the auxiliary drain reference, matched
+        resistor_pair(sheet, row, top, x + 1.0, "rhigh", 1, 160, ("VSD", "VS"), ("R2T", "VSS"))
+        return 84.0
+
+    rows = [
+        # input pairs with dummies, cascodes, CMFB sense, switches and logic; bias and small PMOS
+        (["dummy:xm1p/2"] + pairs("xm1p", "xm1n", split=2) + ["dummy:xm1p/2",
+          "dummy:xm2p1"] + ["xm2p1", "xm2n1", "xm2n2", "xm2p2"] + ["dummy:xm2p1",
+          "xmcp", "xmcn", "xmcap", "xmcan", "xmq1", "xmq2"] + pairs("xmsp", "xmsn") + ["xmrp", "xmrn",
+          "xsrn", "xs1n", "xs2n", "xs3n", "xs4n", "xirb", "xidb", "xnab1", "xnab2", "xiab", "xnbb1", "xnbb2",
+          "xibb"],
+         [("VDD", ["xmbp1", "xmbp2", "xmbk", "xmcb", "xmsb", "xmrb", "xmps", "xmpr", "xsrp", "xs1p", "xs2p",
+                   "xs3p", "xs4p", "xirt", "xidt", "xpab1", "xpab2", "xiat", "xpbb1", "xpbb2", "xibt"])]),
+        # main regulation amplifiers' sinks and cascodes
+        (pairs("xmfp1a", "xmfp2a") + ["xmfp1b", "xmfp2b", "xmfp1c", "xmfp2c", "xmkp1", "xmkp2", "xmsbd"]
+         + pairs("xmfv1a", "xmfv2a") + ["xmfv1b", "xmfv2b", "xmkv1", "xmkv2"], []),
+        (pairs("xmfn1a", "xmfn2a") + ["xmfn1b", "xmfn2b", "xmfn1c", "xmfn2c", "xmkn1", "xmkn2"]
+         + pairs("xmfap1a", "xmfap2a") + ["xmfap1b", "xmfap2b", "xmkap1", "xmkap2"], []),
+        # auxiliary sinks, bias and CMFB NMOS, amplifier input pairs in their own wells
+        (pairs("xmfan1a", "xmfan2a") + ["xmfan1b", "xmfan2b", "xmkan1", "xmkan2", "xmb0", "xmb1", "xmb2",
+          "xmbkd"] + pairs("xmbc", "xmcs", "xmcr", split=4),
+         [("TP", pairs("xmap1", "xmap2", split=4)), ("TN", pairs("xman1", "xman2", split=4)),
+          ("VT", pairs("xmvf", "xmvr", split=2)), ("TAP", pairs("xmaap1", "xmaap2", split=2)),
+          ("TAN", pairs("xmaan1", "xmaan2", split=2))]),
+        # loads and their cascodes
+        ([], [("VDD", pairs("xmlp", "xmln", split=8) + pairs("xmlkp1", "xmlkn1", split=4)
+                + pairs("xmlkp2", "xmlkn2", split=4))]),
+        # amplifier tails, mirrors and their cascodes
+        ([], [("VDD", ["xmtp1", "xmtp2", "xmtp3", "xmtp4", "xmtn1", "xmtn2", "xmtn3", "xmtn4", "xmvt1", "xmvt2",
+                       "xmtap1", "xmtap2", "xmtan1", "xmtan2"] + pairs("xmmp1", "xmmp2") + pairs("xmmn1", "xmmn2")
+                + pairs("xmmv1", "xmmv2") + pairs("xmmap1", "xmmap2") + pairs("xmman1", "xmman2")
+                + ["xmva", "xmvb", "xmvac", "xmvbc"])]),
+        ([], [("VDD", pairs("xmqp1", "xmqp2", split=4) + pairs("xmqn1", "xmqn2", split=4)
+                + pairs("xmqv1", "xmqv2", split=4) + pairs("xmqap1", "xmqap2", split=4)
+                + pairs("xmqan1", "xmqan2", split=4))]),
+    ]
+
+    def transistors(entries, wells):
+        def draw(row, y):
+            mos_row(sheet, row, y, entries, devices, wells)
+            tallest = [finger(devices, entry)[4] for entry in entries]
+            tallest += [finger(devices, entry)[4] for _, group in wells for entry in group]
+            return max(tallest) + 0.5
+        return draw
+
+    stack(sheet, [passives] + [transistors(*row) for row in rows])
+    wire(sheet, ["VINP", "VINN", "OUTP", "OUTN", "VDS", "VS", "VOCM", "VTH", "VTL", "RST1", "TRST", "DIR", "IBN",
+                 "VDD", "VSS"])
+    return sheet
+
+
+CELLS = {"sdm_dac1": dac1, "sdm_int1": int1}
 
 
 def picture(gds, png):

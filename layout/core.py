@@ -389,7 +389,7 @@ def int1(layout):
     return sheet
 
 
-CELLS = {"sdm_dac1": dac1, "sdm_int1": int1}
+CELLS = {"sdm_dac1": dac1}
 
 
 def picture(gds, png):

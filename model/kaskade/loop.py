@@ -72,3 +72,71 @@ def ntf_from_dt(d, z):
     zi = 1.0 / z
     loop = (d2 * zi * (1 - zi) + d1 * zi * zi) / (1 - zi) ** 2
     return 1.0 / (1.0 + loop)
+
+
+# Per-clock simulation of the ideal continuous-time loop
+F_CLOCK = 1.0 / T_CLOCK
+C_NOMINAL = ct_from_dt(D_NOMINAL)
+
+
+def _step(c, span):
+    """State transition over span clocks with y and u held, for the state (x1, x2, y, u)."""
+    c1, c2 = c
+    system = np.array([[0.0, 0.0, -c1, 1.0],
+                       [1.0, 0.0, -c2, 0.0],
+                       [0.0, 0.0, 0.0, 0.0],
+                       [0.0, 0.0, 0.0, 0.0]])
+    return _expm(system * span)
+
+
+def simulate(u, c=C_NOMINAL, delay=0.0, dither=0.0, seed=1):
+    """Bitstream of the NRZ loop for the input u held over each clock, and the states at each rising clock.
+
+    dx1/dt = (u - c1 y) / T, dx2/dt = (x1 - c2 y) / T, y = sign(x2) at each rising clock and applied delay clocks
+    later. dither adds white noise of that rms to u from a generator seeded by seed.
+    """
+    u = np.asarray(u, dtype=float)
+    if u.ndim != 1 or not np.all(np.isfinite(u)):
+        raise ValueError("input is not a sequence of finite numbers")
+    if not 0.0 <= delay < 1.0:
+        raise ValueError(f"excess delay {delay!r} is not within one clock")
+    if dither:
+        u = u + dither * np.random.default_rng(seed).standard_normal(u.size)
+
+    before, after = _step(c, delay), _step(c, 1.0 - delay)
+    x = np.zeros(2)
+    y_old = 1.0
+    bits = np.empty(u.size)
+    states = np.empty((u.size, 2))
+    for n, un in enumerate(u):
+        y = 1.0 if x[1] >= 0 else -1.0
+        states[n] = x
+        bits[n] = y
+
+        # old decision until the DAC follows, then the new one
+        z = before @ np.array([x[0], x[1], y_old, un])
+        z = after @ np.array([z[0], z[1], y, un])
+        x = z[:2]
+        y_old = y
+    return bits, states
+
+
+def sine(amplitude, frequency, samples, clock=F_CLOCK):
+    """The input at the middle of each clock."""
+    return amplitude * np.sin(2 * np.pi * frequency * (np.arange(samples) + 0.5) / clock)
+
+
+def sqnr_db(bits, frequency, band=10e3, clock=F_CLOCK, width=5):
+    """Tone over in-band error from a Blackman-Harris spectrum, whose main lobe spans 4 bins either side."""
+    bits = np.asarray(bits, dtype=float)
+    n = bits.size
+    k = np.arange(n)
+    window = (0.35875 - 0.48829 * np.cos(2 * np.pi * k / n) + 0.14128 * np.cos(4 * np.pi * k / n)
+              - 0.01168 * np.cos(6 * np.pi * k / n))
+    power = np.abs(np.fft.rfft(bits * window)) ** 2
+    tone = int(round(frequency * n / clock))
+    last = int(np.floor(band * n / clock))
+    first = 1 + width
+    signal = power[tone - width:tone + width + 1].sum()
+    error = power[first:last + 1].sum() - signal
+    return 10 * np.log10(signal / error)

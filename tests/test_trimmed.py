@@ -7,7 +7,6 @@ import pytest
 from kaskade import trim, trimmed
 
 DESIGN = trim.TAU1_DESIGN
-LOG_27 = "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n"
 
 
 def table(tau_at_8):
@@ -66,7 +65,8 @@ def test_one_code_deck_is_the_trim_bench_deck():
     assert deck.splitlines()[0] == "trim small signal, code 8, -40 C"
     assert ".temp -40\n.param code=8\n" in deck
     assert ".options noopiter" in deck
-    assert "wrdata tau_cold.txt h" in deck and "alterparam" not in deck
+    assert "wrdata tau_cold.txt h temperature" in deck and "alterparam" not in deck
+    assert "@rdda[temp]" in deck
     assert "xafe vinp vinn" in deck  # the harness is copied in
 
 
@@ -77,38 +77,42 @@ def test_sweep_deck_moves_the_code_by_alterparam_at_27_c():
     assert control.count("ac dec 1 1k 10k") == 16
     assert control.count("reset") == 15
     for code in trim.CODES:
-        assert f"wrdata tau_{code}.txt h" in control
+        assert f"wrdata tau_{code}.txt h temperature" in control
     assert control.index("alterparam code=15") < control.index("wrdata tau_15.txt")
     with pytest.raises(ValueError):
         trimmed.ac_deck(SETTINGS, [], 27.0, "tau")
 
 
 # files
-def write_transfer(path, tau, gain=2000.0):
+def transfer_text(tau, gain=2000.0, temperature=27.0):
     frequency = np.array([1e3, 1e4])
     response = gain / (1 + 2j * math.pi * frequency * gain * tau)
-    path.write_text("frequency h h\n" + "\n".join(f"{f:.9e} {r.real:.9e} {r.imag:.9e}"
-                                                  for f, r in zip(frequency, response)) + "\n")
+    return "frequency h h temperature temperature\n" + "".join(
+        f"{f:.9e} {r.real:.9e} {r.imag:.9e} {temperature:.9e} 0\n" for f, r in zip(frequency, response))
+
+
+def write_transfer(path, tau, gain=2000.0, temperature=27.0):
+    path.write_text(transfer_text(tau, gain, temperature))
 
 
 def test_files_give_the_taus_and_the_code(tmp_path):
     taus = table(DESIGN * 1.15)
     for code, tau in taus.items():
         write_transfer(tmp_path / f"tau_{code}.txt", tau)
-    found = trimmed.read_taus(tmp_path, LOG_27 * 16)
+    found = trimmed.read_taus(tmp_path)
     assert found == pytest.approx(taus, rel=1e-6)
     assert trimmed.nearest_code(found) == 12
 
 
-def test_analyses_at_another_temperature_or_missing_fail(tmp_path):
+def test_analysis_at_another_temperature_fails(tmp_path):
+    write_transfer(tmp_path / "cold.txt", DESIGN, temperature=-40.0)
+    with pytest.raises(trimmed.BenchError, match="ran at -40 C, not 27 C"):
+        trimmed.tau_from_file(tmp_path / "cold.txt")
+    assert trimmed.tau_from_file(tmp_path / "cold.txt", temperature=-40.0) == pytest.approx(DESIGN, rel=1e-6)
     for code, tau in table(DESIGN).items():
-        write_transfer(tmp_path / f"tau_{code}.txt", tau)
-    with pytest.raises(trimmed.BenchError, match="not 16 at 27 C"):
-        trimmed.read_taus(tmp_path, LOG_27 * 15)
-    with pytest.raises(trimmed.BenchError, match="not 16 at 27 C"):
-        trimmed.read_taus(tmp_path, LOG_27 * 15 + LOG_27.replace("27.000000 and", "-40.000000 and"))
-    with pytest.raises(trimmed.BenchError, match="not 16 at 27 C"):
-        trimmed.read_taus(tmp_path, "")
+        write_transfer(tmp_path / f"tau_{code}.txt", tau, temperature=85.0 if code == 9 else 27.0)
+    with pytest.raises(trimmed.BenchError, match="tau_9.txt: ran at 85 C"):
+        trimmed.read_taus(tmp_path)
 
 
 def test_missing_or_garbled_files_fail(tmp_path):
@@ -117,19 +121,23 @@ def test_missing_or_garbled_files_fail(tmp_path):
     (tmp_path / "empty.txt").write_text("")
     with pytest.raises(trimmed.BenchError, match="no complex transfer"):
         trimmed.tau_from_file(tmp_path / "empty.txt")
-    (tmp_path / "real.txt").write_text("frequency h\n1e3 1\n1e4 2\n")
+    (tmp_path / "real.txt").write_text("frequency h temperature\n1e3 1 27\n1e4 2 27\n")
     with pytest.raises(trimmed.BenchError, match="no complex transfer"):
         trimmed.tau_from_file(tmp_path / "real.txt")
-    (tmp_path / "bad.txt").write_text("frequency h h\n1e3 1 -1\n1e4 x -2\n")
+    (tmp_path / "bare.txt").write_text("frequency h h\n1e3 1 -1\n1e4 1 -2\n")
+    with pytest.raises(trimmed.BenchError, match="with its temperature"):
+        trimmed.tau_from_file(tmp_path / "bare.txt")
+    header = "frequency h h temperature temperature\n"
+    (tmp_path / "bad.txt").write_text(header + "1e3 1 -1 27 0\n1e4 x -2 27 0\n")
     with pytest.raises(trimmed.BenchError, match="bad.txt"):
         trimmed.tau_from_file(tmp_path / "bad.txt")
-    (tmp_path / "ragged.txt").write_text("frequency h h\n1e3 1 -1\n1e4 1\n")
+    (tmp_path / "ragged.txt").write_text(header + "1e3 1 -1 27 0\n1e4 1 27 0\n")
     with pytest.raises(trimmed.BenchError, match="ragged.txt"):
         trimmed.tau_from_file(tmp_path / "ragged.txt")
-    (tmp_path / "other.txt").write_text("frequency h h\n1e3 1 -1\n2e3 1 -2\n")
+    (tmp_path / "other.txt").write_text(header + "1e3 1 -1 27 0\n2e3 1 -2 27 0\n")
     with pytest.raises(trimmed.BenchError, match="no point at 10000 Hz"):
         trimmed.tau_from_file(tmp_path / "other.txt")
-    (tmp_path / "inverted.txt").write_text("frequency h h\n1e4 -1 1\n")
+    (tmp_path / "inverted.txt").write_text(header + "1e4 -1 1 27 0\n")
     with pytest.raises(trimmed.BenchError, match="integrator"):
         trimmed.tau_from_file(tmp_path / "inverted.txt")
 
@@ -139,29 +147,23 @@ def test_a_missing_code_file_fails(tmp_path):
         if code != 7:
             write_transfer(tmp_path / f"tau_{code}.txt", tau)
     with pytest.raises(trimmed.BenchError, match="tau_7.txt was not written"):
-        trimmed.read_taus(tmp_path, LOG_27 * 16)
+        trimmed.read_taus(tmp_path)
 
 
 # the run, with a stand-in ngspice
 @pytest.fixture
 def fake_ngspice(tmp_path, monkeypatch):
-    """An ngspice that writes the 16 transfer files of a table 12 % long at code 8, or fails on 'noopiter'
-    when told to."""
+    """An ngspice that writes the 16 transfer files of a table 12 % long at code 8, or fails when told to."""
     tools = tmp_path / "tools"
     tools.mkdir()
     rows = []
     for code, tau in table(DESIGN * 1.12).items():
-        frequency = np.array([1e3, 1e4])
-        response = 2000.0 / (1 + 2j * math.pi * frequency * 2000.0 * tau)
-        text = "frequency h h\\n" + "".join(f"{f:.9e} {r.real:.9e} {r.imag:.9e}\\n"
-                                             for f, r in zip(frequency, response))
+        text = transfer_text(tau).replace("\n", "\\n")
         rows.append(f"printf '{text}' > tau_{code}.txt")
     script = tools / "ngspice"
     script.write_text("#!/bin/sh\n"
                       "if [ -n \"$FAKE_NGSPICE_ERROR\" ]; then echo 'Error: no such vector'; exit 1; fi\n"
-                      + "\n".join(rows) + "\n"
-                      "i=0; while [ $i -lt 16 ]; do "
-                      "echo 'Doing analysis at TEMP = 27.000000 and TNOM = 27.000000'; i=$((i+1)); done\n")
+                      + "\n".join(rows) + "\n")
     script.chmod(0o755)
     monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
     return tmp_path

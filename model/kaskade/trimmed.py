@@ -2,7 +2,6 @@
 
 import math
 import pathlib
-import re
 
 import numpy as np
 
@@ -17,23 +16,24 @@ SUBFOLDER = "trimmed_code"
 # converged when ngspice went straight to gmin stepping. The second attempt does that.
 OP_ATTEMPTS = ("", ".options noopiter")
 
-ANALYSIS_TEMPERATURE = re.compile(r"Doing analysis at TEMP = (\S+)")
-
-
 # deck
 def _transfer(name):
+    # ngspice's own line on the analysis temperature can be cut by warnings on stderr, so each file carries the
+    # temperature of a supply resistor beside the transfer
     return f"""\
 ac dec 1 1k 10k
 let h = (v(xafe.out1p) - v(xafe.out1n))/(v(vinp) - v(vinn))
-wrdata {name}.txt h"""
+let temperature = 0*h + @rdda[temp]
+wrdata {name}.txt h temperature"""
 
 
 def ac_deck(settings, code, temperature, name, options=""):
     """The small-signal deck of the macro held in trim mode at code (or at each code of a sequence), at temperature.
 
     One code writes name.txt; a sequence of codes runs them in turn in one ngspice run, moving the code by
-    alterparam and reset, and writes name_<code>.txt for each. Each file holds the frequency and the complex
-    transfer h from the differential input to int1's differential output at 1 kHz and 10 kHz.
+    alterparam and reset, and writes name_<code>.txt for each. Each file holds the frequency, the complex
+    transfer h from the differential input to int1's differential output at 1 kHz and 10 kHz, and the
+    temperature of the analysis.
     """
     codes = [code] if isinstance(code, int) else list(code)
     if not codes:
@@ -61,31 +61,22 @@ set wr_vecnames
 
 
 # results
-def analysis_temperatures(text):
-    return [float(value) for value in ANALYSIS_TEMPERATURE.findall(text)]
-
-
-def check_temperature(text, temperature, runs, name="the log"):
-    """Each of the runs analyses was done at temperature, as ngspice reports it."""
-    found = analysis_temperatures(text)
-    if len(found) != runs or any(abs(value - temperature) > 1e-6 for value in found):
-        raise BenchError(f"{name}: {len(found)} analyses at {found} C, not {runs} at {temperature:g} C")
-
-
-def tau_from_file(path, frequency=AC_FREQUENCY):
-    """tau1 from a wrdata file of frequency and complex h (written with wr_singlescale and wr_vecnames)."""
+def tau_from_file(path, temperature=TRIM_TEMPERATURE, frequency=AC_FREQUENCY):
+    """tau1 from a wrdata file of frequency, complex h and the analysis temperature."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise BenchError(f"{path.name} was not written")
     lines = path.read_text().splitlines()
-    if len(lines) < 2 or lines[0].split() != ["frequency", "h", "h"]:
-        raise BenchError(f"{path.name} holds no complex transfer")
+    if len(lines) < 2 or lines[0].split() != ["frequency", "h", "h", "temperature", "temperature"]:
+        raise BenchError(f"{path.name} holds no complex transfer with its temperature")
     try:
         data = np.array([[float(field) for field in line.split()] for line in lines[1:]])
     except ValueError as error:
         raise BenchError(f"{path.name}: {error}") from None
-    if data.ndim != 2 or data.shape[1] != 3:
+    if data.ndim != 2 or data.shape[1] != 5:
         raise BenchError(f"{path.name}: rows do not match the header")
+    if np.any(np.abs(data[:, 3] - temperature) > 1e-6):
+        raise BenchError(f"{path.name}: ran at {data[0, 3]:g} C, not {temperature:g} C")
     index = int(np.argmin(np.abs(data[:, 0] - frequency)))
     if abs(data[index, 0] / frequency - 1) > 1e-3:
         raise BenchError(f"{path.name} holds no point at {frequency:g} Hz")
@@ -114,9 +105,8 @@ def check_monotonic(taus):
                              f"({taus[high]:.4g} s): the code did not take effect")
 
 
-def read_taus(directory, log_text, codes=trim.CODES, name="tau"):
+def read_taus(directory, codes=trim.CODES, name="tau"):
     directory = pathlib.Path(directory)
-    check_temperature(log_text, TRIM_TEMPERATURE, len(codes), f"{name}.log")
     taus = {code: tau_from_file(directory / f"{name}_{code}.txt") for code in codes}
     check_monotonic(taus)
     return taus
@@ -132,7 +122,7 @@ def trimmed_code(settings, directory=None):
     directory = pathlib.Path(directory or settings["SIGNOFF_DIR"]) / SUBFOLDER
     directory.mkdir(parents=True, exist_ok=True)
     codes = list(trim.CODES)
-    logs = spicerun.run_decks(directory, {"tau": [ac_deck(settings, codes, TRIM_TEMPERATURE, "tau", options)
-                                                  for options in OP_ATTEMPTS]})
-    taus = read_taus(directory, logs["tau"], codes)
+    spicerun.run_decks(directory, {"tau": [ac_deck(settings, codes, TRIM_TEMPERATURE, "tau", options)
+                                           for options in OP_ATTEMPTS]})
+    taus = read_taus(directory, codes)
     return nearest_code(taus), taus

@@ -105,5 +105,5 @@ def weighted_rms(frequency, density, bits, band=BAND, clock=F_CLOCK):
     # density on the same grid, held flat beyond the run
     power = np.interp(np.log(np.maximum(offset, frequency[0])), np.log(frequency), density**2)
     inside = np.trapezoid(power * weight, offset)
-    outside = density[-1] ** 2 * (high - low) * 2 * (total - up_to(offset[-1]))
+    outside = power[-1] * (high - low) * 2 * (total - up_to(offset[-1]))
     return math.sqrt(inside + outside)

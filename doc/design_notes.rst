@@ -166,3 +166,24 @@ so the DC, trim and power benches run a stalled deck again with another maximum 
 it took. Later the power run stopped in each of three attempts, each time naming a node of the new VTH series
 units, which carry no current in normal mode and had no wire load. With 1 fF on each of them it ran at 14 and
 20 ns maximum steps (schematic, tt).
+
+Noise with the DAC weighted by the bitstream
+--------------------------------------------
+
+The noise bench now runs at the code of the 27 C trim, measures g1 with int1's outputs held at V_OCM, and weights
+the steered DAC1 current's .noise density (100 Hz to 8 fs) by the spectrum of the ideal loop's -6 dBFS bitstream.
+With it the row reads 71.4, 57.4 and 84.5 uV at tt, slow_cold and fast_hot (signoff sim, schematic, .noise
+estimate), against the specification's 60 uV. The weighted DAC part is 41.5, 33.2 and 49.3 uV, where the in-band
+density alone gave 104.9, 85.9 and 121.3 uV. The balanced part alone is 56.6, 44.1 and 67.8 uV at g1 of 3.96,
+5.44 and 3.15 uS, so the row stays unmet until g1 is raised to 8 uS. Of the 41.5 uV at tt, 38.9 uV comes from
+the density below 50 kHz, which the 2 kHz tone (one eighth of the bitstream's power) mixes into the band, so a
+lower DAC filter corner would take out only the remaining 14 uV. Open.
+
+At fast_hot the first run of the 16-code sweep failed its own temperature check: an OSDI warning on stderr split
+one of ngspice's "Doing analysis at TEMP" lines, so the log held 15 of them for 16 analyses. Each data file of the
+sweep now carries the temperature of a supply resistor beside the transfer, and the check reads that. The trim
+bench still reads the log line for its own runs and can fail the same way.
+
+The DAC current over g1 VREF, from the same runs, is 1.002 at tt code 8, 0.963 at slow_cold code 13 and 1.038 at
+fast_hot code 4. The replica row, which takes g1 from a unit device at code 8, reads 0.988 to 1.002. We have not
+looked further.

@@ -61,12 +61,19 @@ fast_hot (ff, 1.32 V, 85 C). Rows that are not met, and parts not built yet, sta
 | Comparator offset sigma, 30 samples (comparator_offset) | 10 mV | 2.9 | 2.5 | 3.2 | schematic | met |
 | Phase margin, every loop (stability) | 45 deg | 63.0 | 62.9 | 60.1 | schematic | met |
 | Start-up settling (startup) | 100 us | 25.7 | 37.5 | 14.7 | schematic | met |
-| Input noise, 100 Hz to 10 kHz (noise) | 60 uV | 122 | 170 | 97 | schematic, .noise estimate | unmet |
+| Input noise, 100 Hz to 10 kHz, at the trimmed code (noise) | 60 uV | 71.4 | 57.4 | 84.5 | schematic, .noise estimate | unmet |
+| Noise parts in uV: balanced / steered DAC1 weighted / V_DS line | reported | 56.6 / 41.5 / 13.1 | 44.1 / 33.2 / 15.9 | 67.8 / 49.3 / 10.3 | schematic, .noise estimate | reported |
+| Steered DAC1 noise unweighted in uV, and the g1 that refers it | reported | 104.9, 3.96 uS | 85.9, 5.44 uS | 121.3, 3.15 uS | schematic, .noise estimate | reported |
 | int1 DC gain (own row, R4) | 60 dB | 73.7 | 74.5 | 63.5 | schematic | met |
 | Replica full scale I_DAC1 / (g1 VREF) (own row, R11) | 0.985 .. 1.015 | 1.002 | 0.988 | 1.000 | schematic | met |
 | int1 HD3 at -6 dBFS (own row, R9) | -70 dBc | -52.5 | -48.0 | -55.8 | schematic | unmet |
 | int2 linear range (own row, R1) | 320 mV | 497 | 428 | 495 | schematic | met |
 | Gate-leakage shift (own row, R15) | 0.05 % | 0.005 | 0.002 | 0.030 | schematic | met |
+
+The noise rows come from `signoff sim signoff/kaskade.toml noise` at each corner on the schematics, after the CI
+run above. The bench runs at the code that the 27 C trim picks at the corner's process and supply (8, 13 and 4),
+weights the steered DAC1 current's noise by the spectrum of the ideal loop's -6 dBFS bitstream, and refers it by
+the g1 that it measures there.
 
 The trim row is judged on the schematic because the core is not drawn yet, and the specification holds it to the
 extracted core. The model rows, the decimator, the OpenROAD flow, the drawn core and the planted faults are not

@@ -102,6 +102,6 @@ listed in `signoff/pending`, which CI prints.
 | blocks | one SPICE subcircuit per analog block, and kaskade_afe, which wires them |
 | rtl | kaskade_ctrl in SystemVerilog, and its wrapper for ngspice's d_cosim |
 | benches | ngspice decks and command benches, one per row or block check |
-| model | the Python loop mapping, trim procedure and bench helpers |
+| model | the Python loop mapping and per-clock loop, trim procedure and trimmed code, DAC noise weighting, bench helpers |
 | signoff | the sign-off configuration, the locked limits and the pending list |
 | doc | design review and design notes |

@@ -187,6 +187,8 @@ def main():
 
     decks = {"balanced": balanced_deck(settings, code), "g1": g1_deck(settings, code)}
     decks.update({f"dac_{side}": dac_deck(settings, code, side) for side in STEER})
+    for side in STEER:
+        (directory / f"dac_{side}.txt").unlink(missing_ok=True)
     logs = spicerun.run_decks(directory, decks)
 
     balanced = spicerun.figures(logs["balanced"], ("vn_balanced_uvrms", "vn_switch_pair_uvrms", "vds_line_uvrms",

@@ -163,6 +163,7 @@ def fake_ngspice(tmp_path, monkeypatch):
     script = tools / "ngspice"
     script.write_text("#!/bin/sh\n"
                       "if [ -n \"$FAKE_NGSPICE_ERROR\" ]; then echo 'Error: no such vector'; exit 1; fi\n"
+                      "if [ -n \"$FAKE_NGSPICE_SILENT\" ]; then exit 0; fi\n"
                       + "\n".join(rows) + "\n")
     script.chmod(0o755)
     monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
@@ -184,3 +185,11 @@ def test_a_failed_run_fails(fake_ngspice, monkeypatch):
     monkeypatch.setenv("FAKE_NGSPICE_ERROR", "1")
     with pytest.raises(trimmed.BenchError, match="no such vector"):
         trimmed.trimmed_code(dict(SETTINGS, SIGNOFF_DIR=str(fake_ngspice / "signoff")))
+
+
+def test_files_of_an_earlier_run_are_not_read(fake_ngspice, monkeypatch):
+    settings = dict(SETTINGS, SIGNOFF_DIR=str(fake_ngspice / "signoff"))
+    assert trimmed.trimmed_code(settings)[0] == 11
+    monkeypatch.setenv("FAKE_NGSPICE_SILENT", "1")
+    with pytest.raises(trimmed.BenchError, match="tau_0.txt was not written"):
+        trimmed.trimmed_code(settings)

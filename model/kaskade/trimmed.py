@@ -122,6 +122,10 @@ def trimmed_code(settings, directory=None):
     directory = pathlib.Path(directory or settings["SIGNOFF_DIR"]) / SUBFOLDER
     directory.mkdir(parents=True, exist_ok=True)
     codes = list(trim.CODES)
+
+    # a file left by an earlier run must not stand in for one that this run failed to write
+    for code in codes:
+        (directory / f"tau_{code}.txt").unlink(missing_ok=True)
     spicerun.run_decks(directory, {"tau": [ac_deck(settings, codes, TRIM_TEMPERATURE, "tau", options)
                                            for options in OP_ATTEMPTS]})
     taus = read_taus(directory, codes)

@@ -25,8 +25,48 @@ STEER = {"p": ("vdda", "0", "vsteerp"), "n": ("0", "vdda", "vsteern")}
 HARNESS = ".include $ROOT/benches/lib/core.spice\n.options sparse"
 
 
+# DAC1's steering switches, whatever the netlist calls them
+SWITCH_GATES = {"gp", "gn"}
+OUTPUTS = {"outp", "outn"}
+
+
+def switch_pair(netlist, cell="sdm_dac1"):
+    """Instance names of the steering switches in the cell as the run simulates it, schematic or extracted.
+
+    An extraction numbers its devices, so they are found by their nets: NMOS with the gate on gp or gn and a
+    channel end on an output. The dummies beside them, tied to VSS, are not.
+    """
+    lines = []
+    for line in netlist.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    found = []
+    inside = False
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == cell
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword.startswith("x") and len(words) >= 6:
+            drain, gate, source, _bulk, model = (word.lower() for word in words[1:6])
+            if model == "sg13_lv_nmos" and gate in SWITCH_GATES and OUTPUTS & {drain, source}:
+                found.append(keyword)
+    if len(found) < 2:
+        raise spicerun.BenchError(f"{cell} in the netlist has {len(found)} steering switches, not two or more")
+    return found
+
+
 # decks
-def balanced_deck(settings, code):
+def balanced_deck(settings, code, switches):
+    entries = "\n".join(f'let switch_{index} = "inoise_total_n.xdac1.{name}.nsg13_lv_nmos "'
+                         for index, name in enumerate(switches))
+    squares = " + ".join(f"switch_{index}^2" for index in range(len(switches)))
     return spicerun.deck(f"kaskade-sdm noise, balanced int1 and V_DS line, code {code}", settings, f"""\
 .param code={code}
 {HARNESS}
@@ -49,9 +89,8 @@ csv sv 0 1
 * OSDI devices name their summed entry with a trailing space
 noise v(out1p,out1n) vsig dec 20 100 10k 1
 setplot noise2
-let switch_p = "inoise_total_n.xdac1.xmswp.nsg13_lv_nmos "
-let switch_n = "inoise_total_n.xdac1.xmswn.nsg13_lv_nmos "
-let switches = sqrt(switch_p^2 + switch_n^2)
+{entries}
+let switches = sqrt({squares})
 let vn_balanced = sqrt(inoise_total^2 - switches^2)
 let vn_balanced_uvrms = 1e6*vn_balanced
 let vn_switch_pair_uvrms = 1e6*switches
@@ -185,7 +224,8 @@ def main():
     directory = pathlib.Path(settings["SIGNOFF_DIR"])
     code, taus = trimmed.trimmed_code(settings, directory)
 
-    decks = {"balanced": balanced_deck(settings, code), "g1": g1_deck(settings, code)}
+    switches = switch_pair(pathlib.Path(settings["SIGNOFF_NETLIST"]).read_text())
+    decks = {"balanced": balanced_deck(settings, code, switches), "g1": g1_deck(settings, code)}
     decks.update({f"dac_{side}": dac_deck(settings, code, side) for side in STEER})
     for side in STEER:
         (directory / f"dac_{side}.txt").unlink(missing_ok=True)

@@ -49,12 +49,54 @@ def test_g1_must_be_a_real_positive_transconductance():
 
 # decks
 def test_balanced_deck_leaves_the_switch_pair_out_with_sparse_matrices():
-    deck = bench.balanced_deck(SETTINGS, 11)
+    deck = bench.balanced_deck(SETTINGS, 11, ["xmswp", "xmswn"])
     assert ".param code=11" in deck
     assert ".options sparse" in deck
-    assert '"inoise_total_n.xdac1.xmswp.nsg13_lv_nmos "' in deck
-    assert '"inoise_total_n.xdac1.xmswn.nsg13_lv_nmos "' in deck
+    assert 'let switch_0 = "inoise_total_n.xdac1.xmswp.nsg13_lv_nmos "' in deck
+    assert 'let switch_1 = "inoise_total_n.xdac1.xmswn.nsg13_lv_nmos "' in deck
+    assert "let switches = sqrt(switch_0^2 + switch_1^2)" in deck
     assert "vtc0 tc0 0" in deck
+
+
+SCHEMATIC_DAC = """\
+.subckt sdm_dac1 OUTP OUTN D DB TRIM_EN BYP VBN VDD VSS
+xmtail0 tail_d gf tail_s VSS sg13_lv_nmos w=1u l=5u
+xmswp OUTP gp sw VSS sg13_lv_nmos w=2u l=0.13u
+xmswn OUTN gn sw VSS sg13_lv_nmos w=2u l=0.13u
+xmswt VDD gt sw VSS sg13_lv_nmos w=2u l=0.13u
+.ends sdm_dac1
+.subckt other OUTP gp
+xmswq OUTP gp sw VSS sg13_lv_nmos w=2u l=0.13u
+.ends other
+"""
+
+EXTRACTED_DAC = """\
+.subckt sdm_dac1 OUTP OUTN D DB TRIM_EN BYP VBN VDD VSS
+X3 cb_s gf cb_d VSS sg13_lv_nmos ad=0.34p w=1u l=5u
+X13 sw gt VDD VSS sg13_lv_nmos w=2u l=0.13u
+X40 sw gp OUTP VSS sg13_lv_nmos
++ w=1u l=0.13u
+X41 OUTN gn sw VSS sg13_lv_nmos w=1u l=0.13u
+X42 OUTN gn sw VSS sg13_lv_nmos w=1u l=0.13u
+X43 OUTP gp sw VSS sg13_lv_nmos w=1u l=0.13u
+X44 VSS VSS VSS VSS sg13_lv_nmos w=1u l=0.13u
+C1 OUTP VSS 1.2f
+.ends
+"""
+
+
+def test_switch_pair_found_by_its_nets_in_schematic_and_extraction():
+    assert bench.switch_pair(SCHEMATIC_DAC) == ["xmswp", "xmswn"]
+    assert bench.switch_pair(EXTRACTED_DAC) == ["x40", "x41", "x42", "x43"]
+
+
+def test_switch_pair_missing_fails():
+    with pytest.raises(spicerun.BenchError, match="0 steering switches"):
+        bench.switch_pair(SCHEMATIC_DAC.replace("sdm_dac1", "sdm_dac9"))
+    with pytest.raises(spicerun.BenchError, match="1 steering switches"):
+        bench.switch_pair(SCHEMATIC_DAC.replace("xmswn OUTN gn", "xmswn OUTN gx"))
+    with pytest.raises(spicerun.BenchError):
+        bench.switch_pair("")
 
 
 @pytest.mark.parametrize("side, meter", [("p", "vsteerp"), ("n", "vsteern")])
@@ -108,6 +150,8 @@ esac
         monkeypatch.setenv(name, value)
     monkeypatch.setenv("SIGNOFF_DIR", str(work / "run"))
     (work / "run").mkdir()
+    (work / "netlist.spice").write_text(EXTRACTED_DAC)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(work / "netlist.spice"))
     monkeypatch.setattr(trimmed, "trimmed_code", lambda settings, directory=None: (8, {8: 7.9e-6}))
     monkeypatch.setattr(bench, "CLOCKS", 2**14)
     return work

@@ -187,3 +187,26 @@ bench still reads the log line for its own runs and can fail the same way.
 The DAC current over g1 VREF, from the same runs, is 1.002 at tt code 8, 0.963 at slow_cold code 13 and 1.038 at
 fast_hot code 4. The replica row, which takes g1 from a unit device at code 8, reads 0.988 to 1.002. We have not
 looked further.
+
+Benches that named devices of a drawn block
+-------------------------------------------
+
+Once sdm_dac1 was drawn, every bench simulates its extraction, whose devices are numbered (X0, X1, ...) rather
+than named. Two benches named them. The leak bench switched off the gate current of DAC1's tail, copy and bypass
+devices by instance name, and the noise bench took the switch pair's entries out of the balanced sum by name, so
+both stopped with ngspice errors. The leak bench now judges the DAC1 filter by the drop across its own resistor
+in the running system, which only gate and switch leakage can cause (0.0017 % at fast_hot), and keeps VBN1 as a
+node of its own against the reference system (0.026 %, the replica path's share that the filter node used to
+carry). The noise bench finds the steering switches by their nets in the netlist that the run simulates, so the
+four drawn fingers are left out as the two schematic devices were (balanced part 56.64 uV at tt on the extraction,
+56.65 uV on the schematic).
+
+Drawing rules met by the layout script
+--------------------------------------
+
+The first drawing of sdm_int1 failed the kit's DRC in three places. The gate contact was bridged to the poly at
+the nominal gate position, but a PCell narrower than its 0.3 um contact heads centres the channel between them,
+so the bridge came within 0.04 um of a head (Gat.d). The script now takes the poly from the placed cell. Pads at
+half of a 0.934 um width fell off the 5 nm grid, so pin positions are snapped to 10 nm. The deck generates a
+buried layer 1 um inside every n-well, and a well tie's own buried layer near the well's edge left a step under
+1 um (NBL.a), so each well now reaches 1.5 um beyond its ties.

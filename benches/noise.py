@@ -24,6 +24,21 @@ DAC_STOP = "11.3MEG"
 STEER = {"p": ("vdda", "0", "vsteerp"), "n": ("0", "vdda", "vsteern")}
 HARNESS = ".include $ROOT/benches/lib/core.spice\n.options sparse"
 
+# DAC data, reset and bypass pins held low
+PINS = """\
+vd d_in 0 0
+vdb db_in 0 0
+vrst rst1_in 0 0
+vbyp byp_in 0 0"""
+
+# DC servo for the operating point only, its corner lies at 1.6e-10 Hz
+SERVO = """\
+vsig vsig servo 0 ac 1
+eservo servo 0 sv 0 -1000
+esense v1d 0 out1p out1n 1
+rsv v1d sv 1e9 noisy=0
+csv sv 0 1"""
+
 
 # DAC1's steering switches, whatever the netlist calls them
 SWITCH_GATES = {"gp", "gn"}
@@ -72,17 +87,9 @@ def balanced_deck(settings, code, switches):
 {HARNESS}
 
 * both DAC1 switches on, so the tail splits evenly and int1 balances at zero input
-vd d_in 0 0
-vdb db_in 0 0
-vrst rst1_in 0 0
-vbyp byp_in 0 0
+{PINS}
 
-* DC servo for the operating point only, its corner lies at 1.6e-10 Hz
-vsig vsig servo 0 ac 1
-eservo servo 0 sv 0 -1000
-esense v1d 0 out1p out1n 1
-rsv v1d sv 1e9 noisy=0
-csv sv 0 1
+{SERVO}
 
 .control
 * balanced point, the switch pair left out
@@ -119,15 +126,8 @@ def dac_deck(settings, code, side):
 .param code={code}
 {HARNESS}
 
-vd d_in 0 0
-vdb db_in 0 0
-vrst rst1_in 0 0
-vbyp byp_in 0 0
-vsig vsig servo 0 ac 1
-eservo servo 0 sv 0 -1000
-esense v1d 0 out1p out1n 1
-rsv v1d sv 1e9 noisy=0
-csv sv 0 1
+{PINS}
+{SERVO}
 
 * the steered copy
 xbsd dsteer {d} vdda 0 sg13g2_buf_1
@@ -156,10 +156,7 @@ def g1_deck(settings, code):
 .param code={code}
 {HARNESS}
 
-vd d_in 0 0
-vdb db_in 0 0
-vrst rst1_in 0 0
-vbyp byp_in 0 0
+{PINS}
 vsig vsig 0 0 ac 1
 
 * outputs held

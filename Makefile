@@ -3,7 +3,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/kaskade.toml
 
-.PHONY: all rtl test dc signoff clean
+.PHONY: all rtl test dc signoff trim-exit trim-mismatch crossings clean
 
 all: rtl
 
@@ -25,6 +25,23 @@ dc: all
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
+
+# Recorded runs outside CI
+SWEEPS = sweeps/kaskade_sweeps.toml
+TRIM_SAMPLES ?= 40
+CROSSINGS_PARALLEL ?= 3
+
+# whole-modulator DC test straight after a code set in trim mode, typical corner
+trim-exit: all
+	$(SIGNOFF) sim $(SWEEPS) trim_exit --corner tt --out build/trim-exit
+
+# trim procedure over the first TRIM_SAMPLES mismatch samples, slow process at 27 C and 1.08 V
+trim-mismatch: all
+	$(PYTHON) sweeps/trim_mismatch.py --samples $(TRIM_SAMPLES)
+
+# each block's shortest bench once at the crossing corners
+crossings: all
+	$(PYTHON) sweeps/crossings.py --parallel $(CROSSINGS_PARALLEL)
 
 clean:
 	rm -rf build

@@ -1,5 +1,6 @@
 * one side of the DC test, vin_fs set by the caller
 .include $ROOT/benches/lib/modulator.spice
+.include $ROOT/benches/lib/code_pins.spice
 .csparam vsup={vdd}
 .csparam side={vin_fs}
 .csparam max_step={max_step}

@@ -1,4 +1,4 @@
-* kaskade-sdm whole-modulator harness, driven by vind, rstn, trim, tdir and the code parameter
+* kaskade-sdm whole-modulator harness, driven by vind, rstn, trim, tdir and tc0_pin to tc3_pin
 .include $ROOT/blocks/kaskade_afe.spice
 
 .param tclk=781.25n vref=0.5 vcmo_r=100k vcmo_c=1n
@@ -30,12 +30,6 @@ cinn vinn 0 1p
 * slow source ramp made ngspice stop with 'timestep too small' at slow_cold.
 vclk clk_src 0 pulse(0 {vdd} {tclk/2} 100p 100p {tclk/2-100p} {tclk})
 rclk clk_src clk 50
-
-* code pins
-vtc0 tc0_pin 0 {vdd*(code - 2*floor(code/2))}
-vtc1 tc1_pin 0 {vdd*(floor(code/2) - 2*floor(code/4))}
-vtc2 tc2_pin 0 {vdd*(floor(code/4) - 2*floor(code/8))}
-vtc3 tc3_pin 0 {vdd*floor(code/8)}
 
 * control logic in Icarus
 * adc_bridge with in_low = in_high, because an X between them made posedge fire twice per clock

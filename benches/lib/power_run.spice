@@ -1,6 +1,7 @@
 * the whole modulator running at zero input, max_step set by the caller
 .param vin_fs=0 code=8
 .include $ROOT/benches/lib/modulator.spice
+.include $ROOT/benches/lib/code_pins.spice
 .csparam vsup={vdd}
 .csparam max_step={max_step}
 

@@ -1,0 +1,127 @@
+import importlib.util
+import pathlib
+
+import pytest
+
+SWEEPS = pathlib.Path(__file__).parents[1] / "sweeps"
+
+
+def load(name):
+    spec = importlib.util.spec_from_file_location(name, SWEEPS / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+crossings = load("crossings")
+trim_mismatch = load("trim_mismatch")
+
+SIM = """\
+int1_gain ss_cold_high: c1_pf=31.2, dc_gain_db=72.5, g1_us=4.1
+stability ff_hot_low: phase_margin_deg=38.5..71.2, core_loop_gain=40
+replica ss_cold_bcs: ratio=0.9921
+comp ff_hot_wcs: the run stopped: timestep too small
+Not a sign-off. Schematic of sdm_int1 and 6 more; runs in build/crossings/spec
+"""
+
+
+# crossings
+def test_parse_reads_single_values_and_ranges():
+    results = crossings.parse(SIM)
+    assert results[("int1_gain", "ss_cold_high")]["dc_gain_db"] == (72.5, 72.5)
+    assert results[("stability", "ff_hot_low")]["phase_margin_deg"] == (38.5, 71.2)
+    assert results[("replica", "ss_cold_bcs")] == {"ratio": (0.9921, 0.9921)}
+
+
+def test_parse_keeps_a_failed_run_as_its_text():
+    assert crossings.parse(SIM)[("comp", "ff_hot_wcs")] == "the run stopped: timestep too small"
+
+
+def test_a_range_is_judged_by_its_worse_end():
+    text, verdict = crossings.judge("stability", {"phase_margin_deg": (38.5, 71.2)})
+    assert verdict == "misses stability row"
+    assert text == "phase_margin_deg 38.5 .. 71.2"
+    assert crossings.judge("startup", {"settle_us": (20.0, 120.0)})[1] == "misses startup row"
+    assert crossings.judge("startup", {"settle_us": (20.0, 60.0)})[1] == "works"
+
+
+def test_limits_on_both_sides_catch_either_end():
+    assert crossings.judge("replica", {"ratio": (1.02, 1.02)})[1] == "misses replica_full_scale row"
+    assert crossings.judge("replica", {"ratio": (0.98, 0.98)})[1] == "misses replica_full_scale row"
+    assert crossings.judge("replica", {"ratio": (1.001, 1.001)})[1] == "works"
+
+
+def test_a_missing_figure_or_a_failed_run_does_not_work():
+    assert crossings.judge("int1_gain", {"g1_us": (4.0, 4.0)}) == ("dc_gain_db not printed", "no figures")
+    assert crossings.judge("comp", "the run stopped")[1] == "no figures"
+
+
+def test_every_bench_and_crossing_has_a_table_row():
+    text = crossings.table(crossings.parse(SIM))
+    rows = text.count("   * - ") - 1
+    assert rows == len(crossings.BENCHES) * len(crossings.CORNERS)
+    assert "     - not run\n     - no figures" in text
+
+
+# trim mismatch
+def write_sample(folder, sample, text):
+    path = folder / f"slow_cold_temp_27.0_vdd_1.08_sample_{sample}"
+    path.mkdir()
+    (path / "command.log").write_text(text)
+
+
+def sample_log(error, code=9):
+    return (f"ramp_runs = 2\ncount_up = 101\ncount_down = 99\ncode = {code}\ncpu_minutes = 12.5\n"
+            f"tau_error_pct = {error}\n")
+
+
+def test_the_worst_sample_is_the_largest_magnitude_in_either_order(tmp_path):
+    for first, second in ((-2.5, 1.0), (1.0, -2.5)):
+        folder = tmp_path / f"{first}"
+        folder.mkdir()
+        write_sample(folder, 1, sample_log(first))
+        write_sample(folder, 2, sample_log(second))
+        lines, within = trim_mismatch.summary(trim_mismatch.sample_results(folder), 2)
+        assert "worst_tau_error_pct = -2.500" in lines
+        assert "samples_run = 2" in lines
+        assert within
+        assert lines[-1].endswith("(not complete: 2 of 40 samples)")
+
+
+def test_a_sample_outside_the_limit_is_not_within(tmp_path):
+    write_sample(tmp_path, 1, sample_log(4.6, code=3))
+    lines, within = trim_mismatch.summary(trim_mismatch.sample_results(tmp_path), 1)
+    assert not within
+    assert "worst_tau_error_pct = 4.600" in lines
+
+
+def test_a_failed_or_garbled_sample_is_counted_and_fails(tmp_path):
+    write_sample(tmp_path, 1, sample_log(0.5))
+    write_sample(tmp_path, 2, "trim bench failed: ramp_1 stalled in each of its 6 runs\n")
+    write_sample(tmp_path, 3, sample_log("garbled"))
+    results = trim_mismatch.sample_results(tmp_path)
+    assert "ramp_1 stalled" in results[2]
+    assert "not a number" in results[3]
+    lines, within = trim_mismatch.summary(results, 3)
+    assert not within
+    assert "samples_failed = 2" in lines
+
+
+def test_no_sample_at_all_is_not_within(tmp_path):
+    lines, within = trim_mismatch.summary(trim_mismatch.sample_results(tmp_path), 40)
+    assert not within
+    assert lines[-1] == "no sample of 40 gave a figure"
+
+
+def test_forty_good_samples_are_complete(tmp_path):
+    for sample in range(1, 41):
+        write_sample(tmp_path, sample, sample_log(0.1 * sample / 40))
+    lines, within = trim_mismatch.summary(trim_mismatch.sample_results(tmp_path), 40)
+    assert within
+    assert lines[-1].endswith("(complete)")
+
+
+@pytest.mark.parametrize("name", ["crossings", "trim_mismatch"])
+def test_the_runners_name_their_configuration(name):
+    module = load(name)
+    assert (pathlib.Path(__file__).parents[1] / module.CONFIG).is_file()

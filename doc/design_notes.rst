@@ -166,3 +166,16 @@ so the DC, trim and power benches run a stalled deck again with another maximum 
 it took. Later the power run stopped in each of three attempts, each time naming a node of the new VTH series
 units, which carry no current in normal mode and had no wire load. With 1 fF on each of them it ran at 14 and
 20 ns maximum steps (schematic, tt).
+
+Wider time steps at slow_cold
+-----------------------------
+
+``.options xtrtol=7`` saved 40 % of the time points of the DC bench at tt with the same means, so the DC and power
+benches were to take it after a run at slow_cold. There, each of the two DC decks with the option stopped with
+"timestep too small" at the 20 ns and the 17 ns maximum step, on rising clock edges 31 to 83 clocks after the
+reset hold (127.0, 140.2, 167.6 and 127.0 us), and ran through only at 14 ns. The same decks without the option
+ran through at 20 ns. The run at +0.4 FS then gave 0.40625 against 0.39844, one bit of the window apart, while
+the -0.4 FS means and the swing margins agreed within 2 mV. Counting the stalled attempts, the option saved no CPU
+time at slow_cold (21.3 and 22.9 against 21.8 and 21.0 CPU-minutes). We do not know why the wider steps make the
+clock-edge stop so much more likely at this corner. The DC and power benches keep trtol at 1, so CI's CPU time
+is not cut yet (dc decks on the schematic, commit 003413d, figures in the run-time section of the README).

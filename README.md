@@ -70,13 +70,39 @@ fast_hot (ff, 1.32 V, 85 C). Rows that are not met, and parts not built yet, sta
 
 The trim row is judged on the schematic because the core is not drawn yet, and the specification holds it to the
 extracted core. The model rows, the decimator, the OpenROAD flow, the drawn core and the planted faults are not
-built. A whole-modulator DC run takes about 270 time points per clock, about 22 CPU-minutes per input at tt, and
-about 33 minutes of wall time per corner for the two inputs side by side while CI runs everything else. A trim run
-takes 9 to 22 CPU-minutes per supply, the longer ones being those that ran a stalled ramp again. ngspice still
-stops now and then with "timestep too small" on a clock edge of the whole modulator, so the dc, trim and power
-benches run a stalled deck again with another maximum step and print how many runs it took (runs_plus, runs_minus,
-ramp_runs, runs). In the run above the two slow_cold trim points took three and four ramp runs for their two
-ramps, the other trim points two, and every dc and power deck ran once.
+built.
+
+## Run time
+
+A whole-modulator DC run takes about 270 time points per clock, about 22 CPU-minutes per input at tt, and about
+33 minutes of wall time per corner for the two inputs side by side while CI runs everything else. A trim run takes
+9 to 22 CPU-minutes per supply, the longer ones being those that ran a stalled ramp again. ngspice still stops now
+and then with "timestep too small" on a clock edge of the whole modulator, so the dc, trim and power benches run a
+stalled deck again with another maximum step and print how many runs it took (runs_plus, runs_minus, ramp_runs,
+runs). In the run above the two slow_cold trim points took three and four ramp runs for their two ramps, the other
+trim points two, and every dc and power deck ran once. `.ci/run` ends by printing its wall time and the CPU
+minutes of its children (user and system time, in all and for the signoff part alone), from which the time on a
+machine with fewer cores can be estimated.
+
+The trim ramps run with `.options xtrtol=7`, which keeps ngspice from cutting trtol to 1 for the whole circuit
+because of its XSPICE devices. On the DC bench at tt it gave 163 instead of 272 time points per clock and 27.0
+instead of 41.2 CPU-minutes for both inputs, with the same means. The DC and power benches were to take it once a
+run at slow_cold agreed, and it did not. We ran the four decks of the dc bench at slow_cold (two inputs, with and
+without the option) side by side in one folder, on the schematics of commit 003413d, with the header and netlist
+that `signoff sim` writes for that corner, while other work kept the 8-core machine loaded. Each deck with the
+option stopped with "timestep too small" at the 20 ns and at the 17 ns maximum step, always on a rising clock edge
+(at 127.0, 140.2, 167.6 and 127.0 us), and ran through only at 14 ns, the bench's last attempt. The run at +0.4 FS
+then came out one bit above the default's. The DC and power benches therefore keep trtol at 1.
+
+| slow_cold, schematic, dc bench decks | trtol 1 (default) | xtrtol=7 |
+|---|---|---|
+| Mean at +0.4 FS | 0.39844 | 0.40625 |
+| Mean at -0.4 FS | -0.39844 | -0.39844 |
+| Swing margin at +0.4 / -0.4 FS | 230.6 / 231.3 mV | 229.7 / 229.5 mV |
+| Time points per clock, +0.4 / -0.4 FS | 278.5 / 278.3 | 179.5 / 180.4 |
+| CPU-minutes of the run that finished, +0.4 / -0.4 FS | 21.8 / 21.0 | 13.5 / 13.9 |
+| CPU-minutes with the stalled runs, +0.4 / -0.4 FS | 21.8 / 21.0 | 21.3 / 22.9 |
+| Runs to finish (maximum step) | 1 (20 ns) | 3 (20, 17 and 14 ns) |
 
 ## Set-up
 

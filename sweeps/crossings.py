@@ -13,18 +13,20 @@ CORNERS = ("ss_cold_high", "ff_hot_low", "ff_hot_wcs", "ss_cold_bcs")
 
 # bench: (block, [(figure, least, greatest, basis)])
 # Benches with a row of the specification or the project are held to it. The others are held to what the block
-# must do. The forced int1 outputs reach +-0.19 V with their common mode held, the comparator's mux and reset work,
+# must do. The forced int1 outputs reach +-0.19 V and stay within 0.38 .. 0.72 V, the comparator's mux and reset work,
 # and each DAC's two switch states carry the same current. A figure without a basis is printed only.
 BENCHES = {
     "int1_gain": ("sdm_int1", [("dc_gain_db", 60, None, "int1_dc_gain row")]),
     "int1_hd3": ("sdm_int1", [("hd3_dbc", None, -70, "int1_hd3 row")]),
     "cmfb_range": ("sdm_int1", [("vod_min_v", None, -0.19, "output range"), ("vod_max_v", 0.19, None, "output range"),
-                                ("cm_error_mv", None, 10, "common mode held"), ("cmfb_gain_db", None, None, None)]),
+                                ("cm_error_mv", None, 70, "outputs within 0.38 .. 0.72 V"),
+                                ("cmfb_gain_db", None, None, None)]),
     "int2_range": ("sdm_int2", [("range_mv", 320, None, "int2_range row")]),
     "comp": ("sdm_comp", [("mux_ok", 1, None, "trim mux"), ("rst_ok", 1, None, "reset hold"),
                           ("delay_ns", None, None, None), ("hysteresis_mv", None, None, None)]),
     "dac": ("sdm_dac1, sdm_dac2", [("dac1_error_pct", -1, 1, "switch states equal"),
-                                   ("dac2_error_pct", -1, 1, "switch states equal")]),
+                                   ("dac2_error_pct", -1, 1, "switch states equal"),
+                                   ("delay_dac1_ns", None, None, None), ("delay_dac2_ns", None, None, None)]),
     "startup": ("sdm_bias", [("settle_us", None, 100, "startup row")]),
     "replica": ("sdm_bias", [("ratio", 0.985, 1.015, "replica_full_scale row")]),
     "stability": ("sdm_bias", [("phase_margin_deg", 45, None, "stability row")]),
@@ -32,6 +34,8 @@ BENCHES = {
 }
 
 RESULT = re.compile(r"^(\S+) (\S+): (.*)$")
+MORE = re.compile(r" and \d+ more$")
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 VALUE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)=(\S+?)(?:\.\.(\S+))?$")
 
 
@@ -48,7 +52,7 @@ def parse(text):
             continue
         key = (match.group(1), match.group(2))
         figures = {}
-        for item in match.group(3).split(", "):
+        for item in MORE.sub("", match.group(3)).split(", "):
             value = VALUE.match(item.strip())
             if not value:
                 figures = match.group(3)
@@ -62,6 +66,35 @@ def parse(text):
             figures[value.group(1)] = (least, greatest)
         results[key] = figures
     return results
+
+
+def log_figures(text):
+    """{name: (least, greatest)} over every 'name = number' line of a run's log."""
+    values = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            continue
+        values.setdefault(match.group(1), []).append(value)
+    return {name: (min(found), max(found)) for name, found in values.items()}
+
+
+def complete(results, folder):
+    """The results with each run's figures read in full from its log, because the summary line is cut short."""
+    full = {}
+    for (bench, corner), figures in results.items():
+        log = pathlib.Path(folder) / bench / corner / "run.log"
+        if isinstance(figures, dict) and log.is_file():
+            full[(bench, corner)] = log_figures(log.read_text())
+        elif isinstance(figures, dict):
+            full[(bench, corner)] = f"{log} is missing"
+        else:
+            full[(bench, corner)] = figures
+    return full
 
 
 def judge(bench, figures):
@@ -93,23 +126,29 @@ def table(results):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--parallel", type=int, default=3)
+    parser.add_argument("--reuse", action="store_true", help="judge the last run again without simulating")
     arguments = parser.parse_args()
-    command = ["signoff", "sim", CONFIG, *BENCHES, "--corner", ",".join(CORNERS), "--samples", "0",
-               "-j", str(arguments.parallel), "--out", str(OUT)]
-    process = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    OUT.mkdir(parents=True, exist_ok=True)
-    (OUT / "sim.log").write_text(process.stdout + process.stderr)
-    print(process.stdout, end="")
-    results = parse(process.stdout)
+    if arguments.reuse:
+        if not (OUT / "sim.log").is_file():
+            raise CrossingError(f"{OUT / 'sim.log'} is missing: run without --reuse first")
+        stdout, returncode = (OUT / "sim.log").read_text(), 0
+    else:
+        command = ["signoff", "sim", CONFIG, *BENCHES, "--corner", ",".join(CORNERS), "--samples", "0",
+                   "-j", str(arguments.parallel), "--out", str(OUT)]
+        process = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        OUT.mkdir(parents=True, exist_ok=True)
+        (OUT / "sim.log").write_text(process.stdout + process.stderr)
+        stdout, returncode = process.stdout, process.returncode
+    print(stdout, end="")
+    results = complete(parse(stdout), OUT / "spec")
     if not results:
-        raise CrossingError(f"signoff sim printed no bench results (exit {process.returncode}): "
-                            f"{process.stderr.strip()[-300:]}")
+        raise CrossingError(f"signoff sim printed no bench results (exit {returncode})")
     text = table(results)
     (OUT / "table.rst").write_text(text)
     print(text, end="")
     verdicts = [judge(bench, results.get((bench, corner), "not run"))[1] for bench in BENCHES for corner in CORNERS]
     print(f"crossings: {verdicts.count('works')} of {len(verdicts)} work; table in {OUT / 'table.rst'}")
-    if process.returncode != 0 or any(verdict == "no figures" for verdict in verdicts):
+    if returncode != 0 or any(verdict == "no figures" for verdict in verdicts):
         sys.exit(1)
 
 

@@ -18,7 +18,7 @@ trim_mismatch = load("trim_mismatch")
 
 SIM = """\
 int1_gain ss_cold_high: c1_pf=31.2, dc_gain_db=72.5, g1_us=4.1
-stability ff_hot_low: phase_margin_deg=38.5..71.2, core_loop_gain=40
+stability ff_hot_low: phase_margin_deg=38.5..71.2, core_loop_gain=40, pm_ref_deg=71.2 and 4 more
 replica ss_cold_bcs: ratio=0.9921
 comp ff_hot_wcs: the run stopped: timestep too small
 Not a sign-off. Schematic of sdm_int1 and 6 more; runs in build/crossings/spec
@@ -30,7 +30,23 @@ def test_parse_reads_single_values_and_ranges():
     results = crossings.parse(SIM)
     assert results[("int1_gain", "ss_cold_high")]["dc_gain_db"] == (72.5, 72.5)
     assert results[("stability", "ff_hot_low")]["phase_margin_deg"] == (38.5, 71.2)
+    assert results[("stability", "ff_hot_low")]["pm_ref_deg"] == (71.2, 71.2)
     assert results[("replica", "ss_cold_bcs")] == {"ratio": (0.9921, 0.9921)}
+
+
+def test_log_figures_take_every_printed_value():
+    log = "phase_margin_deg = 63.0\nlo1p = 4.7e-01 at= 3.1e-04\nphase_margin_deg = 41.5\nphase_margin_deg = 80\n"
+    assert crossings.log_figures(log) == {"phase_margin_deg": (41.5, 80.0)}
+
+
+def test_complete_reads_each_run_log_and_fails_without_one(tmp_path):
+    run = tmp_path / "stability" / "ff_hot_low"
+    run.mkdir(parents=True)
+    (run / "run.log").write_text("phase_margin_deg = 63.0\nphase_margin_deg = 41.5\n")
+    results = crossings.complete(crossings.parse(SIM), tmp_path)
+    assert results[("stability", "ff_hot_low")] == {"phase_margin_deg": (41.5, 63.0)}
+    assert results[("int1_gain", "ss_cold_high")].endswith("run.log is missing")
+    assert results[("comp", "ff_hot_wcs")] == "the run stopped: timestep too small"
 
 
 def test_parse_keeps_a_failed_run_as_its_text():

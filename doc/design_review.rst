@@ -69,8 +69,8 @@ whether the covering test or run exists in the project now.
      - Leaving trim set int1 to its trim start while int2 ran, so the loop started from x1 = -6.
      - medium
      - TRIM falling resets both integrators and holds them (128 clocks since R12); separate RST1 and RST2.
-     - kaskade_ctrl testbench (trim case); a DC test straight after trim.
-     - bench yes, run no
+     - kaskade_ctrl testbench (trim case); a DC test straight after trim (``make trim-exit``).
+     - bench yes; run yes, 0.0062 FS and 202 mV of swing margin at tt, schematic, commit 46202aa
    * - R9
      - Mobility degradation and moderate inversion of the triode pair at +-0.125 V per side give a third
        harmonic in band that the loop does not suppress.
@@ -99,8 +99,8 @@ whether the covering test or run exists in the project now.
      - No slow filter; 128-clock hold after RST_N and after TRIM falls; a code register that loads only in reset
        or trim mode.
      - kaskade_ctrl testbench (hold, early release, code change in normal mode); a whole-circuit DC test right
-       after a code set in trim mode.
-     - bench yes, run no
+       after a code set in trim mode (``make trim-exit``, code 8 to 12).
+     - bench yes; run yes, 0.0062 FS and 202 mV of swing margin at tt, schematic, commit 46202aa
    * - R13
      - At the balanced point of a .noise run the V_DS noise and the DAC tail noise are common mode and vanish.
      - high

@@ -123,6 +123,18 @@ def test_a_failed_or_garbled_sample_is_counted_and_fails(tmp_path):
     assert "samples_failed = 2" in lines
 
 
+def test_an_unfinished_sample_is_listed_but_not_failed(tmp_path):
+    write_sample(tmp_path, 1, sample_log(-1.2))
+    write_sample(tmp_path, 2, "")
+    (tmp_path / "slow_cold_temp_27.0_vdd_1.08_sample_3").mkdir()
+    results = trim_mismatch.sample_results(tmp_path)
+    assert results[2] == results[3] == trim_mismatch.UNFINISHED
+    lines, within = trim_mismatch.summary(results, 8)
+    assert within
+    assert "samples_run = 1" in lines and "samples_failed = 0" in lines and "samples_unfinished = 2" in lines
+    assert lines[-1].endswith("(not complete: 1 of 40 samples)")
+
+
 def test_no_sample_at_all_is_not_within(tmp_path):
     lines, within = trim_mismatch.summary(trim_mismatch.sample_results(tmp_path), 40)
     assert not within

@@ -80,6 +80,14 @@ def test_every_bench_and_crossing_has_a_table_row():
 
 
 # trim mismatch
+def with_servo(results, ramp_error=0.2):
+    """Sample results as the servo step leaves them, with the bench's error taken as the servo's."""
+    for result in results.values():
+        if isinstance(result, dict):
+            result.update(servo_error_pct=result["tau_error_pct"], servo_ramp_error_pct=ramp_error)
+    return results
+
+
 def write_sample(folder, sample, text):
     path = folder / f"slow_cold_temp_27.0_vdd_1.08_sample_{sample}"
     path.mkdir()
@@ -87,7 +95,7 @@ def write_sample(folder, sample, text):
 
 
 def sample_log(error, code=9):
-    return (f"ramp_runs = 2\ncount_up = 101\ncount_down = 99\ncode = {code}\ncpu_minutes = 12.5\n"
+    return (f"ramp_runs = 2\ncount_up = 101\ncount_down = 99\ncode = {code}\ncpu_minutes = 12.5\ntau_ramp_us = 9.4\n"
             f"tau_error_pct = {error}\n")
 
 
@@ -97,7 +105,7 @@ def test_the_worst_sample_is_the_largest_magnitude_in_either_order(tmp_path):
         folder.mkdir()
         write_sample(folder, 1, sample_log(first))
         write_sample(folder, 2, sample_log(second))
-        lines, within = trim_mismatch.summary(trim_mismatch.sample_results(folder), 2)
+        lines, within = trim_mismatch.summary(with_servo(trim_mismatch.sample_results(folder)), 2)
         assert "worst_tau_error_pct = -2.500" in lines
         assert "samples_run = 2" in lines
         assert within
@@ -106,7 +114,7 @@ def test_the_worst_sample_is_the_largest_magnitude_in_either_order(tmp_path):
 
 def test_a_sample_outside_the_limit_is_not_within(tmp_path):
     write_sample(tmp_path, 1, sample_log(4.6, code=3))
-    lines, within = trim_mismatch.summary(trim_mismatch.sample_results(tmp_path), 1)
+    lines, within = trim_mismatch.summary(with_servo(trim_mismatch.sample_results(tmp_path)), 1)
     assert not within
     assert "worst_tau_error_pct = 4.600" in lines
 
@@ -118,7 +126,7 @@ def test_a_failed_or_garbled_sample_is_counted_and_fails(tmp_path):
     results = trim_mismatch.sample_results(tmp_path)
     assert "ramp_1 stalled" in results[2]
     assert "not a number" in results[3]
-    lines, within = trim_mismatch.summary(results, 3)
+    lines, within = trim_mismatch.summary(with_servo(results), 3)
     assert not within
     assert "samples_failed = 2" in lines
 
@@ -129,14 +137,14 @@ def test_an_unfinished_sample_is_listed_but_not_failed(tmp_path):
     (tmp_path / "slow_cold_temp_27.0_vdd_1.08_sample_3").mkdir()
     results = trim_mismatch.sample_results(tmp_path)
     assert results[2] == results[3] == trim_mismatch.UNFINISHED
-    lines, within = trim_mismatch.summary(results, 8)
+    lines, within = trim_mismatch.summary(with_servo(results), 8)
     assert within
     assert "samples_run = 1" in lines and "samples_failed = 0" in lines and "samples_unfinished = 2" in lines
     assert lines[-1].endswith("(not complete: 1 of 40 samples)")
 
 
 def test_no_sample_at_all_is_not_within(tmp_path):
-    lines, within = trim_mismatch.summary(trim_mismatch.sample_results(tmp_path), 40)
+    lines, within = trim_mismatch.summary(with_servo(trim_mismatch.sample_results(tmp_path)), 40)
     assert not within
     assert lines[-1] == "no sample of 40 gave a figure"
 
@@ -144,7 +152,7 @@ def test_no_sample_at_all_is_not_within(tmp_path):
 def test_forty_good_samples_are_complete(tmp_path):
     for sample in range(1, 41):
         write_sample(tmp_path, sample, sample_log(0.1 * sample / 40))
-    lines, within = trim_mismatch.summary(trim_mismatch.sample_results(tmp_path), 40)
+    lines, within = trim_mismatch.summary(with_servo(trim_mismatch.sample_results(tmp_path)), 40)
     assert within
     assert lines[-1].endswith("(complete)")
 
@@ -153,3 +161,22 @@ def test_forty_good_samples_are_complete(tmp_path):
 def test_the_runners_name_their_configuration(name):
     module = load(name)
     assert (pathlib.Path(__file__).parents[1] / module.CONFIG).is_file()
+
+
+def test_the_servo_deck_holds_v1_and_reads_the_transfer_at_the_pins():
+    settings = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
+    text = trim_mismatch.servo_deck(settings, 13, "servo_found")
+    assert ".param code=13\n" in text and ".temp 27\n" in text
+    assert "gservo 0 servo xafe.out1p xafe.out1n 1m" in text
+    assert "let h = (v(xafe.out1p) - v(xafe.out1n))/(v(vinp) - v(vinn))" in text
+    assert "wrdata servo_found.txt h" in text
+
+
+def test_add_servo_leaves_failed_and_unfinished_samples_alone(tmp_path):
+    results = {1: "ramp_1 stalled", 2: trim_mismatch.UNFINISHED}
+    assert trim_mismatch.add_servo(dict(results), tmp_path) == results
+
+
+def test_a_sample_without_its_files_fails_in_the_servo_step(tmp_path):
+    results = trim_mismatch.add_servo({1: {"code": 13.0, "tau_ramp_us": 9.4}}, tmp_path)
+    assert results[1].startswith("servo decks:")

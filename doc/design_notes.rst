@@ -210,3 +210,16 @@ so the bridge came within 0.04 um of a head (Gat.d). The script now takes the po
 half of a 0.934 um width fell off the 5 nm grid, so pin positions are snapped to 10 nm. The deck generates a
 buried layer 1 um inside every n-well, and a well tie's own buried layer near the well's edge left a step under
 1 um (NBL.a), so each well now reaches 1.5 um beyond its ties.
+
+Wider time steps at slow_cold
+-----------------------------
+
+``.options xtrtol=7`` saved 40 % of the time points of the DC bench at tt with the same means, so the DC and power
+benches were to take it after a run at slow_cold. There, each of the two DC decks with the option stopped with
+"timestep too small" at the 20 ns and the 17 ns maximum step, on rising clock edges 31 to 83 clocks after the
+reset hold (127.0, 140.2, 167.6 and 127.0 us), and ran through only at 14 ns. The same decks without the option
+ran through at 20 ns. The run at +0.4 FS then gave 0.40625 against 0.39844, one bit of the window apart, while
+the -0.4 FS means and the swing margins agreed within 2 mV. Counting the stalled attempts, the option saved no CPU
+time at slow_cold (21.3 and 22.9 against 21.8 and 21.0 CPU-minutes). We do not know why the wider steps make the
+clock-edge stop so much more likely at this corner. The DC and power benches keep trtol at 1, so CI's CPU time
+is not cut yet (dc decks on the schematic, commit 003413d, figures in the run-time section of the README).

@@ -8,17 +8,12 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "model"))
 
-from kaskade import spicerun  # noqa: E402
+from kaskade import spicerun, trimmed  # noqa: E402
 from kaskade.spicerun import BenchError  # noqa: E402
 
 PEAK = 0.125
 STEPS = 64
 EXTRA_CODES = (0, 15)
-
-
-def trimmed_code(settings, directory):
-    """Code of the 27 C trim at this corner's process and supply; the trim's start code until the search is shared."""
-    return 8
 
 
 def code_sources(code, vdd):
@@ -119,7 +114,7 @@ def read_sweep(path):
 def main():
     settings = spicerun.environment()
     directory = pathlib.Path(settings["SIGNOFF_DIR"])
-    code = trimmed_code(settings, directory)
+    code, _ = trimmed.trimmed_code(settings, directory)
     codes = [code] + [extra for extra in EXTRA_CODES if extra != code]
     log = spicerun.run_decks(directory, {"int1_hd3": hd3_deck(settings, codes)})["int1_hd3"]
 

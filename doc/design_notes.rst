@@ -166,3 +166,60 @@ so the DC, trim and power benches run a stalled deck again with another maximum 
 it took. Later the power run stopped in each of three attempts, each time naming a node of the new VTH series
 units, which carry no current in normal mode and had no wire load. With 1 fF on each of them it ran at 14 and
 20 ns maximum steps (schematic, tt).
+
+Noise with the DAC weighted by the bitstream
+--------------------------------------------
+
+The noise bench now runs at the code of the 27 C trim, measures g1 with int1's outputs held at V_OCM, and weights
+the steered DAC1 current's .noise density (100 Hz to 8 fs) by the spectrum of the ideal loop's -6 dBFS bitstream.
+With it the row reads 71.4, 57.4 and 84.5 uV at tt, slow_cold and fast_hot (signoff sim, schematic, .noise
+estimate), against the specification's 60 uV. The weighted DAC part is 41.5, 33.2 and 49.3 uV, where the in-band
+density alone gave 104.9, 85.9 and 121.3 uV. The balanced part alone is 56.6, 44.1 and 67.8 uV at g1 of 3.96,
+5.44 and 3.15 uS, so the row stays unmet until g1 is raised to 8 uS. Of the 41.5 uV at tt, 38.9 uV comes from
+the density below 50 kHz, which the 2 kHz tone (one eighth of the bitstream's power) mixes into the band, so a
+lower DAC filter corner would take out only the remaining 14 uV. Open.
+
+At fast_hot the first run of the 16-code sweep failed its own temperature check: an OSDI warning on stderr split
+one of ngspice's "Doing analysis at TEMP" lines, so the log held 15 of them for 16 analyses. Each data file of the
+sweep now carries the temperature of a supply resistor beside the transfer, and the check reads that. The trim
+bench still reads the log line for its own runs and can fail the same way.
+
+The DAC current over g1 VREF, from the same runs, is 1.002 at tt code 8, 0.963 at slow_cold code 13 and 1.038 at
+fast_hot code 4. The replica row, which takes g1 from a unit device at code 8, reads 0.988 to 1.002. We have not
+looked further.
+
+Benches that named devices of a drawn block
+-------------------------------------------
+
+Once sdm_dac1 was drawn, every bench simulates its extraction, whose devices are numbered (X0, X1, ...) rather
+than named. Two benches named them. The leak bench switched off the gate current of DAC1's tail, copy and bypass
+devices by instance name, and the noise bench took the switch pair's entries out of the balanced sum by name, so
+both stopped with ngspice errors. The leak bench now judges the DAC1 filter by the drop across its own resistor
+in the running system, which only gate and switch leakage can cause (0.0017 % at fast_hot), and keeps VBN1 as a
+node of its own against the reference system (0.026 %, the replica path's share that the filter node used to
+carry). The noise bench finds the steering switches by their nets in the netlist that the run simulates, so the
+four drawn fingers are left out as the two schematic devices were (balanced part 56.64 uV at tt on the extraction,
+56.65 uV on the schematic).
+
+Drawing rules met by the layout script
+--------------------------------------
+
+The first drawing of sdm_int1 failed the kit's DRC in three places. The gate contact was bridged to the poly at
+the nominal gate position, but a PCell narrower than its 0.3 um contact heads centres the channel between them,
+so the bridge came within 0.04 um of a head (Gat.d). The script now takes the poly from the placed cell. Pads at
+half of a 0.934 um width fell off the 5 nm grid, so pin positions are snapped to 10 nm. The deck generates a
+buried layer 1 um inside every n-well, and a well tie's own buried layer near the well's edge left a step under
+1 um (NBL.a), so each well now reaches 1.5 um beyond its ties.
+
+Wider time steps at slow_cold
+-----------------------------
+
+``.options xtrtol=7`` saved 40 % of the time points of the DC bench at tt with the same means, so the DC and power
+benches were to take it after a run at slow_cold. There, each of the two DC decks with the option stopped with
+"timestep too small" at the 20 ns and the 17 ns maximum step, on rising clock edges 31 to 83 clocks after the
+reset hold (127.0, 140.2, 167.6 and 127.0 us), and ran through only at 14 ns. The same decks without the option
+ran through at 20 ns. The run at +0.4 FS then gave 0.40625 against 0.39844, one bit of the window apart, while
+the -0.4 FS means and the swing margins agreed within 2 mV. Counting the stalled attempts, the option saved no CPU
+time at slow_cold (21.3 and 22.9 against 21.8 and 21.0 CPU-minutes). We do not know why the wider steps make the
+clock-edge stop so much more likely at this corner. The DC and power benches keep trtol at 1, so CI's CPU time
+is not cut yet (dc decks on the schematic, commit 003413d, figures in the run-time section of the README).

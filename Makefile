@@ -19,14 +19,15 @@ build/rtl/kaskade_ctrl.vvp: $(RTL)
 	iverilog -g2012 -Wall -s kaskade_ctrl_cosim -o $@ $(RTL)
 
 # drawn core, never committed
-layout: build/layout/sdm_dac1.gds
+DRAWN = build/layout/sdm_dac1.gds build/layout/sdm_int1.gds
+layout: $(DRAWN)
 
-build/layout/sdm_dac1.gds: layout/core.py blocks/sdm_dac1.spice
+$(DRAWN) &: layout/core.py blocks/sdm_dac1.spice blocks/sdm_int1.spice
 	@test -n "$(KLAYOUT_PYTHON)" || { echo "set KLAYOUT_PYTHON (or PYTHON_EXE) to a Python with the klayout module" >&2; exit 1; }
 	$(KLAYOUT_PYTHON) layout/core.py --out build/layout
 
 # picture of the drawn core for the documents
-doc/core_layout.png: build/layout/sdm_dac1.gds
+doc/core_layout.png: $(DRAWN)
 	$(KLAYOUT_PYTHON) layout/core.py --out build/layout --png $@
 
 test: all

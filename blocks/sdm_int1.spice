@@ -196,9 +196,9 @@ xmpr Z YS VDD VDD sg13_lv_pmos w=8u l=6u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xczp Z OUTP cap_cmim w=22.6u l=22.6u
 xczn Z OUTN cap_cmim w=22.6u l=22.6u
 
-* C1, two halves
+* C1, two halves with opposite plates, so that each output sees the same bottom-plate capacitance
 xc1a OUTP OUTN cap_cmim w=71.02u l=71.02u
-xc1b OUTP OUTN cap_cmim w=71.02u l=71.02u
+xc1b OUTN OUTP cap_cmim w=71.02u l=71.02u
 
 * control complements
 xirb RST1B RST1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -233,30 +233,4 @@ xs3p OUTP ENBB VTH VDD sg13_lv_pmos w=2u l=0.3u ad=0.68p as=0.68p pd=4.68u ps=4.
 xs4n OUTN ENB VTL VSS sg13_lv_nmos w=1u l=0.3u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xs4p OUTN ENBB VTL VDD sg13_lv_pmos w=2u l=0.3u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
-* estimated wire loads
-cwop OUTP VSS 15f
-cwon OUTN VSS 15f
-cwdp DP VSS 3f
-cwdn DN VSS 3f
-cwgp GP VSS 3f
-cwgn GN VSS 3f
-cwfp FP2 VSS 3f
-cwfn FN2 VSS 3f
-cwap AP VSS 3f
-cwan AN VSS 3f
-cwapm AP_M VSS 1f
-cwanm AN_M VSS 1f
-cwgap GAP VSS 3f
-cwgan GAN VSS 3f
-cwfap FAP2 VSS 3f
-cwfan FAN2 VSS 3f
-cwvs VS VSS 5f
-cwvsd VSD VSS 3f
-cwr2t R2T VSS 3f
-cwvo VO VSS 3f
-cwz Z VSS 5f
-cwys YS VSS 2f
-cwcs CS VSS 2f
-cwcr CR VSS 2f
-cwvbc VBC VSS 3f
 .ends sdm_int1

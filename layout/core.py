@@ -214,7 +214,7 @@ def capacitor(sheet, row, top, x, size, top_net, bottom_net):
     y = top - 3.0 - size
     sheet.pcell("cmim", {"w": f"{size}u", "l": f"{size}u"}, x, y)
     plate = y + size
-    strap, tongue = x + 0.25 * size, x + 0.75 * size
+    strap, tongue = snap(x + 0.25 * size), snap(x + 0.75 * size)
     sheet.box(TOPMETAL1, strap - 1.0, plate - 1.0, strap + 1.0, plate + 4.0)
     sheet.box(METAL5, tongue - 0.5, plate, tongue + 0.5, plate + 3.6)
     for net, centre, top_layer in ((top_net, strap, "TopMetal1"), (bottom_net, tongue, "Metal5")):
@@ -327,19 +327,23 @@ def int1(layout):
             order += fingers if index % 2 == 0 else fingers[::-1]
         return order
 
+    def side(name):
+        return devices[name][2]["w"]
+
     def passives(row, y):
-        # C1 in four units, A B B A, each plate seeing the same bottom-plate side
+        # C1 as four units, A B B A, the second half with its plates swapped, so each output sees one bottom plate
         top = y + 84.0
         x = 0.0
+        unit = snap(side("xc1a") / 2**0.5)
         for top_net, bottom_net in (("OUTP", "OUTN"), ("OUTN", "OUTP"), ("OUTN", "OUTP"), ("OUTP", "OUTN")):
-            x = capacitor(sheet, row, top, x, 50.22, top_net, bottom_net)
-        x = capacitor(sheet, row, top, x, 22.6, "Z", "OUTP")
-        x = capacitor(sheet, row, top, x, 22.6, "Z", "OUTN")
-        x = capacitor(sheet, row, top, x, 36, "VO", "VDD")
-        for net in ("GP", "GN", "GAP", "GAN"):
-            x = capacitor(sheet, row, top, x, 7, net, "VSS")
+            x = capacitor(sheet, row, top, x, unit, top_net, bottom_net)
+        for name in ("xczp", "xczn", "xcvo", "xcgp", "xcgn", "xcgap", "xcgan"):
+            _model, (top_net, bottom_net), _size = devices[name]
+            x = capacitor(sheet, row, top, x, side(name), top_net, bottom_net)
         # R1 and R2 of the auxiliary drain reference, matched
-        resistor_pair(sheet, row, top, x + 1.0, "rhigh", 1, 160, ("VSD", "VS"), ("R2T", "VSS"))
+        _model, (r1_top, r1_end, _bulk), size = devices["xrv1"]
+        _model, (r2_top, r2_end, _bulk), _size = devices["xrv2"]
+        resistor_pair(sheet, row, top, x + 1.0, "rhigh", size["w"], size["l"], (r1_top, r1_end), (r2_top, r2_end))
         return 84.0
 
     rows = [
@@ -389,7 +393,7 @@ def int1(layout):
     return sheet
 
 
-CELLS = {"sdm_dac1": dac1}
+CELLS = {"sdm_dac1": dac1, "sdm_int1": int1}
 
 
 def picture(gds, png):

@@ -46,32 +46,10 @@ OUTPUTS = {"outp", "outn"}
 
 
 def switch_pair(netlist, cell="sdm_dac1"):
-    """Instance names of the steering switches in the cell as the run simulates it, schematic or extracted.
-
-    An extraction numbers its devices, so they are found by their nets: NMOS with the gate on gp or gn and a
-    channel end on an output. The dummies beside them, tied to VSS, are not.
-    """
-    lines = []
-    for line in netlist.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    found = []
-    inside = False
-    for line in lines:
-        words = line.split()
-        if not words:
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            inside = len(words) > 1 and words[1].lower() == cell
-        elif keyword == ".ends":
-            inside = False
-        elif inside and keyword.startswith("x") and len(words) >= 6:
-            drain, gate, source, _bulk, model = (word.lower() for word in words[1:6])
-            if model == "sg13_lv_nmos" and gate in SWITCH_GATES and OUTPUTS & {drain, source}:
-                found.append(keyword)
+    """Instance names of the steering switches as the run simulates them: NMOS with the gate on gp or gn and a
+    channel end on an output. The dummies beside them, tied to VSS, are not among them."""
+    found = [name for name, drain, gate, source, model in spicerun.mos_devices(netlist, cell)
+             if model == "sg13_lv_nmos" and gate in SWITCH_GATES and OUTPUTS & {drain, source}]
     if len(found) < 2:
         raise spicerun.BenchError(f"{cell} in the netlist has {len(found)} steering switches, not two or more")
     return found

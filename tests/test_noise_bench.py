@@ -91,8 +91,10 @@ def test_switch_pair_found_by_its_nets_in_schematic_and_extraction():
 
 
 def test_switch_pair_missing_fails():
-    with pytest.raises(spicerun.BenchError, match="0 steering switches"):
+    with pytest.raises(spicerun.BenchError, match="no subcircuit sdm_dac1"):
         bench.switch_pair(SCHEMATIC_DAC.replace("sdm_dac1", "sdm_dac9"))
+    with pytest.raises(spicerun.BenchError, match="0 steering switches"):
+        bench.switch_pair(SCHEMATIC_DAC.replace(" gp ", " gx ").replace(" gn ", " gy "))
     with pytest.raises(spicerun.BenchError, match="1 steering switches"):
         bench.switch_pair(SCHEMATIC_DAC.replace("xmswn OUTN gn", "xmswn OUTN gx"))
     with pytest.raises(spicerun.BenchError):

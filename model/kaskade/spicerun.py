@@ -122,3 +122,33 @@ def figures(text, names):
         except ValueError:
             raise BenchError(f"{name} = {found[name]!r} is not a number") from None
     return values
+
+
+def mos_devices(netlist, cell):
+    """The MOS instances of a subcircuit in the netlist that a run simulates, schematic or extracted, as
+    (name, drain, gate, source, model), names and nets in lower case.
+
+    An extraction numbers its devices (X0, X1, ...), so a bench that needs particular ones finds them by their nets.
+    """
+    lines = []
+    for line in netlist.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    found = []
+    inside = seen = False
+    for line in lines:
+        words = line.lower().split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            inside = len(words) > 1 and words[1] == cell.lower()
+            seen = seen or inside
+        elif words[0] == ".ends":
+            inside = False
+        elif inside and words[0].startswith("x") and len(words) >= 6 and words[5] in ("sg13_lv_nmos", "sg13_lv_pmos"):
+            found.append((words[0], words[1], words[2], words[3], words[5]))
+    if not seen:
+        raise BenchError(f"the netlist holds no subcircuit {cell}")
+    return found

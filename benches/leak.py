@@ -1,15 +1,62 @@
-kaskade-sdm leak: DC shift of each high-impedance node that drives a gate, through gate current
+"""DC shift of each high-impedance node that drives a gate, through gate current."""
 
-* Two identical systems at the same operating point. In system b the gate current of every gate on the
-* listed nodes is switched off in its device model (swigate = 0), and each node's shift is its value in a
-* against b. The DAC filters' own bypass switches cannot serve as the short, because with their gates at
-* vdd their tunnelling current moves VBN2 by 0.2% at fast_hot.
+import pathlib
+import sys
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "model"))
+
+from kaskade import spicerun  # noqa: E402
+
+# int1 is simulated from its extraction, whose devices are numbered, so the gates to switch off in system b are
+# found by the high-impedance nodes they sit on
+INT1_NODES = {"vds", "r2t", "vsd", "vo", "vocm", "gp", "gn", "gap", "gan"}
+INT1 = "xb_loads.x1"
+
+NAMES = ("switched_gates", "switched_gate_current_pa", "leak_shift_pct")
+
+
+def int1_gates(netlist):
+    """The int1 devices of system b whose gates are on its high-impedance nodes, PMOS and NMOS."""
+    found = {"sg13_lv_pmos": [], "sg13_lv_nmos": []}
+    for name, _drain, gate, _source, model in spicerun.mos_devices(netlist, "sdm_int1"):
+        if gate in INT1_NODES:
+            found[model].append(f"{INT1}.{name}")
+    if not found["sg13_lv_pmos"] or not found["sg13_lv_nmos"]:
+        raise spicerun.BenchError("sdm_int1 in the netlist has no PMOS or no NMOS gate on its bias nodes")
+    return found["sg13_lv_pmos"], found["sg13_lv_nmos"]
+
+
+def continued(names, per_line=4):
+    """Names for a list of the control language, four to a line."""
+    lines = [" ".join(names[index:index + per_line]) for index in range(0, len(names), per_line)]
+    return "\n+ ".join(lines)
+
+
+def leak_deck(settings, pmos, nmos):
+    return spicerun.deck("kaskade-sdm leak: DC shift of each high-impedance node that drives a gate", settings,
+                         DECK.format(int1_pmos=continued(pmos), int1_nmos=continued(nmos)))
+
+
+def main():
+    settings = spicerun.environment()
+    directory = pathlib.Path(settings["SIGNOFF_DIR"])
+    pmos, nmos = int1_gates(pathlib.Path(settings["SIGNOFF_NETLIST"]).read_text())
+    logs = spicerun.run_decks(directory, {"leak": leak_deck(settings, pmos, nmos)})
+    printed = [line for line in logs["leak"].splitlines() if spicerun.FIGURE.match(line)]
+    spicerun.figures(logs["leak"], NAMES)
+    print("\n".join(printed))
+
+
+# The deck: two identical systems at the same operating point. In system b the gate current of every gate on the
+# listed nodes is switched off in its device model (swigate = 0), and each node's shift is its value in a
+# against b. The DAC filters' own bypass switches cannot serve as the short, because with their gates at vdd their
+# tunnelling current moves VBN2 by 0.2% at fast_hot.
+DECK = """\
 * supply, reference, trim code 8
-vdd vdd 0 {vdd}
+vdd vdd 0 {{vdd}}
 vref vref_src 0 0.5
 rref vref_src vref 1k
-vt3 t3_src 0 {vdd}
+vt3 t3_src 0 {{vdd}}
 rt3 t3_src t3 1k
 rt0 t0 0 1k
 rt1 t1 0 1k
@@ -34,30 +81,30 @@ xb_loads xb_vcmo xb_vds xb_vds2 xb_vs xb_vocm xb_vocm xb_vth xb_vtl xb_vbn1 xb_v
 
 .control
 * gates whose current is switched off in system b
-set pmos = ( xb_loads.x1.xmap1 xb_loads.x1.xman1 xb_bias.xloops.xmrega_ref xb_bias.xloops.xmregb_ref
+set pmos = ( {int1_pmos}
++ xb_bias.xloops.xmrega_ref xb_bias.xloops.xmregb_ref
 + xb_loads.x2.xmap1 xb_loads.x2.xman1 xb_bias.xloops.xmvcm_pass
 + xb_bias.xloops.xmaref_pass0 xb_bias.xloops.xmaref_pass1 xb_bias.xloops.xmaref_pass2 xb_bias.xloops.xmaref_pass3
 + xb_bias.xloops.xmaref_pass4 xb_bias.xloops.xmaref_pass5 xb_bias.xloops.xmaref_pass6 xb_bias.xloops.xmaref_pass7
 + xb_bias.xloops.xmaref_pass8 xb_bias.xloops.xmaref_pass9 xb_bias.xloops.xmaref_pass10 xb_bias.xloops.xmaref_pass11
 + xb_bias.xloops.xmaref_pass12 xb_bias.xloops.xmaref_pass13 xb_bias.xloops.xmaref_pass14 xb_bias.xloops.xmaref_pass15
 + xb_bias.xloops.xmaref_pass16 xb_bias.xloops.xmaref_pass17 xb_bias.xloops.xmaref_pass18 xb_bias.xloops.xmaref_pass19
-+ xb_loads.x1.xmvf xb_loads.x1.xmaap1 xb_loads.x1.xmaan1 xb_loads.x1.xmva xb_loads.x1.xmvb
 + xb_bias.xloops.xmvsd_fb xb_bias.xloops.xmvsd_pa xb_bias.xloops.xmvsd_pb xb_bias.xloops.xmregxa_ref
 + xb_bias.xloops.xmregxb_ref xb_bias.xloops.xmvs_ref xb_bias.xloops.xmvs_fb )
-set nmos = ( xb_loads.x1.xmq1 xb_loads.x1.xmq2 xb_loads.x1.xmrp xb_loads.x1.xmrn
+set nmos = ( {int1_nmos}
 + xb_loads.x2.xmq1 xb_loads.x2.xmq2 xb_loads.x2.xmrp xb_loads.x2.xmrn
 + xb_bias.xloops.xmvcm_in xb_bias.xloops.xmrepa1 xb_bias.xloops.xmrepa2 xb_bias.xloops.xmrepb1 xb_bias.xloops.xmrepb2
 + xb_bias.xloops.xmrepa_cas xb_bias.xloops.xmrepb_cas
-+ xb_loads.x1.xmcp xb_loads.x1.xmcn xb_loads.x2.xmcp xb_loads.x2.xmcn
++ xb_loads.x2.xmcp xb_loads.x2.xmcn
 + xb_loads.xdac2.xmtail0 xb_loads.xdac2.xmcb_copy xb_loads.xdac2.xmlp_bypass
-+ xb_loads.x1.xmcap xb_loads.x1.xmcan xb_bias.xloops.xmrepxa_cas xb_bias.xloops.xmrepxb_cas xb_bias.xloops.xmvs_sink
++ xb_bias.xloops.xmrepxa_cas xb_bias.xloops.xmrepxb_cas xb_bias.xloops.xmvs_sink
 + xb_bias.xloops.xmrepxa1a xb_bias.xloops.xmrepxa1b xb_bias.xloops.xmrepxa2a xb_bias.xloops.xmrepxa2b
 + xb_bias.xloops.xmrepxb1a xb_bias.xloops.xmrepxb1b xb_bias.xloops.xmrepxb2a xb_bias.xloops.xmrepxb2b )
 foreach device $pmos
-  altermod {$device}:sg13g2_lv_pmos_psp swigate=0
+  altermod {{$device}}:sg13g2_lv_pmos_psp swigate=0
 end
 foreach device $nmos
-  altermod {$device}:sg13g2_lv_nmos_psp swigate=0
+  altermod {{$device}}:sg13g2_lv_nmos_psp swigate=0
 end
 op
 
@@ -66,11 +113,11 @@ let residue = 0
 let switched = 0
 foreach device $pmos
   let switched = switched + 1
-  let residue = residue + abs(@n.{$device}.nsg13_lv_pmos[igs]) + abs(@n.{$device}.nsg13_lv_pmos[igd])
+  let residue = residue + abs(@n.{{$device}}.nsg13_lv_pmos[igs]) + abs(@n.{{$device}}.nsg13_lv_pmos[igd])
 end
 foreach device $nmos
   let switched = switched + 1
-  let residue = residue + abs(@n.{$device}.nsg13_lv_nmos[igs]) + abs(@n.{$device}.nsg13_lv_nmos[igd])
+  let residue = residue + abs(@n.{{$device}}.nsg13_lv_nmos[igs]) + abs(@n.{{$device}}.nsg13_lv_nmos[igd])
 end
 let residue_pa = 1e12*residue
 echo "switched_gates = $&switched"
@@ -96,7 +143,7 @@ foreach name $names
   let k = k + 1
   set node = $nodes[$&k]
   let shift_pct = 100*abs(v(xa$node) - v(xb$node))/abs(v(xb$node))
-  echo "leak_{$name}_pct = $&shift_pct"
+  echo "leak_{{$name}}_pct = $&shift_pct"
   let worst = max(worst, shift_pct)
 end
 * DAC1 is simulated from its extraction, whose devices have no names to switch, so its filter is judged by
@@ -110,4 +157,12 @@ if residue gt 0
 end
 echo "leak_shift_pct = $&worst"
 .endc
-.end
+.end"""
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except spicerun.BenchError as error:
+        print(f"leak: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -268,8 +268,12 @@ Replica full scale against the passives. I_DAC1 / (g1 VREF) is 1.057 with ff MOS
 ss MOS and bcs passives, against 0.985 to 1.015 in the replica_full_scale row, while it stays within 0.6 % at the
 two crossings whose passives follow the MOS. So part of the copy path from the replica to I_DAC1 follows a resistor
 or capacitor against the MOS devices, which the locked corners never show. We have not traced which part. A
-full-scale error of 5.7 % would move the DC test's mean by about 0.023 FS at 0.4 FS, more than the 0.02 FS of the
-DC test. That is an estimate, because the whole-modulator DC test was not run at the crossings.
+full-scale error of 5.7 % moves the DC test's mean by about 0.023 FS at 0.4 FS. To see it on the whole modulator,
+we ran the two decks of the dc bench once at ff_hot_wcs, by hand outside the make target (ngspice on the
+bench's own decks with that corner's header and netlist, 20 ns maximum step, one run each). The means came out at
+0.375 and -0.38281, errors of 0.025 and 0.017 FS against the DC test's 0.02 FS, with 215 mV of swing margin
+(272 time points per clock, 23 CPU-minutes per input). The other crossings were not run on the whole modulator. So the main function misses the DC test
+at this crossing, and the case stands in signoff/pending.
 
 Third harmonic of int1. The crossings give -48.0 dBc with ss MOS and -55.8 dBc with ff MOS, the same as the
 locked corners of the same process, so the passives and the supply hardly move it. The cause is the one in the

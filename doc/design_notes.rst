@@ -179,3 +179,25 @@ the -0.4 FS means and the swing margins agreed within 2 mV. Counting the stalled
 time at slow_cold (21.3 and 22.9 against 21.8 and 21.0 CPU-minutes). We do not know why the wider steps make the
 clock-edge stop so much more likely at this corner. The DC and power benches keep trtol at 1, so CI's CPU time
 is not cut yet (dc decks on the schematic, commit 003413d, figures in the run-time section of the README).
+
+Small-signal tau1 under mismatch
+--------------------------------
+
+The first mismatch samples of the trim bench (ss, 27 C, 1.08 V) printed tau errors of 25 to 37 % after the trim,
+while the ramps read tau1 at code 8 as the nominal run did and picked the same code. The bench's small-signal
+deck leaves int1 open at DC in trim mode, which is harmless without mismatch, where V1 sits at zero by symmetry.
+With mismatch the input offset times int1's DC gain drives the outputs to a rail, and the transfer at 1 kHz lost
+its integrator shape (2.3 - 0.4j against -20.5j nominal). The mismatch sweep (``make trim-mismatch``) therefore
+reads tau1 again from a copy of that harness with a bench servo that feeds -V1 back to the input, which holds V1
+at the offset (about 2 mV). Without mismatch it gives the bench's tau1 to five digits at codes 8 and 13. A servo
+gain of 1000 instead of 1 left the operating point at a false solution with the inputs at hundreds of volts. The
+trim bench itself is unchanged, so its tau_error_pct is not to be read under mismatch.
+
+Replica full scale at the passive crossings
+-------------------------------------------
+
+``make crossings`` gave I_DAC1 / (g1 VREF) of 1.057 with ff MOS and wcs passives and 0.974 with ss MOS and bcs
+passives, outside 0.985 to 1.015, while the locked corners, whose passives follow the MOS, stay within 1.2 %. The
+DC decks at the first of these gave errors of 0.025 FS at +0.4 FS and 0.017 FS at -0.4 FS (schematic). Some part of the path from the replica
+to I_DAC1 follows a resistor or capacitor against the MOS devices, which we have not traced yet. Open, in
+signoff/pending.

@@ -57,8 +57,8 @@ whether the covering test or run exists in the project now.
      - medium
      - 20 uA reference ladder (taps of 10 kohm or less), taps symmetric around V_OCM; VTH passes 9.6 ladder
        units, so the common-mode current of the held outputs moves both taps alike.
-     - ``trim`` row; the trim procedure over mismatch samples as a make target.
-     - row yes, sweep no
+     - ``trim`` row; the trim procedure over mismatch samples as a make target (``make trim-mismatch``).
+     - row yes; sweep partial, 8 of 40 samples at ss, 27 C, 1.08 V, worst -1.16 %, schematic, commit ec9c31c
    * - R7
      - With outputs at 0.55 +- 0.15 V and slow_cold thresholds, neither a PMOS nor an NMOS sense pair has range.
      - high

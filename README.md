@@ -104,6 +104,65 @@ then came out one bit above the default's. The DC and power benches therefore ke
 | CPU-minutes with the stalled runs, +0.4 / -0.4 FS | 21.8 / 21.0 | 21.3 / 22.9 |
 | Runs to finish (maximum step) | 1 (20 ns) | 3 (20, 17 and 14 ns) |
 
+## Runs outside CI
+
+Three make targets run what costs too much for every landing. Each uses `sweeps/kaskade_sweeps.toml`, a sign-off
+configuration of its own that includes the locked limits and adds the crossing corners, or the trim bench of
+`signoff/kaskade.toml`, and leaves its decks and logs under `build/`.
+
+| Target | What it runs | Cost |
+|---|---|---|
+| `make trim-exit` | the DC test at tt straight after a code set in trim mode, both inputs side by side | 61 CPU-minutes, 31 minutes of wall time |
+| `make trim-mismatch` | the trim bench over the first TRIM_SAMPLES (40) mismatch samples, ss, 27 C, 1.08 V | about 6 minutes and 12 CPU-minutes per sample, after one run without mismatch |
+| `make crossings` | each block's shortest bench once at the four crossing corners | about 17 minutes on one core |
+
+The trim-exit bench (`benches/trim_exit.py`) drives kaskade_ctrl through d_cosim with real edges. It releases
+reset with code 8 on TC[3:0], runs the 128-clock hold and ten clocks of the loop, raises TRIM at clock 140, sets
+code 12 on the pins at clock 150 while TRIM is high, and lowers TRIM at clock 166. After the 128-clock hold that
+follows, it reads the DC test's 256-bit window after the 16-clock start. It checks the sequence from the logic's
+outputs (the hold ends, TRIM_EN, the code register's load and code 12 at the release) and fails if any event is
+out of place. The run at tt on the schematics of commit 46202aa (blocks as at 003413d) gave the following.
+
+| Figure | +0.4 FS | -0.4 FS |
+|---|---|---|
+| Mean of the window | 0.39844 | -0.40625 |
+| Error against the input | 0.0016 FS | 0.0062 FS |
+| Swing margin | 204.6 mV | 202.4 mV |
+| Release after TRIM fell | clock 295.5, 128 clocks after trim mode ended | same |
+| Time points per clock, runs | 248.9, 1 | 249.6, 1 |
+
+The worst error, 0.0062 FS, is within the 0.02 FS of the DC test, so the loop starts cleanly after trim mode is
+left with a new code (design review R8 and R12).
+
+The trim mismatch sweep runs the trim bench through `signoff sim signoff/kaskade.toml trim --corner slow_cold
+--at temp=27 --at vdd=1.08 --samples N -j 1`, which draws sample k with seed k from the kit's mismatch models and
+also runs the corner once without mismatch. Under mismatch the trim bench's own small-signal tau1 is not valid
+(int1 is open at DC there, and its offset drives it to a rail, see the design notes), so the sweep reads tau1 at
+the code found and at code 8 again from a harness with a DC servo on int1, in each sample's own folder and with
+its own header. The ramp error is tau1 from the two ramps at code 8 against that small-signal tau1. The run
+below is the first 8 samples of 40 (`make trim-mismatch TRIM_SAMPLES=8`), on the schematics as at commit
+003413d (no block changed on this branch), with the servo decks of commit ec9c31c. The 40-sample run is not
+complete.
+
+| Sample | Code | Counts up / down | Ramp runs | CPU-minutes | tau1 error after the trim | Ramp error | Trim bench's own figure |
+|---|---|---|---|---|---|---|---|
+| 1 | 13 | 107 / 126 | 2 | 12.1 | -0.85 % | -0.08 % | +36.9 % (not valid) |
+| 2 | 13 | 106 / 128 | 2 | 10.5 | -0.47 % | -0.18 % | +28.9 % (not valid) |
+| 3 | 13 | 127 / 107 | 2 | 10.7 | -0.49 % | +0.03 % | +37.2 % (not valid) |
+| 4 | 13 | 103 / 131 | 2 | 12.3 | -1.16 % | -0.09 % | +25.4 % (not valid) |
+| 5 | 13 | 104 / 132 | 2 | 11.9 | -0.45 % | +0.09 % | +12.6 % (not valid) |
+| 6 | 13 | 108 / 123 | 2 | 10.7 | -0.71 % | -0.79 % | +41.8 % (not valid) |
+| 7 | 13 | 114 / 116 | 2 | 12.4 | -1.16 % | -0.27 % | +45.0 % (not valid) |
+| 8 | 13 | 114 / 120 | 3 | 13.7 | -0.19 % | +0.40 % | +42.9 % (not valid) |
+
+The worst tau1 error after the trim is -1.16 % (sample 7), within the +-4 % of the trim row, and the largest
+ramp error is -0.79 %, so the averaged ramps cancel the offsets that make the counts differ by up to 28 clocks.
+The run without mismatch gave -0.41 % at code 13 with a ramp error of -0.21 %, and every sample picked code 13 as
+well. The servo decks take the sample's draw from the same seed in a second ngspice run, and the small ramp errors
+agree with that draw being the same.
+
+The crossings and their results are in the document on crossings (doc/crossings.rst).
+
 ## Set-up
 
 The project needs ngspice with its d_cosim code model for Icarus, Icarus Verilog, the IHP SG13G2 PDK under
@@ -111,8 +170,11 @@ The project needs ngspice with its d_cosim code model for Icarus, Icarus Verilog
 specification. Only a run that ends in `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that what failed is
 listed in `signoff/pending`, which CI prints.
 
-    make dc          # whole-modulator DC test at the typical corner
-    .ci/run          # the tests and every sign-off configuration, as CI runs them
+    make dc              # whole-modulator DC test at the typical corner
+    make trim-exit       # DC test after a code set in trim mode, typical corner
+    make trim-mismatch   # trim procedure over mismatch samples (TRIM_SAMPLES=40)
+    make crossings       # block benches at the crossing corners
+    .ci/run              # the tests and every sign-off configuration, as CI runs them
 
 ## Layout of the repository
 
@@ -123,4 +185,5 @@ listed in `signoff/pending`, which CI prints.
 | benches | ngspice decks and command benches, one per row or block check |
 | model | the Python loop mapping, trim procedure and bench helpers |
 | signoff | the sign-off configuration, the locked limits and the pending list |
-| doc | design review and design notes |
+| sweeps | the configuration and runners of the make targets outside CI |
+| doc | design review, design notes and the crossings |

@@ -17,8 +17,16 @@ distortion falls as the common mode rises (-63.8 dBc at 0.85 V and -73.2 dBc at 
 with V_DS (-55.2 dBc at 30 mV, -50.3 dBc at 180 mV). A 0.95 V common mode leaves no room for the replica's
 upper gate and A_REF at 1.08 V, so raising it is no fix on its own.
 
-Open. The pair must be linearised before the SNDR row can be met. The model row stays pending with this
-figure.
+Each output now also draws the current of an auxiliary triode device gated by the opposite input, with its
+source on V_S and its drain held at V_S + V_DS. At 0.32 of the main W/L its cubic term cancels the main pair's,
+and it takes back about 0.31 of the main pair's g, so the main pair went from 1/12 um to 1.46/12 um to keep g1
+at 4 uS. V_S comes from sdm_bias (0.151 V at 27 C, rising with temperature) and never follows the trim code.
+With the code of the 27 C trim and sdm_bias's own V_DS and V_S, the int1_hd3 bench gives the figures in
+signoff/pending or the README table (signoff sim, schematic).
+
+The auxiliary device is two 0.934/12 um devices in series. A single device of the same W/L at 0.467 um width,
+or at 0.84/21.6 um, moved the null by 6 to 7 mV of V_S, because of the narrow-width effect of the model, while
+the stack keeps the main device's width and gives 22 um2 of gate (about 0.8 mV threshold sigma).
 
 VCMO buffer at small loads
 --------------------------
@@ -223,3 +231,85 @@ the -0.4 FS means and the swing margins agreed within 2 mV. Counting the stalled
 time at slow_cold (21.3 and 22.9 against 21.8 and 21.0 CPU-minutes). We do not know why the wider steps make the
 clock-edge stop so much more likely at this corner. The DC and power benches keep trtol at 1, so CI's CPU time
 is not cut yet (dc decks on the schematic, commit 003413d, figures in the run-time section of the README).
+
+Auxiliary drain reference
+-------------------------
+
+The first auxiliary regulation amplifier had a second input pair that compared V_DS with ground, so that the
+drain would sit V_DS above V_S. Each pair then took a whole V_DS (up to 0.18 V) across its inputs, which switches
+a weak-inversion pair fully, and the drain sat 1 to 6 mV off with a code dependence of its own. A V_S + V_DS
+reference (VSD) is now made once in sdm_int1 and once in sdm_bias: a folded amplifier holds V_DS across R2 and a
+cascoded copy of its current flows through the matched R1 from VSD into V_S. The auxiliary amplifiers are then
+single-pair folded cascodes like the main ones, and the int1_drain bench gives every drain within 0.21 mV of
+its reference at the three corners (schematic, run by hand). In sdm_bias the same reference first used the
+simple amplifier of the replica's drain regulation, whose gain of 30 to 70 left VSD 6 to 14 mV off at fast_hot
+as V_DS moved with the code, so it is a folded cascode there too.
+
+Slope of V_S
+------------
+
+V_S is the 0.125 V ladder tap plus a PTAT unit current through about 28 kohm of rppd. The current was first a
+direct NMOS copy of the core's diode, which sits at 72 mV at fast_hot. The copy at 0.14 V of drain came out 15 %
+high there, and V_S rose 0.17 mV/K. A PMOS unit turned around by a 16/4 um NMOS mirror gives 0.1511, 0.1427 and
+0.1618 V at tt, slow_cold and fast_hot (0.12 mV/K), within 3 mV below and 6 mV above the line that the
+single-device probe found, where the null at fast_hot lies above the line anyway.
+
+Replica drain regulation headroom
+---------------------------------
+
+With the composite cell the replica's A side carries about 6 uA, and the drain cascodes at their first sizes
+needed gates above what the simple regulation amplifiers could reach. Their PMOS input pairs sat 80 mV from
+their tails, and DA fell 3 to 11 mV below V_DS. The cascodes are now sized so that their gates sit at the
+amplifiers' load gate level, and the input pairs have their bodies on vdd, which raises the tails by about
+0.1 V. The drains now sit within 0.3 mV of V_DS at code 8 at every corner.
+
+Subtracting mirrors at slow_cold
+--------------------------------
+
+With the larger replica currents the NMOS subtracting mirror (6/12 um at 3.4 uA) ran at 0.11 V of drain, in
+triode, and the PMOS mirror devices at 0.13 V, so that the copy side and the diode side drew different currents
+and I_DAC1 came out 2.7 % low at slow_cold. The NMOS mirror is now 9/12 um and every mirror cascode is two
+units in parallel (a single wide PMOS sits higher in this model). replica_full_scale is 0.998, 0.992 and 0.999
+at tt, slow_cold and fast_hot (signoff sim, schematic), with I_A at 2.4 to 3.5 times I_DAC1.
+
+int1 loads at the composite's current
+-------------------------------------
+
+The composite cell raised each load's current from 2.5 to 3.5 uA. At 48/18 um with one 20/2 um cascode each
+load kept only 0.20 V at slow_cold, near its knee, and the loads' output conductance tripled, which took
+int1's DC gain to 66.8, 65.6 and 61.0 dB. A wider single cascode sat higher in the model and made it worse.
+The loads are now 72/18 um with two 20/2 um cascodes each, and int1_gain gives 73.0, 74.1 and 62.7 dB.
+
+Auxiliary drain loop margin
+---------------------------
+
+The auxiliary regulation loops first had the main amplifiers' 7/7 um compensation capacitor. Their cascodes
+are short (4/4 um), so they lack the main cascodes' large gate capacitance, and the stability bench gave
+29 degrees at fast_hot. 30/30 um capacitors give 62 to 65 degrees. The VSD reference loops got 48/48 um
+capacitors to vdd for 59 to 66 degrees.
+
+int1_gain operating point
+-------------------------
+
+ngspice reached the operating point of the int1_gain deck only by its transient fallback, at every corner and
+before the composite cell as well, and with the composite it failed at slow_cold. Starting values from a tt
+solution did not help. The cause was int2, loaded on int1 and running: its outputs hang on int1's offset times
+both integrators' gains. int2 is now held in reset, as it is in trim mode, where the DC gain counts, and the
+operating point converges by gmin stepping at every corner.
+
+Gate current on the auxiliary references
+----------------------------------------
+
+Larger PMOS current sources (8/16 um) in the VSD references, tried against flicker noise, drew enough gate
+current at fast_hot from the folded amplifiers' outputs to shift R2 by 0.044 %, close to the 0.05 % row. They
+are 4/8 um again.
+
+Noise with the composite cell
+-----------------------------
+
+With the auxiliary pair the old noise deck gave 184 uV at tt against 122 uV before (schematic, code 8, the
+steered DAC current counted whole). The regulation amplifiers now reach the input by g_ds of the main device
+over the net g, about 3.7 instead of 2.5, the loads carry more current, and the replica's A side, which carries
+about three times I_DAC1, puts its drain regulation's noise on I_DAC1 with about twice the old g_ds. V_S and VSD
+noise do not cancel in the replica, because the two auxiliary stacks there sit at different gate levels. The
+noise row is open and taken up with the amplifier scaling of the noise budget.

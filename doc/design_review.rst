@@ -161,7 +161,7 @@ whether the covering test or run exists in the project now.
      - An auxiliary triode device per output, gate on the opposite input, source raised to V_S, about 0.32 of
        the main W/L, whose cubic term cancels the main pair's.
      - ``int1_hd3`` row at every corner; the model's ``sndr`` row.
-     - no
+     - row yes, model no
    * - R22
      - After the 27 C trim, tau1 moves 17 to 20 % at -40 C and 85 C, and both integrator gains reach 1.23 times
        design at slow_cold.
@@ -188,7 +188,7 @@ whether the covering test or run exists in the project now.
      - Replica of the composite cell with gates at 0.775 and 0.525 V, cascoded subtracting mirrors sized for a
        copy-error gain of about 3.6.
      - ``replica_full_scale`` row at every corner.
-     - no
+     - yes
    * - R26
      - A V_S that follows the trim code or the PTAT V_DS leaves the HD3 null (-55 to -61 dBc), and a fixed V_S
        meets -70 dBc at every corner only within 2 mV.
@@ -196,7 +196,7 @@ whether the covering test or run exists in the project now.
      - V_S buffered from the VREF ladder and the PTAT current ahead of the trim, rising about 0.1 mV/K through
        0.151 V at 27 C; auxiliary devices sized for under 1 mV of threshold mismatch.
      - ``int1_hd3`` row at the trimmed code at every corner and at the crossings.
-     - no
+     - yes
    * - R27
      - A regulation amplifier's noise reaches the input by g_ds,main / g_net (3.7 at tt) whatever g1, so doubling
        g1 alone leaves the balanced part at 63 uV.
@@ -211,7 +211,7 @@ whether the covering test or run exists in the project now.
      - The code map takes g(code) / g(8) measured on the composite at tt, or the procedure ramps again at the
        chosen code.
      - ``trim`` row at every corner and supply; the trim mismatch sweep.
-     - no
+     - yes
    * - R29
      - With the model bench and a model fault, CI needs about 500 CPU-minutes, 60 to 69 minutes on 8 cores.
      - medium

@@ -39,8 +39,10 @@ both directions. With t = (count - 0.5) T_clk for each ramp,
 
     tau1 = 1 / (9.6 * (1/t_up + 1/t_down) / 2)
 
-and averaging the two rates cancels the comparator offset and the Gm offset to first order. The code whose V_DS
-scale (0.72 x 1.0391^code) brings tau1 closest to design is then written to TC[3:0]. The procedure is in
+and averaging the two rates cancels the comparator offset and the Gm offset to first order. The code whose g1
+brings tau1 closest to design is then written to TC[3:0]. The V_DS taps step by 0.72 x 1.0391^code, and g1 of
+the composite input cell, measured at every code at tt (model/kaskade/trim_map.csv, written by make trim-map),
+follows them to within 1.5 %. The procedure is in
 `model/kaskade/trim.py`, and the trim bench runs it on the whole macro; the counts are 80 to 120 clocks.
 
 ## Results

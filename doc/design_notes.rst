@@ -22,9 +22,9 @@ source on V_S and its drain held at V_S + V_DS. At 0.32 of the main W/L its cubi
 and it takes back about 0.31 of the main pair's g, so the main pair went from 1/12 um to 1.46/12 um to keep g1
 at 4 uS. V_S comes from sdm_bias (0.151 V at 27 C, rising with temperature) and never follows the trim code.
 With sdm_bias's own V_DS and V_S, the int1_hd3 bench gives -80.0 dBc at tt at the code of the 27 C trim
-(code 8), and -98.7 and -71.8 dBc at codes 0 and 15. At code 8, before the bench took the trimmed code, it gave
--90.7 dBc at slow_cold and -90.6 dBc at fast_hot, and -75.2 to -80.7 dBc at codes 0 and 15 there (signoff sim,
-schematic). At slow_cold the trimmed code is not known yet: the small-signal deck of trimmed_code found no
+(code 8), and -98.7 and -71.8 dBc at codes 0 and 15, and -81.5 dBc at fast_hot at its trimmed code 4 (-78.7
+and -79.6 dBc at codes 0 and 15). At code 8, before the bench took the trimmed code, it gave -90.7 dBc at
+slow_cold, and -75.2 and -80.7 dBc at codes 0 and 15 there (signoff sim, schematic). At slow_cold the trimmed code is not known yet: the small-signal deck of trimmed_code found no
 operating point at one of its sixteen codes (ss, 1.08 V, 27 C) with the composite cell.
 
 The auxiliary device is two 0.934/12 um devices in series. A single device of the same W/L at 0.467 um width,

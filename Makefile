@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 CONFIG = signoff/kaskade.toml
 
-.PHONY: all rtl layout test dc signoff trim-exit trim-mismatch crossings clean
+.PHONY: all rtl layout test dc trim-map signoff trim-exit trim-mismatch crossings clean
 
 all: rtl layout
 
@@ -35,6 +35,10 @@ test: all
 # DC test at the typical corner
 dc: all
 	$(SIGNOFF) sim $(CONFIG) dc --corner tt
+
+# g1 of the int1 composite at every trim code at tt, written to the trim procedure's map
+trim-map:
+	KASKADE_TRIM_MAP=$(CURDIR)/model/kaskade/trim_map.csv $(SIGNOFF) sim $(CONFIG) trim_map --corner tt
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)

@@ -14,7 +14,9 @@ SUBFOLDER = "trimmed_code"
 
 # The operating point of the small-signal deck failed once in 24 (tt, 1.08 V, -40 C, but not at -39 C) and
 # converged when ngspice went straight to gmin stepping. The second attempt does that.
-OP_ATTEMPTS = ("", ".options noopiter")
+# With the composite cell, one of the 16 codes at ss, 1.08 V, 27 C once stalled in both of those as well, so a
+# third attempt gives every node 1e-14 S to ground, which moves no transfer at 10 kHz.
+OP_ATTEMPTS = ("", ".options noopiter", ".options noopiter rshunt=1e14")
 
 # deck
 def _transfer(name):

@@ -78,7 +78,7 @@ whether the covering test or run exists in the project now.
      - high
      - Input CM and V_DS from a transistor sweep at each corner, -70 dBc budget, the pair linearised if it misses.
      - ``int1_hd3`` row at every corner; the model's ``sndr`` row.
-     - row yes (unmet), model no
+     - row yes (met with the auxiliary pair, R21), model no
    * - R10
      - The run time was counted for one run, while the rows need about 54 whole-modulator-equivalent runs.
      - medium
@@ -147,21 +147,21 @@ whether the covering test or run exists in the project now.
      - The steered current's density from 100 Hz to 8 fs is weighted by the spectrum of the ideal loop's
        -6 dBFS bitstream and referred by the g1 measured at the corner and trimmed code.
      - Unit tests of the weighting; ``noise`` row at every corner, printing the unweighted figure beside it.
-     - no
+     - yes
    * - R20
      - The balanced part alone was 57 uV at tt with g1 = 4 uS, an excess of about 80 in power over 4kT/g1.
      - high
      - g1 = 8 uS with C1 31.3 pF and I_DAC1 4 uA, loads and amplifiers scaled with it; 12 uS if 8 uS leaves
        less than 10 % margin.
      - ``noise`` row with its parts at every corner; ``power`` row.
-     - no
+     - row yes (unmet); 8 uS not built
    * - R21
      - The bare triode pair gives -52, -47 and -56 dBc at -6 dBFS at a 0.65 V input CM, at any size or V_DS.
      - high
      - An auxiliary triode device per output, gate on the opposite input, source raised to V_S, about 0.32 of
        the main W/L, whose cubic term cancels the main pair's.
      - ``int1_hd3`` row at every corner; the model's ``sndr`` row.
-     - row yes, model no
+     - row yes (met), model no
    * - R22
      - After the 27 C trim, tau1 moves 17 to 20 % at -40 C and 85 C, and both integrator gains reach 1.23 times
        design at slow_cold.
@@ -203,7 +203,7 @@ whether the covering test or run exists in the project now.
      - high
      - About four times the first cut's amplifier input gm and area, their gate current held under R15.
      - ``noise`` row with its per-device listing; ``offset`` row.
-     - no
+     - row yes (unmet); larger amplifiers not built
    * - R28
      - The composite's g is no longer proportional to V_DS across codes (-1.5 % at code 0, +1.7 % at code 15),
        which the trim's code map assumed.
@@ -217,4 +217,4 @@ whether the covering test or run exists in the project now.
      - medium
      - xtrtol=7 on the DC, power and model runs once a slow_cold run agrees; .ci/run prints its CPU-minutes.
      - .ci/run's wall time and CPU-minutes; the dc rows unchanged.
-     - no
+     - CPU-minutes printed yes; xtrtol=7 not adopted (slow_cold stalled)

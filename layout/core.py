@@ -396,22 +396,35 @@ def int1(layout):
 CELLS = {"sdm_dac1": dac1, "sdm_int1": int1}
 
 
-def picture(gds, png):
-    """A picture of the drawn cell for the documents; this script generated doc/core_layout.png."""
+def picture(folder, png):
+    """Both cells side by side for the documents; this script generated doc/core_layout.png."""
     import klayout.lay as lay
 
+    layout = pya.Layout()
+    for name in CELLS:
+        layout.read(str(folder / f"{name}.gds"))
+    top = layout.create_cell("core")
+    x = 0.0
+    for name in CELLS:
+        cell = layout.cell(name)
+        box = cell.dbbox()
+        top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x - box.left, -box.bottom)))
+        x += box.width() + 20.0
+    combined = folder / "core_picture.gds"
+    top.write(str(combined))
+
     view = lay.LayoutView()
-    view.load_layout(str(gds))
+    view.load_layout(str(combined))
     view.load_layer_props(str(KIT / "tech" / "sg13g2.lyp"))
     view.max_hier()
     view.zoom_fit()
-    view.save_image(str(png), 900, 420)
+    view.save_image(str(png), 1000, 420)
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="build/layout", help="folder for CELL.gds")
-    parser.add_argument("--png", help="also write a picture of sdm_dac1 here")
+    parser.add_argument("--png", help="also write a picture of the drawn cells here")
     args = parser.parse_args()
     out = pathlib.Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
@@ -420,7 +433,7 @@ def main():
         layout.dbu = 0.001
         draw(layout).cell.write(str(out / f"{name}.gds"))
     if args.png:
-        picture(out / "sdm_dac1.gds", args.png)
+        picture(out, args.png)
 
 
 if __name__ == "__main__":

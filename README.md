@@ -81,6 +81,27 @@ The trim row is judged on the schematic because the core is not drawn yet, and t
 extracted core. The model rows, the decimator, the OpenROAD flow, the drawn core and the planted faults are not
 built.
 
+## Drawn core
+
+The core, sdm_int1 and sdm_dac1, is drawn by `layout/core.py` from the kit's PCells, and `make layout` writes
+their GDS under build/layout (never committed). The script reads each block's devices from its subcircuit and
+places them in rows, NMOS first and then each n-well's PMOS, with substrate and well ties within the kit's
+latch-up distance. Every pin goes up or down on Metal2 to a Metal3 track of its net in the channel beside the row,
+and a Metal2 strap left of the rows joins a net's tracks. The matching is placed by hand in the script. The main
+input pair and the auxiliary pair are each in the order A B B A with dummies of their own size at both ends, the
+DAC switch pair likewise, the loads, cascodes and amplifier pairs are interleaved, C1 is four units in the order
+A B B A whose second half has its plates swapped so each output sees one bottom plate, and the two resistors of
+the auxiliary drain reference are interleaved.
+
+![Drawn DAC1](doc/core_layout.png)
+
+`signoff/core.toml` checks both cells with the kit's DRC and LVS and simulates their extraction (capacitance only)
+for two rows of its own, int1's DC gain alone and the DAC's data-edge delay. The cells lose their estimated wire
+loads in their schematics, and `signoff/kaskade.toml` gives them their layout, so every bench that includes them,
+the offset, noise and trim rows among them, simulates the extracted core. Two planted faults come with this: the
+via stack to a capacitor's bottom plate left out of the script (caught by LVS), and the auxiliary pair on its own
+side's input in the schematic and so in the drawn core (caught by the int1_hd3 row).
+
 ## Run time
 
 A whole-modulator DC run takes about 270 time points per clock, about 22 CPU-minutes per input at tt, and about
@@ -116,8 +137,8 @@ then came out one bit above the default's. The DC and power benches therefore ke
 ## Runs outside CI
 
 Three make targets run what costs too much for every landing. Each uses `sweeps/kaskade_sweeps.toml`, a sign-off
-configuration of its own that includes the locked limits and adds the crossing corners, or the trim bench of
-`signoff/kaskade.toml`, and leaves its decks and logs under `build/`.
+configuration of its own that includes `signoff/kaskade.toml` and adds the crossing corners and two benches, or the
+trim bench of `signoff/kaskade.toml`, and leaves its decks and logs under `build/`.
 
 | Target | What it runs | Cost |
 |---|---|---|
@@ -194,5 +215,6 @@ listed in `signoff/pending`, which CI prints.
 | benches | ngspice decks and command benches, one per row or block check |
 | model | the Python loop mapping and per-clock loop, trim procedure and trimmed code, DAC noise weighting, bench helpers |
 | signoff | the sign-off configuration, the locked limits and the pending list |
+| layout | the script that draws the core and its picture |
 | sweeps | the configuration and runners of the make targets outside CI |
 | doc | design review, design notes and the crossings |

@@ -338,3 +338,22 @@ over the net g, about 3.7 instead of 2.5, the loads carry more current, and the 
 about three times I_DAC1, puts its drain regulation's noise on I_DAC1 with about twice the old g_ds. V_S and VSD
 noise do not cancel in the replica, because the two auxiliary stacks there sit at different gate levels. The
 noise row is open and taken up with the amplifier scaling of the noise budget.
+
+Run time of the extracted core
+------------------------------
+
+With int1 and DAC1 drawn, a whole-modulator DC run at tt took 47 CPU-minutes per input instead of 22 on the
+schematics (`signoff sim signoff/kaskade.toml dc --corner tt`, 278 time points per clock, 2799 s of wall time for
+both inputs side by side). About 40 % of each time point went into the 2,280 capacitors of Magic's extraction, most
+of them couplings of a few hundredths of a femtofarad between Metal2 stubs and the Metal3 tracks they cross, which
+fill in the circuit matrix. On the first 25 us of that deck, Magic's netlist took 126 CPU-seconds, the schematics
+78 s, and Magic's netlist with every coupling under 1 fF moved to ground at both ends 90 s (under 0.2 fF, 105 s).
+The whole-modulator benches now simulate that grounded netlist (`layout/couplings.py`, 425 of 1,545 capacitors
+left in int1 and each net's total capacitance kept), and signoff/core.toml keeps Magic's own for its rows.
+
+xtrtol=7 on the DC bench was tried once more on the extracted core at slow_cold. The -0.4 FS deck stopped with
+"timestep too small" on a clock edge at 131.6 us at the 20 ns maximum step, as it did on the schematics, so the
+DC and power benches keep trtol at 1.
+
+The grounded netlist gave the same figures as Magic's at tt: stability 55.9 against 56.0 degrees, noise 96.9 uV
+against 96.9 uV, int1_gain 73.4 dB against 73.4 dB.

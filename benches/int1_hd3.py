@@ -16,15 +16,11 @@ STEPS = 64
 EXTRA_CODES = (0, 15)
 
 
-def code_sources(code, vdd):
-    return "\n".join(f"alter vtc{bit} dc = {vdd * ((code >> bit) & 1):.4g}" for bit in range(4))
-
-
 def hd3_deck(settings, codes):
     vdd = float(settings["SIGNOFF_VDD"])
     sweeps = []
     for code in codes:
-        sweeps.append(f"""{code_sources(code, vdd)}
+        sweeps.append(f"""{spicerun.code_alters(code, vdd)}
 dc vphase 0 {STEPS - 1} 1
 let idiff = i(vhn) - i(vhp)
 wrdata hd3_code{code}.txt idiff
@@ -34,38 +30,11 @@ echo "vds_code{code}_mv = $&vds_mv"
 echo "vs_code{code}_mv = $&vs_mv"
 """)
     return spicerun.deck("int1 third harmonic at the trimmed code", settings, f"""\
-* supply, reference, trim code
-vdda vdda 0 {{vdd}}
-vref vref_src 0 0.5
-rref vref_src vref 1k
-vtc0 tc0 0 0
-vtc1 tc1 0 0
-vtc2 tc2 0 0
-vtc3 tc3 0 0
-rcmo vcmo 0 100k
-ccmo vcmo 0 1n
+.include $ROOT/benches/lib/int1_cell.spice
 
-* bias with its integrator loads
-xbias vref tc0 tc1 tc2 tc3 vds vds2 vs vocm vth vtl vcmo vbn1 vbn2 ib1 ib2 vdda 0 sdm_bias
-xload2 ib2 ib2 0 0 sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-
-* one period of a {PEAK:g} V peak cosine per side about VCMO, in {STEPS} steps
+* one period of a {PEAK:g} V peak cosine per side, in {STEPS} steps
 vphase phase 0 0
-binp inpref 0 v = v(vcmo) + {PEAK:g}*cos(v(phase)*pi/{STEPS // 2})
-binn innref 0 v = v(vcmo) - {PEAK:g}*cos(v(phase)*pi/{STEPS // 2})
-rinp inpref vinp 1k
-rinn innref vinn 1k
-
-* outputs held at V_OCM, differential current measured
-vlow low 0 0
-rrst low rst1 1k
-rtrst low trst 1k
-rdir low dir 1k
-xdut vinp vinn hp hn vds vs vocm vth vtl rst1 trst dir ib1 vdda 0 sdm_int1
-ehp hp_src 0 vocm 0 1
-vhp hp_src hp 0
-ehn hn_src 0 vocm 0 1
-vhn hn_src hn 0
+bind vind 0 v = {PEAK:g}*cos(v(phase)*pi/{STEPS // 2})
 
 .control
 set wr_singlescale

@@ -20,40 +20,16 @@ def map_deck(settings):
     vdd = float(settings["SIGNOFF_VDD"])
     sweeps = []
     for code in trim.CODES:
-        bits = "\n".join(f"alter vtc{bit} dc = {vdd * ((code >> bit) & 1):.4g}" for bit in range(4))
-        sweeps.append(f"""{bits}
+        sweeps.append(f"""{spicerun.code_alters(code, vdd)}
 dc vstep {-STEP} {STEP} {2 * STEP}
 let g = ((i(vhn)[1] - i(vhp)[1]) - (i(vhn)[0] - i(vhp)[0]))/(4*{STEP})*1e6
 echo "g_code{code}_us = $&g"
 """)
     return spicerun.deck("int1 composite g1 at every trim code", settings, f"""\
-vdda vdda 0 {{vdd}}
-vref vref_src 0 0.5
-rref vref_src vref 1k
-vtc0 tc0 0 0
-vtc1 tc1 0 0
-vtc2 tc2 0 0
-vtc3 tc3 0 0
-rcmo vcmo 0 100k
-ccmo vcmo 0 1n
-xbias vref tc0 tc1 tc2 tc3 vds vds2 vs vocm vth vtl vcmo vbn1 vbn2 ib1 ib2 vdda 0 sdm_bias
-xload2 ib2 ib2 0 0 sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+.include $ROOT/benches/lib/int1_cell.spice
 
-* the trim input about VCMO, outputs held at V_OCM
-vstep step 0 0
-binp inpref 0 v = v(vcmo) + v(step)
-binn innref 0 v = v(vcmo) - v(step)
-rinp inpref vinp 1k
-rinn innref vinn 1k
-vlow low 0 0
-rrst low rst1 1k
-rtrst low trst 1k
-rdir low dir 1k
-xdut vinp vinn hp hn vds vs vocm vth vtl rst1 trst dir ib1 vdda 0 sdm_int1
-ehp hp_src 0 vocm 0 1
-vhp hp_src hp 0
-ehn hn_src 0 vocm 0 1
-vhn hn_src hn 0
+* the trim input
+vstep vind 0 0
 
 .control
 {"".join(sweeps)}.endc

@@ -36,6 +36,11 @@ def expand(text):
     return "\n".join(lines)
 
 
+def code_alters(code, vdd):
+    """Control lines that set the sources vtc0 to vtc3 to the bits of a trim code."""
+    return "\n".join(f"alter vtc{bit} dc = {vdd * ((code >> bit) & 1):.4g}" for bit in range(4))
+
+
 def deck(title, settings, body):
     """A deck with the corner's header and netlist."""
     return "\n".join([
@@ -80,23 +85,26 @@ def run_decks(directory, decks, parallel=2, runs=None):
             while pending and len(running) < parallel:
                 name, attempts = pending.pop(0)
                 (directory / f"{name}.sp").write_text(attempts.pop(0))
-                with open(directory / f"{name}.log", "w") as log:
+                # ngspice's notes go to stderr unbuffered and would land inside a printed figure's line
+                with open(directory / f"{name}.log", "w") as log, open(directory / f"{name}.err", "w") as err:
                     process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=directory, stdout=log,
-                                               stderr=subprocess.STDOUT)
+                                               stderr=err)
                 counts[name] += 1
                 running.append((name, process, attempts))
             name, process, attempts = running.pop(0)
             process.wait()
             text = (directory / f"{name}.log").read_text()
-            stall = [line.strip() for line in text.splitlines() if STALL in line]
+            both = text + "\n" + (directory / f"{name}.err").read_text()
+            stall = [line.strip() for line in both.splitlines() if STALL in line]
             if stall and attempts:
-                (directory / f"{name}.log").rename(directory / f"{name}.{counts[name]}.log")
+                for suffix in ("log", "err"):
+                    (directory / f"{name}.{suffix}").rename(directory / f"{name}.{counts[name]}.{suffix}")
                 pending.insert(0, (name, attempts))
                 continue
             if stall and counts[name] > 1:
                 raise BenchError(f"{name} stalled in each of its {counts[name]} runs: {stall[0]}")
             logs[name] = text
-            check_log(name, text, process.returncode)
+            check_log(name, both, process.returncode)
     finally:
         for _, process, _ in running:
             process.kill()

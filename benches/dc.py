@@ -27,16 +27,11 @@ def combine(results):
 
 
 def main():
-    settings = spicerun.environment()
-    decks = {f"dc_{name}": [side_deck(settings, vin_fs, step) for step in spicerun.MAX_STEPS]
-             for name, vin_fs in SIDES.items()}
-    runs = {}
-    logs = spicerun.run_decks(settings["SIGNOFF_DIR"], decks, runs=runs)
-    results = {name: spicerun.figures(logs[f"dc_{name}"], NAMES) for name in SIDES}
+    results, runs = spicerun.run_sides(spicerun.environment(), "dc", side_deck, SIDES, NAMES)
     for name, result in results.items():
         print(f"mean_fs_{name} = {result['mean_fs']:.5f}")
         print(f"points_per_clock_{name} = {result['points_per_clock']:.1f}")
-        print(f"runs_{name} = {runs[f'dc_{name}']}")
+        print(f"runs_{name} = {runs[name]}")
     for name, value in combine(results).items():
         print(f"{name} = {value:.5g}")
 

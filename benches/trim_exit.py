@@ -1,5 +1,6 @@
 """DC test of the whole modulator straight after a code set in trim mode: +0.4 and -0.4 FS side by side."""
 
+import importlib.util
 import math
 import pathlib
 import resource
@@ -8,6 +9,10 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "model"))
 
 from kaskade import spicerun  # noqa: E402
+
+spec = importlib.util.spec_from_file_location("dc_bench", pathlib.Path(__file__).with_name("dc.py"))
+dc_bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(dc_bench)
 
 SIDES = {"plus": 0.4, "minus": -0.4}
 T_CLOCK = 781.25e-9
@@ -108,22 +113,10 @@ def sequence_errors(result, vdd):
     return errors
 
 
-def combine(results):
-    """Worst error and least margin of the sides."""
-    return {
-        "mean_error_fs": max(result["mean_error_fs"] for result in results.values()),
-        "swing_margin_mv": min(result["swing_margin_mv"] for result in results.values()),
-    }
-
-
 def main():
     settings = spicerun.environment()
     vdd = float(settings["SIGNOFF_VDD"])
-    decks = {f"trim_exit_{name}": [side_deck(settings, vin_fs, step) for step in spicerun.MAX_STEPS]
-             for name, vin_fs in SIDES.items()}
-    runs = {}
-    logs = spicerun.run_decks(settings["SIGNOFF_DIR"], decks, runs=runs)
-    results = {name: spicerun.figures(logs[f"trim_exit_{name}"], NAMES) for name in SIDES}
+    results, runs = spicerun.run_sides(settings, "trim_exit", side_deck, SIDES, NAMES)
     for name, result in results.items():
         errors = sequence_errors(result, vdd)
         if errors:
@@ -134,10 +127,10 @@ def main():
         print(f"mean_fs_{name} = {result['mean_fs']:.5f}")
         print(f"points_per_clock_{name} = {result['points_per_clock']:.1f}")
         print(f"release_clock_{name} = {result['release'] / T_CLOCK:.2f}")
-        print(f"runs_{name} = {runs[f'trim_exit_{name}']}")
+        print(f"runs_{name} = {runs[name]}")
     print(f"code = {window_code(results['plus'], vdd)}")
     print(f"cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.2f}")
-    for name, value in combine(results).items():
+    for name, value in dc_bench.combine(results).items():
         print(f"{name} = {value:.5g}")
 
 

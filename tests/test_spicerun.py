@@ -1,26 +1,16 @@
-import os
-
 import pytest
 
 from kaskade import spicerun
 
 
 @pytest.fixture
-def noisy_ngspice(tmp_path, monkeypatch):
+def noisy_ngspice(tool_on_path):
     """An ngspice that prints a figure on stdout and a note on stderr, and an error on stderr for 'broken'."""
-    tools = tmp_path / "tools"
-    tools.mkdir()
-    script = tools / "ngspice"
-    script.write_text("#!/bin/sh\n"
-                      "printf 'g_us = 3.6498'\n"
-                      "echo 'Note: Starting dynamic gmin stepping' >&2\n"
-                      "printf '\\n'\n"
-                      "if grep -q broken \"$2\"; then echo 'Error: unknown subckt' >&2; fi\n")
-    script.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
-    work = tmp_path / "work"
-    work.mkdir()
-    return work
+    return tool_on_path("ngspice",
+                        "printf 'g_us = 3.6498'\n"
+                        "echo 'Note: Starting dynamic gmin stepping' >&2\n"
+                        "printf '\\n'\n"
+                        "if grep -q broken \"$2\"; then echo 'Error: unknown subckt' >&2; fi\n")
 
 
 def test_a_note_on_stderr_leaves_the_figure_whole(noisy_ngspice):
@@ -37,3 +27,16 @@ def test_an_error_on_stderr_fails(noisy_ngspice):
 def test_code_alters_sets_each_bit():
     assert spicerun.code_alters(11, 1.2).splitlines() == [
         "alter vtc0 dc = 1.2", "alter vtc1 dc = 1.2", "alter vtc2 dc = 0", "alter vtc3 dc = 1.2"]
+
+
+def test_run_sides_keys_figures_and_runs_by_side(tool_on_path):
+    work = tool_on_path("ngspice", "grep -q stall \"$2\" && { echo 'Timestep too small'; exit 1; }\n"
+                                   "sed -n 's/^\\* side \\(.*\\)$/mean_fs = \\1/p' \"$2\"\n")
+
+    def side_deck(settings, value, step):
+        return f"* side {value}\n" + ("stall\n" if value < 0 and step == spicerun.MAX_STEPS[0] else "")
+
+    results, runs = spicerun.run_sides({"SIGNOFF_DIR": str(work)}, "dc", side_deck, {"plus": 0.4, "minus": -0.4},
+                                       ["mean_fs"])
+    assert results == {"plus": {"mean_fs": 0.4}, "minus": {"mean_fs": -0.4}}
+    assert runs == {"plus": 1, "minus": 2}

@@ -1,6 +1,5 @@
 import importlib.util
 import math
-import os
 import pathlib
 
 import numpy as np
@@ -197,22 +196,14 @@ def test_ac_file_gives_tau_at_its_temperature(tmp_path):
 
 # runs
 @pytest.fixture
-def fake_ngspice(tmp_path, monkeypatch):
+def fake_ngspice(tool_on_path):
     """An ngspice that stalls on decks holding 'stall', fails on 'broken', and otherwise succeeds."""
-    tools = tmp_path / "tools"
-    tools.mkdir()
-    script = tools / "ngspice"
-    script.write_text("#!/bin/sh\n"
-                      "deck=\"$2\"\n"
-                      "if grep -q stall \"$deck\"; then echo 'doAnalyses: TRAN:  Timestep too small; time = 1e-05'; "
-                      "echo 'tran simulation(s) aborted'; exit 1; fi\n"
-                      "if grep -q broken \"$deck\"; then echo 'Error: unknown subckt'; exit 0; fi\n"
-                      "echo 'Note: Simulation executed from .control section'\n")
-    script.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
-    work = tmp_path / "work"
-    work.mkdir()
-    return work
+    return tool_on_path("ngspice",
+                        "deck=\"$2\"\n"
+                        "if grep -q stall \"$deck\"; then echo 'doAnalyses: TRAN:  Timestep too small; time = 1e-05'; "
+                        "echo 'tran simulation(s) aborted'; exit 1; fi\n"
+                        "if grep -q broken \"$deck\"; then echo 'Error: unknown subckt'; exit 0; fi\n"
+                        "echo 'Note: Simulation executed from .control section'\n")
 
 
 def test_a_stalled_ramp_runs_again(fake_ngspice):

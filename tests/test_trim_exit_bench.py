@@ -93,13 +93,6 @@ def test_a_missing_hold_after_reset_is_an_error():
     assert errors == ["the hold after reset ended at clock 40.0"]
 
 
-def test_combine_takes_the_worse_side_in_either_order():
-    good = {"mean_error_fs": 0.002, "swing_margin_mv": 150.0}
-    bad = {"mean_error_fs": 0.015, "swing_margin_mv": -4.0}
-    for results in ({"plus": good, "minus": bad}, {"plus": bad, "minus": good}):
-        assert trim_exit.combine(results) == {"mean_error_fs": 0.015, "swing_margin_mv": -4.0}
-
-
 def test_the_stimulus_sets_the_new_code_while_trim_is_high():
     text = trim_exit.stimulus(VDD)
     trim = re.search(r"^vtrim trim_src 0 pwl\((.*)\)$", text, re.MULTILINE).group(1).split()

@@ -114,6 +114,17 @@ def run_decks(directory, decks, parallel=2, runs=None):
     return logs
 
 
+def run_sides(settings, prefix, side_deck, sides, names):
+    """One transient deck per side, each with the MAX_STEPS attempts, side by side; each side's figures and the
+    number of runs it took."""
+    decks = {f"{prefix}_{side}": [side_deck(settings, value, step) for step in MAX_STEPS]
+             for side, value in sides.items()}
+    runs = {}
+    logs = run_decks(settings["SIGNOFF_DIR"], decks, runs=runs)
+    return ({side: figures(logs[f"{prefix}_{side}"], names) for side in sides},
+            {side: runs[f"{prefix}_{side}"] for side in sides})
+
+
 def figures(text, names):
     """The last value printed as 'name = number' for each name; a missing or garbled one fails."""
     found = {}

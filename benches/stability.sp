@@ -49,7 +49,9 @@ rocmo vcmo_o 0 100k
 cocmo vcmo_o 0 1n
 xoloads vcmo_o ovds ovds2 ovs ovocm ovocm ovth ovtl ovbn1 ovbn2 oib1 oib2 low low low vdd 0 bias_loads
 
-.options klu
+* A 1e14 ohm shunt on every node, far below any AC admittance here, lets the operating point converge at ss,
+* 1.32 V and -40 C, where it otherwise failed.
+.options klu rshunt=1e14
 
 .control
 op

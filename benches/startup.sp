@@ -28,7 +28,8 @@ xloads vcmo vds vds2 vs vocm vocm vth vtl vbn1 vbn2 ib1_load ib2_load vdd vdd lo
 + v(xbias.xloops.ns) v(xbias.xloops.r_top) v(xbias.xloops.vsd) v(xloads.x1.vsd) v(xloads.xdac1.gf) v(xloads.xdac2.gf)
 
 .control
-tran 10n 300u 0 100n
+* At a 100 ns maximum step ngspice stopped with 'timestep too small' at 11.2 us at ss, 1.32 V and -40 C.
+tran 10n 300u 0 50n
 
 * Each node's final value is its value at 300 us. A node counts as settled from the last time it was
 * outside 1% of that value. A node still moving by more than 0.2% over the last 60 us, a core that never

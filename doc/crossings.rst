@@ -181,8 +181,8 @@ carry the same current.
    * - sdm_bias
      - startup
      - ss_cold_high
-     - no figure, "timestep too small" at 11.2 us; 33.6 from a copy at a 50 ns step
-     - stopped
+     - settle_us 33.1 (bench at a 50 ns maximum step)
+     - works
    * - sdm_bias
      - startup
      - ff_hot_low
@@ -221,8 +221,8 @@ carry the same current.
    * - sdm_bias
      - stability
      - ss_cold_high
-     - no figure, no operating point; 62.0 .. 138.3 from a copy with rshunt
-     - stopped
+     - phase_margin_deg 54.7 .. 138.3 (bench with rshunt)
+     - works
    * - sdm_bias
      - stability
      - ff_hot_low
@@ -262,7 +262,8 @@ carry the same current.
 Cases that miss or stop
 -----------------------
 
-Each case below is listed in signoff/pending. The blocks were not changed for them.
+Each case below that still misses is listed in signoff/pending. The blocks were not changed for them, and the
+two benches that stopped were mended.
 
 Replica full scale against the passives. I_DAC1 / (g1 VREF) is 1.057 with ff MOS and wcs passives and 0.974 with
 ss MOS and bcs passives, against 0.985 to 1.015 in the replica_full_scale row, while it stays within 0.6 % at the
@@ -282,14 +283,17 @@ design notes, and the row stays pending.
 Start-up at ss, 1.32 V, -40 C. ngspice stopped with "timestep too small" at 11.2 us, just after the 10 us supply
 ramp, with a singular matrix at an internal node of an rppd in the V_DS ladder. A copy of the deck with a 50 ns
 instead of a 100 ns maximum step ran through and settled in 33.6 us, so the bias starts at this crossing. The
-bench itself gave no figure.
+startup bench now takes the 50 ns step, and ``signoff sim sweeps/kaskade_sweeps.toml startup --corner
+ss_cold_high`` gave 33.1 us on the blocks of commit 03b8305 (int1 and DAC1 extracted).
 
 Stability at ss, 1.32 V, -40 C. The stability bench found no operating point (gmin stepping, source stepping and
 the transient fallback all failed, at node vref). A copy with ``.options noopiter`` failed the same way, and one
 with more gmin and source steps gave no numbers. A copy with ``.options rshunt=1e14``, which puts 10 fS from every
 node to ground, found the operating point and gave phase margins of 62.0 to 138.3 degrees over the same nine
-loops, the least again for the VCMO buffer at 1 nF. So the loops are stable at this crossing, but the bench as it
-stands gives no figure there.
+loops, the least again for the VCMO buffer at 1 nF. The stability bench now carries that option, and ``signoff
+sim sweeps/kaskade_sweeps.toml stability --corner ss_cold_high`` gave 54.7 to 138.3 degrees on the blocks of
+commit 03b8305 (int1 and DAC1 extracted, with the auxiliary pair and its loops), the least for int1's drain
+regulation.
 
 The DAC bench's delay measure for DAC2 at ff_hot_wcs triggered on the wrong edge and printed -1562 ns. The
 delays are not held to any limit, and the switch-state currents, which are, agree.

@@ -104,8 +104,14 @@ side's input in the schematic and so in the drawn core (caught by the int1_hd3 r
 
 ## Run time
 
-A whole-modulator DC run takes about 270 time points per clock, about 22 CPU-minutes per input at tt, and about
-33 minutes of wall time per corner for the two inputs side by side while CI runs everything else. A trim run takes
+A whole-modulator DC run takes about 270 time points per clock. On the schematics it took about 22 CPU-minutes per
+input at tt. With int1 and DAC1 drawn and Magic's extraction simulated as it is, it took 47 CPU-minutes per
+input (`signoff sim signoff/kaskade.toml dc --corner tt`, 2799 s of wall time for both inputs side by side), most
+of the extra going into thousands of coupling capacitors of a few hundredths of a femtofarad. The whole-modulator
+benches therefore simulate Magic's netlist with every coupling under 1 fF moved to ground at both ends
+(`layout/couplings.py`, run by `make layout`), which keeps each net's total capacitance and took 29 % less time on
+the first 25 us of the DC deck. At tt it gave the same stability, noise and int1 gain figures as Magic's own
+netlist, and signoff/core.toml keeps Magic's netlist for its own rows. A trim run takes
 9 to 22 CPU-minutes per supply, the longer ones being those that ran a stalled ramp again. ngspice still stops now
 and then with "timestep too small" on a clock edge of the whole modulator, so the dc, trim and power benches run a
 stalled deck again with another maximum step and print how many runs it took (runs_plus, runs_minus, ramp_runs,

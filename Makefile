@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 CONFIG = signoff/kaskade.toml
 
-.PHONY: all rtl layout test dc trim-map signoff trim-exit trim-mismatch crossings clean
+.PHONY: all rtl layout gds test dc trim-map signoff trim-exit trim-mismatch crossings clean
 
 all: rtl layout
 
@@ -22,6 +22,7 @@ build/rtl/kaskade_ctrl.vvp: $(RTL)
 DRAWN = build/layout/sdm_dac1.gds build/layout/sdm_int1.gds
 GROUNDED = build/extracted/sdm_dac1_grounded.spice build/extracted/sdm_int1_grounded.spice
 layout: $(DRAWN) $(GROUNDED)
+gds: $(DRAWN)
 
 $(DRAWN) &: layout/core.py blocks/sdm_dac1.spice blocks/sdm_int1.spice
 	@test -n "$(KLAYOUT_PYTHON)" || { echo "set KLAYOUT_PYTHON (or PYTHON_EXE) to a Python with the klayout module" >&2; exit 1; }

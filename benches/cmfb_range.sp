@@ -28,8 +28,8 @@ rinn innref vinn 1k
 * int1 loaded by int2 and the DAC stand-in
 xdut vinp vinn outp outn vds vs vocm vth vtl rst1 trst dir ibn vdd 0 sdm_int1
 ibn vdd ibn 1u
-idap outp 0 1u
-idan outn 0 1u
+idap outp 0 2u
+idan outn 0 2u
 xint2 outp outn o2p o2n vds2 vocm rst2 ibn2 vdd 0 sdm_int2
 ibn2 vdd ibn2 1u
 id2p o2p 0 0.075u

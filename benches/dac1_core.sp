@@ -1,13 +1,17 @@
 DAC1 alone: steered levels and data-edge delay
 
-* supply and a tail bias like sdm_bias's DAC1 diode, 2 uA
+* supply and a tail bias like sdm_bias's DAC1 diode, 4 uA
 vdd vdd 0 {vdd}
-ibias vdd vbn 2u
+ibias vdd vbn 4u
 xmd0 vbn vbn vds_deg 0 sg13_lv_nmos w=1u l=5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmd1 vbn vbn vds_deg 0 sg13_lv_nmos w=1u l=5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmd2 vbn vbn vds_deg 0 sg13_lv_nmos w=1u l=5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmd3 vbn vbn vds_deg 0 sg13_lv_nmos w=1u l=5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xrd vds_deg 0 0 rppd w=1u l=210u
+xmd4 vbn vbn vds_deg 0 sg13_lv_nmos w=1u l=5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmd5 vbn vbn vds_deg 0 sg13_lv_nmos w=1u l=5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmd6 vbn vbn vds_deg 0 sg13_lv_nmos w=1u l=5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmd7 vbn vbn vds_deg 0 sg13_lv_nmos w=1u l=5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xrd vds_deg 0 0 rppd w=2u l=210u
 
 * data at 640 kHz through the latch's output resistance, real edges
 vd d_src 0 pulse(0 {vdd} 0.5u 2n 2n 0.7793u 1.5625u)

@@ -26,8 +26,8 @@ rinn innref vinn 1k
 
 * outputs loaded by the DAC's common-mode current and int2's input pair
 xdut vinp vinn outp outn vds vs vocm vth vtl rst1 trst dir ibn vdd 0 sdm_int1
-idp outp 0 1u
-idn outn 0 1u
+idp outp 0 2u
+idn outn 0 2u
 cop outp 0 20f
 con outn 0 20f
 

@@ -34,8 +34,8 @@ rinn innref vinn 1k
 * integrator under test, loaded by int2 and the DAC stand-in
 xa vinp vinn outp outn vds vs vocm vth vtl rst1 trst dir ibna vddi1 0 sdm_int1
 ibna vdd ibna 1u
-idap outp 0 1u
-idan outn 0 1u
+idap outp 0 2u
+idan outn 0 2u
 xa2 outp outn o2p o2n vds2 vocm rst2 ibna2 vddi2 0 sdm_int2
 ibna2 vdd ibna2 1u
 id2p o2p 0 0.075u
@@ -59,8 +59,8 @@ icn cp cn dc 0 ac 0
 icn2 0 cn dc 1u ac -0.5
 xc2 cp cn c2p c2n vds2 vocm rst2 ibnc2 vdd 0 sdm_int2
 ibnc2 vdd ibnc2 1u
-idcp cp 0 2u
-idcn cn 0 2u
+idcp cp 0 3u
+idcn cn 0 3u
 cc2p c2p 0 10f
 cc2n c2n 0 10f
 

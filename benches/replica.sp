@@ -37,9 +37,9 @@ vmu drain_src drain 0
 eaux aux_src 0 vol='v(vds) + v(vs)'
 vma aux_src aux_drain 0
 vgate gate 0 0.65
-xunit drain gate 0 0 sg13_lv_nmos w=1.46u l=12u ad=0.4964p as=0.4964p pd=3.6u ps=3.6u
-xaux1 aux_drain gate aux_mid 0 sg13_lv_nmos w=0.934u l=12u ad=0.3176p as=0.3176p pd=2.548u ps=2.548u
-xaux2 aux_mid gate vs 0 sg13_lv_nmos w=0.934u l=12u ad=0.3176p as=0.3176p pd=2.548u ps=2.548u
+xunit drain gate 0 0 sg13_lv_nmos w=2.92u l=12u ad=0.9928p as=0.9928p pd=6.52u ps=6.52u
+xaux1 aux_drain gate aux_mid 0 sg13_lv_nmos w=1.868u l=12u ad=0.6351p as=0.6351p pd=4.416u ps=4.416u
+xaux2 aux_mid gate vs 0 sg13_lv_nmos w=1.868u l=12u ad=0.6351p as=0.6351p pd=4.416u ps=4.416u
 
 .control
 dc vgate 0.649 0.651 0.002
@@ -49,7 +49,7 @@ let idac2 = i(vmp2)[0]
 let i_dac1_ua = idac1 * 1e6
 let g1_us = g1 * 1e6
 let ratio = idac1 / (g1 * v(vref)[0])
-let i_dac2_ratio = idac2 / (0.075 * idac1)
+let i_dac2_ratio = idac2 / (0.0375 * idac1)
 let vds_mv = v(vds)[0] * 1000
 echo "i_dac1_ua = $&i_dac1_ua"
 echo "g1_us = $&g1_us"

@@ -331,24 +331,24 @@ cwvsf VSF VSS 2f
 * the 0.65 V input level: A has its main devices on 0.775 V and its auxiliary stacks on 0.525 V, B the
 * reverse. I_A - I_B is then g1 VREF with the composite's own curvature, which is nearly symmetric, so
 * the 25 mV shift that the plain pair needed would now read full scale about 2% high.
-xmrepa1 DA r_top VSS VSS sg13_lv_nmos w=1.46u l=12u ad=0.4964p as=0.4964p pd=3.6u ps=3.6u
-xmrepa2 DA r_top VSS VSS sg13_lv_nmos w=1.46u l=12u ad=0.4964p as=0.4964p pd=3.6u ps=3.6u
-xmrepb1 DB r0525 VSS VSS sg13_lv_nmos w=1.46u l=12u ad=0.4964p as=0.4964p pd=3.6u ps=3.6u
-xmrepb2 DB r0525 VSS VSS sg13_lv_nmos w=1.46u l=12u ad=0.4964p as=0.4964p pd=3.6u ps=3.6u
-xmrepxa1a DXA r0525 dxa1_m VSS sg13_lv_nmos w=0.934u l=12u ad=0.3176p as=0.3176p pd=2.548u ps=2.548u
-xmrepxa1b dxa1_m r0525 VS VSS sg13_lv_nmos w=0.934u l=12u ad=0.3176p as=0.3176p pd=2.548u ps=2.548u
-xmrepxa2a DXA r0525 dxa2_m VSS sg13_lv_nmos w=0.934u l=12u ad=0.3176p as=0.3176p pd=2.548u ps=2.548u
-xmrepxa2b dxa2_m r0525 VS VSS sg13_lv_nmos w=0.934u l=12u ad=0.3176p as=0.3176p pd=2.548u ps=2.548u
-xmrepxb1a DXB r_top dxb1_m VSS sg13_lv_nmos w=0.934u l=12u ad=0.3176p as=0.3176p pd=2.548u ps=2.548u
-xmrepxb1b dxb1_m r_top VS VSS sg13_lv_nmos w=0.934u l=12u ad=0.3176p as=0.3176p pd=2.548u ps=2.548u
-xmrepxb2a DXB r_top dxb2_m VSS sg13_lv_nmos w=0.934u l=12u ad=0.3176p as=0.3176p pd=2.548u ps=2.548u
-xmrepxb2b dxb2_m r_top VS VSS sg13_lv_nmos w=0.934u l=12u ad=0.3176p as=0.3176p pd=2.548u ps=2.548u
-xmrepa_cas ga rga DA VSS sg13_lv_nmos w=6u l=1u ad=2.04p as=2.04p pd=12.68u ps=12.68u
-xmrepb_cas gb rgb DB VSS sg13_lv_nmos w=3u l=1u ad=1.02p as=1.02p pd=6.68u ps=6.68u $ half of repa_cas, so both amplifier outputs sit alike
+xmrepa1 DA r_top VSS VSS sg13_lv_nmos w=2.92u l=12u ad=0.9928p as=0.9928p pd=6.52u ps=6.52u
+xmrepa2 DA r_top VSS VSS sg13_lv_nmos w=2.92u l=12u ad=0.9928p as=0.9928p pd=6.52u ps=6.52u
+xmrepb1 DB r0525 VSS VSS sg13_lv_nmos w=2.92u l=12u ad=0.9928p as=0.9928p pd=6.52u ps=6.52u
+xmrepb2 DB r0525 VSS VSS sg13_lv_nmos w=2.92u l=12u ad=0.9928p as=0.9928p pd=6.52u ps=6.52u
+xmrepxa1a DXA r0525 dxa1_m VSS sg13_lv_nmos w=1.868u l=12u ad=0.6351p as=0.6351p pd=4.416u ps=4.416u
+xmrepxa1b dxa1_m r0525 VS VSS sg13_lv_nmos w=1.868u l=12u ad=0.6351p as=0.6351p pd=4.416u ps=4.416u
+xmrepxa2a DXA r0525 dxa2_m VSS sg13_lv_nmos w=1.868u l=12u ad=0.6351p as=0.6351p pd=4.416u ps=4.416u
+xmrepxa2b dxa2_m r0525 VS VSS sg13_lv_nmos w=1.868u l=12u ad=0.6351p as=0.6351p pd=4.416u ps=4.416u
+xmrepxb1a DXB r_top dxb1_m VSS sg13_lv_nmos w=1.868u l=12u ad=0.6351p as=0.6351p pd=4.416u ps=4.416u
+xmrepxb1b dxb1_m r_top VS VSS sg13_lv_nmos w=1.868u l=12u ad=0.6351p as=0.6351p pd=4.416u ps=4.416u
+xmrepxb2a DXB r_top dxb2_m VSS sg13_lv_nmos w=1.868u l=12u ad=0.6351p as=0.6351p pd=4.416u ps=4.416u
+xmrepxb2b dxb2_m r_top VS VSS sg13_lv_nmos w=1.868u l=12u ad=0.6351p as=0.6351p pd=4.416u ps=4.416u
+xmrepa_cas ga rga DA VSS sg13_lv_nmos w=12u l=1u ad=4.08p as=4.08p pd=24.68u ps=24.68u
+xmrepb_cas gb rgb DB VSS sg13_lv_nmos w=6u l=1u ad=2.04p as=2.04p pd=12.68u ps=12.68u $ half of repa_cas, so both amplifier outputs sit alike
 * The cascode gates sit at the level of their amplifier's load gates, which keeps the amplifiers free of
 * systematic offset.
-xmrepxa_cas ga rxa DXA VSS sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmrepxb_cas gb rxb DXB VSS sg13_lv_nmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmrepxa_cas ga rxa DXA VSS sg13_lv_nmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmrepxb_cas gb rxb DXB VSS sg13_lv_nmos w=16u l=1u ad=5.44p as=5.44p pd=32.68u ps=32.68u
 cwda DA VSS 3f
 cwdb DB VSS 3f
 cwdxa DXA VSS 3f
@@ -432,25 +432,37 @@ xcregxb rxb VSS cap_cmim w=18u l=18u $ dominant pole
 * Low-voltage cascodes on every copy, because the larger replica current is twice I_DAC1. Each mirror
 * device's noise reaches I_DAC1 whole, so the PMOS ones are 22.5 um long against flicker. Their gate
 * current cancels between the A and B sides, but that of the NMOS pair adds to I_DAC1 (1.5% at
-* fast_hot with 500 um2), so the NMOS pair stays at 72 um2 with a low W/L.
-xmpa1 pa1_m ga VDD VDD sg13_lv_pmos w=45u l=22.5u ad=15.3p as=15.3p pd=90.68u ps=90.68u
+* fast_hot with 500 um2), so the NMOS pair stays at 216 um2 with a low W/L.
+xmpa1 pa1_m ga VDD VDD sg13_lv_pmos w=90u l=22.5u ad=30.6p as=30.6p pd=180.68u ps=180.68u
 xmpa1_cas0 ga pcas pa1_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
 xmpa1_cas1 ga pcas pa1_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
-xmpa2 pa2_m ga VDD VDD sg13_lv_pmos w=45u l=22.5u ad=15.3p as=15.3p pd=90.68u ps=90.68u
+xmpa1_cas2 ga pcas pa1_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xmpa1_cas3 ga pcas pa1_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xmpa2 pa2_m ga VDD VDD sg13_lv_pmos w=90u l=22.5u ad=30.6p as=30.6p pd=180.68u ps=180.68u
 xmpa2_cas0 VBN1 pcas pa2_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
 xmpa2_cas1 VBN1 pcas pa2_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
-xmpb1 pb1_m gb VDD VDD sg13_lv_pmos w=45u l=22.5u ad=15.3p as=15.3p pd=90.68u ps=90.68u
+xmpa2_cas2 VBN1 pcas pa2_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xmpa2_cas3 VBN1 pcas pa2_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xmpb1 pb1_m gb VDD VDD sg13_lv_pmos w=90u l=22.5u ad=30.6p as=30.6p pd=180.68u ps=180.68u
 xmpb1_cas0 gb pcas pb1_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
 xmpb1_cas1 gb pcas pb1_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
-xmpb2 pb2_m gb VDD VDD sg13_lv_pmos w=45u l=22.5u ad=15.3p as=15.3p pd=90.68u ps=90.68u
+xmpb1_cas2 gb pcas pb1_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xmpb1_cas3 gb pcas pb1_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xmpb2 pb2_m gb VDD VDD sg13_lv_pmos w=90u l=22.5u ad=30.6p as=30.6p pd=180.68u ps=180.68u
 xmpb2_cas0 nb pcas pb2_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
 xmpb2_cas1 nb pcas pb2_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xmpb2_cas2 nb pcas pb2_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xmpb2_cas3 nb pcas pb2_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
 xmnb1_cas0 nb ncas nb1_m VSS sg13_lv_nmos w=16u l=1u ad=5.44p as=5.44p pd=32.68u ps=32.68u
 xmnb1_cas1 nb ncas nb1_m VSS sg13_lv_nmos w=16u l=1u ad=5.44p as=5.44p pd=32.68u ps=32.68u
-xmnb1 nb1_m nb VSS VSS sg13_lv_nmos w=9u l=12u ad=3.06p as=3.06p pd=18.68u ps=18.68u
+xmnb1_cas2 nb ncas nb1_m VSS sg13_lv_nmos w=16u l=1u ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xmnb1_cas3 nb ncas nb1_m VSS sg13_lv_nmos w=16u l=1u ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xmnb1 nb1_m nb VSS VSS sg13_lv_nmos w=18u l=12u ad=6.12p as=6.12p pd=36.68u ps=36.68u
 xmnb2_cas0 VBN1 ncas nb2_m VSS sg13_lv_nmos w=16u l=1u ad=5.44p as=5.44p pd=32.68u ps=32.68u
 xmnb2_cas1 VBN1 ncas nb2_m VSS sg13_lv_nmos w=16u l=1u ad=5.44p as=5.44p pd=32.68u ps=32.68u
-xmnb2 nb2_m nb VSS VSS sg13_lv_nmos w=9u l=12u ad=3.06p as=3.06p pd=18.68u ps=18.68u
+xmnb2_cas2 VBN1 ncas nb2_m VSS sg13_lv_nmos w=16u l=1u ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xmnb2_cas3 VBN1 ncas nb2_m VSS sg13_lv_nmos w=16u l=1u ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xmnb2 nb2_m nb VSS VSS sg13_lv_nmos w=18u l=12u ad=6.12p as=6.12p pd=36.68u ps=36.68u
 cwga ga VSS 5f
 cwgb gb VSS 5f
 cwnb nb VSS 5f
@@ -461,8 +473,12 @@ xmdac1_diode0 dac1_d VBN1 dac1_s VSS sg13_lv_nmos w=1u l=5u ad=0.34p as=0.34p pd
 xmdac1_diode1 dac1_d VBN1 dac1_s VSS sg13_lv_nmos w=1u l=5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmdac1_diode2 dac1_d VBN1 dac1_s VSS sg13_lv_nmos w=1u l=5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmdac1_diode3 dac1_d VBN1 dac1_s VSS sg13_lv_nmos w=1u l=5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xrdac1_deg dac1_s VSS VSS rppd w=1u l=210u
-xmdac1_cas VBN1 dac1_cas dac1_d VSS sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmdac1_diode4 dac1_d VBN1 dac1_s VSS sg13_lv_nmos w=1u l=5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmdac1_diode5 dac1_d VBN1 dac1_s VSS sg13_lv_nmos w=1u l=5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmdac1_diode6 dac1_d VBN1 dac1_s VSS sg13_lv_nmos w=1u l=5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmdac1_diode7 dac1_d VBN1 dac1_s VSS sg13_lv_nmos w=1u l=5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xrdac1_deg dac1_s VSS VSS rppd w=2u l=210u
+xmdac1_cas VBN1 dac1_cas dac1_d VSS sg13_lv_nmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xmdac1_cb_copy dac1_cb_d VBN1 dac1_cb_s VSS sg13_lv_nmos w=1u l=5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xrdac1_cb_deg0 dac1_cb_s dac1_cb_deg_1 VSS rppd w=1u l=210u
 xrdac1_cb_deg1 dac1_cb_deg_1 dac1_cb_deg_2 VSS rppd w=1u l=210u
@@ -479,7 +495,7 @@ cwdac1_cas dac1_cas VSS 3f
 cwvbn1 VBN1 VSS 15f
 
 * DAC2 tail diode
-* One quarter of the DAC1 diode, then 3:10 in the PMOS mirror, gives 0.075 I_DAC1.
+* One eighth of the DAC1 diode, then 3:10 in the PMOS mirror, gives 0.0375 I_DAC1.
 xmdac2_copy v2c_d VBN1 v2c_s VSS sg13_lv_nmos w=1u l=5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xrdac2_copy_deg0 v2c_s dac2_copy_deg_1 VSS rppd w=1u l=210u
 xrdac2_copy_deg1 dac2_copy_deg_1 dac2_copy_deg_2 VSS rppd w=1u l=210u

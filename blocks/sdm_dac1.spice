@@ -1,4 +1,4 @@
-* sdm_dac1: NRZ current-steering DAC, I_DAC1 = 2.0 uA
+* sdm_dac1: NRZ current-steering DAC, I_DAC1 = 4.0 uA
 .subckt sdm_dac1 OUTP OUTN D DB TRIM_EN BYP VBN VDD VSS
 
 * switch drivers
@@ -32,8 +32,12 @@ xmtail0 tail_d gf tail_s VSS sg13_lv_nmos w=1u l=5u ad=0.34p as=0.34p pd=2.68u p
 xmtail1 tail_d gf tail_s VSS sg13_lv_nmos w=1u l=5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmtail2 tail_d gf tail_s VSS sg13_lv_nmos w=1u l=5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmtail3 tail_d gf tail_s VSS sg13_lv_nmos w=1u l=5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xrdeg tail_s VSS VSS rppd w=1u l=210u $ matches the VBN1 diode in sdm_bias
-xmcas sw vcas tail_d VSS sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmtail4 tail_d gf tail_s VSS sg13_lv_nmos w=1u l=5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmtail5 tail_d gf tail_s VSS sg13_lv_nmos w=1u l=5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmtail6 tail_d gf tail_s VSS sg13_lv_nmos w=1u l=5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmtail7 tail_d gf tail_s VSS sg13_lv_nmos w=1u l=5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xrdeg tail_s VSS VSS rppd w=2u l=210u $ matches the VBN1 diode in sdm_bias
+xmcas sw vcas tail_d VSS sg13_lv_nmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 
 * steering switches
 xmswp OUTP gp sw VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ wide enough for a small drop at slow_cold

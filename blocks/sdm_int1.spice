@@ -16,26 +16,26 @@ xmbkd BK BK VSS VSS sg13_lv_nmos w=1u l=16u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmcb CP CP VDD VDD sg13_lv_pmos w=1u l=6u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * triode pair
-* 1.46 times the first unit, so that the composite with the auxiliary pair keeps g1 at 4 uS
-xm1p DP VINP VSS VSS sg13_lv_nmos w=1.46u l=12u ad=0.4964p as=0.4964p pd=3.6u ps=3.6u
-xm1n DN VINN VSS VSS sg13_lv_nmos w=1.46u l=12u ad=0.4964p as=0.4964p pd=3.6u ps=3.6u
+* 2.92 times the first unit, so that the composite with the auxiliary pair gives g1 of 8 uS
+xm1p DP VINP VSS VSS sg13_lv_nmos w=2.92u l=12u ad=0.9928p as=0.9928p pd=6.52u ps=6.52u
+xm1n DN VINN VSS VSS sg13_lv_nmos w=2.92u l=12u ad=0.9928p as=0.9928p pd=6.52u ps=6.52u
 
 * auxiliary triode pair
 * Each output also draws the current of a device gated by the opposite input, with its source on V_S and its
 * drain at V_S + V_DS. Nearer threshold, its cubic term cancels the main pair's at 0.32 of the main W/L, and
-* it takes back about 0.31 of the main pair's g. Two 0.934/12 um devices in series give that W/L at the main
-* device's width (a narrower single device moved the null by 7 mV) and 22 um2 of gate for a threshold
-* mismatch of about 0.8 mV.
-xm2p1 AP VINP AP_M VSS sg13_lv_nmos w=0.934u l=12u ad=0.3176p as=0.3176p pd=2.548u ps=2.548u
-xm2p2 AP_M VINP VS VSS sg13_lv_nmos w=0.934u l=12u ad=0.3176p as=0.3176p pd=2.548u ps=2.548u
-xm2n1 AN VINN AN_M VSS sg13_lv_nmos w=0.934u l=12u ad=0.3176p as=0.3176p pd=2.548u ps=2.548u
-xm2n2 AN_M VINN VS VSS sg13_lv_nmos w=0.934u l=12u ad=0.3176p as=0.3176p pd=2.548u ps=2.548u
+* it takes back about 0.31 of the main pair's g. Two 1.868/12 um devices in series give that W/L at the main
+* device's width (a narrower single device moved the null by 7 mV) and 45 um2 of gate for a threshold
+* mismatch of about 0.6 mV.
+xm2p1 AP VINP AP_M VSS sg13_lv_nmos w=1.868u l=12u ad=0.6351p as=0.6351p pd=4.416u ps=4.416u
+xm2p2 AP_M VINP VS VSS sg13_lv_nmos w=1.868u l=12u ad=0.6351p as=0.6351p pd=4.416u ps=4.416u
+xm2n1 AN VINN AN_M VSS sg13_lv_nmos w=1.868u l=12u ad=0.6351p as=0.6351p pd=4.416u ps=4.416u
+xm2n2 AN_M VINN VS VSS sg13_lv_nmos w=1.868u l=12u ad=0.6351p as=0.6351p pd=4.416u ps=4.416u
 
 * drain cascodes, the P device draws from OUTN
-* W/L of 1/6 lifts GN to about 0.53 V, above the folded amplifier's NMOS cascode. A longer gate tunnels more
+* W/L of 1/3 at twice the current lifts GN to about 0.53 V, above the folded amplifier's NMOS cascode. A longer gate tunnels more
 * into OUT and GN at fast_hot than it gains in output resistance.
-xmcp OUTN GP DP VSS sg13_lv_nmos w=4u l=24u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmcn OUTP GN DN VSS sg13_lv_nmos w=4u l=24u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmcp OUTN GP DP VSS sg13_lv_nmos w=8u l=24u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmcn OUTP GN DN VSS sg13_lv_nmos w=8u l=24u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 
 * regulation amplifiers, folded cascode
 * A PMOS pair over an NMOS mirror left GN near 0.3 V at fast_hot, with the mirror cascode in triode and a gain of
@@ -93,8 +93,8 @@ xcgn GN VSS cap_cmim w=7u l=7u
 
 * auxiliary drain cascodes, the P device feeds OUTP
 * Wide, because their gates sit near 0.65 V over a drain at V_S + V_DS.
-xmcap OUTP GAP AP VSS sg13_lv_nmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmcan OUTN GAN AN VSS sg13_lv_nmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmcap OUTP GAP AP VSS sg13_lv_nmos w=8u l=4u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmcan OUTN GAN AN VSS sg13_lv_nmos w=8u l=4u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 
 * auxiliary drain reference VSD = V_S + V_DS
 * A folded amplifier holds V_DS across R2, and a copy of its current flows through the matched R1 from VSD
@@ -159,15 +159,19 @@ xcgan GAN VSS cap_cmim w=30u l=30u
 
 * cascoded PMOS loads, gates driven by the CMFB
 * They carry the DAC common mode, so their noise is large against g1. L of 18 um against flicker at W/L
-* 4 for a lower gm. The composite cell raised their current from 2.5 to 3.5 uA, which at 48 um and with
+* 8 for a lower gm. The composite cell raised their current from 2.5 to 3.5 uA, which at 48 um and with
 * one cascode left each load 0.20 V at slow_cold, near its knee, and tripled the load's output conductance.
-* The cascodes are two units each, since a single 40 um device sits higher in this model.
-xmlp LP Z VDD VDD sg13_lv_pmos w=72u l=18u ad=24.48p as=24.48p pd=144.68u ps=144.68u
-xmln LN Z VDD VDD sg13_lv_pmos w=72u l=18u ad=24.48p as=24.48p pd=144.68u ps=144.68u
+* The cascodes are four units each, since a single wide device sits higher in this model.
+xmlp LP Z VDD VDD sg13_lv_pmos w=144u l=18u ad=48.96p as=48.96p pd=288.68u ps=288.68u $ twice the first at 8 uS
+xmln LN Z VDD VDD sg13_lv_pmos w=144u l=18u ad=48.96p as=48.96p pd=288.68u ps=288.68u
 xmlkp1 OUTP CP LP VDD sg13_lv_pmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
 xmlkp2 OUTP CP LP VDD sg13_lv_pmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
+xmlkp3 OUTP CP LP VDD sg13_lv_pmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
+xmlkp4 OUTP CP LP VDD sg13_lv_pmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
 xmlkn1 OUTN CP LN VDD sg13_lv_pmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
 xmlkn2 OUTN CP LN VDD sg13_lv_pmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
+xmlkn3 OUTN CP LN VDD sg13_lv_pmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
+xmlkn4 OUTN CP LN VDD sg13_lv_pmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
 
 * CMFB cascode bias
 * replica of the reference branch sets its drains near 40 mV
@@ -197,8 +201,8 @@ xczp Z OUTP cap_cmim w=22.6u l=22.6u
 xczn Z OUTN cap_cmim w=22.6u l=22.6u
 
 * C1, two halves with opposite plates, so that each output sees the same bottom-plate capacitance
-xc1a OUTP OUTN cap_cmim w=71.02u l=71.02u
-xc1b OUTN OUTP cap_cmim w=71.02u l=71.02u
+xc1a OUTP OUTN cap_cmim w=100.44u l=100.44u $ twice the first at 8 uS, 31.3 pF in all
+xc1b OUTN OUTP cap_cmim w=100.44u l=100.44u
 
 * control complements
 xirb RST1B RST1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u

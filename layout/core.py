@@ -288,7 +288,8 @@ def dac1(layout):
     devices = schematic("sdm_dac1")
     logic = ["xmnorp_n1", "xmnorp_n2", "xmnorn_n1", "xmnorn_n2", "xmtrim_inv1n", "xmtrim_inv2n", "xmbyp_inv1n",
              "xmbyp_inv2n"]
-    analog = ["xmlp_bypass", "xmtail0", "xmtail1", "xmtail2", "xmtail3", "xmcas",
+    analog = ["xmlp_bypass", "xmtail0", "xmtail1", "xmtail2", "xmtail3", "xmtail4", "xmtail5", "xmtail6", "xmtail7",
+              "xmcas",
               # switch pair in common centroid between dummies
               "dummy", "xmswp/2", "xmswn/2", "xmswn/2", "xmswp/2", "dummy",
               "xmswt", "xmcb_copy", "xmcb_diode"]
@@ -299,7 +300,7 @@ def dac1(layout):
         # resistors in 35 um units, hanging from the top of the row
         top = y + 60.0 + 3.0
         x = chain(sheet, row, top, 0.0, "rhigh", 0.5, 85, 2, "VBN", "gf") + 1.0
-        x = chain(sheet, row, top, x, "rppd", 1, 210, 6, "tail_s", "VSS") + 1.0
+        x = chain(sheet, row, top, x, "rppd", 2, 210, 6, "tail_s", "VSS") + 1.0
         x = chain(sheet, row, top, x, "rppd", 1, 840, 24, "cb_s", "VSS") + 1.0
         x = chain(sheet, row, top, x, "rppd", 1, 840, 24, "cb_r", "VSS") + 1.0
         capacitor(sheet, row, top, x + 2.0, 60, "gf", "VSS")
@@ -368,7 +369,8 @@ def int1(layout):
           ("TAN", pairs("xmaan1", "xmaan2", split=2))]),
         # loads and their cascodes
         ([], [("VDD", pairs("xmlp", "xmln", split=8) + pairs("xmlkp1", "xmlkn1", split=4)
-                + pairs("xmlkp2", "xmlkn2", split=4))]),
+                + pairs("xmlkp2", "xmlkn2", split=4) + pairs("xmlkp3", "xmlkn3", split=4)
+                + pairs("xmlkp4", "xmlkn4", split=4))]),
         # amplifier tails, mirrors and their cascodes
         ([], [("VDD", ["xmtp1", "xmtp2", "xmtp3", "xmtp4", "xmtn1", "xmtn2", "xmtn3", "xmtn4", "xmvt1", "xmvt2",
                        "xmtap1", "xmtap2", "xmtan1", "xmtan2"] + pairs("xmmp1", "xmmp2") + pairs("xmmn1", "xmmn2")

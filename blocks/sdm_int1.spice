@@ -45,51 +45,109 @@ xmsb BS BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmsbd BS BS VSS VSS sg13_lv_nmos w=4u l=24u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * regulation amplifier, P side
-* tail of four 0.5 uA units
+* Its input noise moves the main device's drain and reaches the input by g_ds,main / g_net, about 3.7,
+* whatever g1, so it has four times the first cut's input gm and area.
+* tail of sixteen 0.5 uA units
 xmtp1 TP BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmtp2 TP BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmtp3 TP BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmtp4 TP BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-* input pair 72 um2 each for offset and flicker, wide for weak inversion so the sinks' noise counts less
-xmap1 FP1 VDS TP TP sg13_lv_pmos w=24u l=3u ad=8.16p as=8.16p pd=48.68u ps=48.68u
-xmap2 FP2 DP TP TP sg13_lv_pmos w=24u l=3u ad=8.16p as=8.16p pd=48.68u ps=48.68u
-* sinks of three units, 0.5 uA left for each output branch
-xmfp1a FP1 BS VSS VSS sg13_lv_nmos w=4u l=24u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmfp1b FP1 BS VSS VSS sg13_lv_nmos w=4u l=24u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmfp1c FP1 BS VSS VSS sg13_lv_nmos w=4u l=24u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmfp2a FP2 BS VSS VSS sg13_lv_nmos w=4u l=24u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmfp2b FP2 BS VSS VSS sg13_lv_nmos w=4u l=24u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmfp2c FP2 BS VSS VSS sg13_lv_nmos w=4u l=24u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmkp1 XP BK FP1 VSS sg13_lv_nmos w=8u l=4u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xmkp2 GP BK FP2 VSS sg13_lv_nmos w=8u l=4u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmtp5 TP BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmtp6 TP BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmtp7 TP BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmtp8 TP BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmtp9 TP BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmtp10 TP BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmtp11 TP BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmtp12 TP BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmtp13 TP BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmtp14 TP BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmtp15 TP BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmtp16 TP BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* input pair 288 um2 each for offset and flicker, in weak inversion
+xmap1 FP1 VDS TP TP sg13_lv_pmos w=48u l=6u ad=16.32p as=16.32p pd=96.68u ps=96.68u
+xmap2 FP2 DP TP TP sg13_lv_pmos w=48u l=6u ad=16.32p as=16.32p pd=96.68u ps=96.68u
+* sinks of ten units, 1 uA left for each output branch
+xmfp1_0 FP1 BS VSS VSS sg13_lv_nmos w=4u l=24u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmfp1_1 FP1 BS VSS VSS sg13_lv_nmos w=4u l=24u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmfp1_2 FP1 BS VSS VSS sg13_lv_nmos w=4u l=24u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmfp1_3 FP1 BS VSS VSS sg13_lv_nmos w=4u l=24u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmfp1_4 FP1 BS VSS VSS sg13_lv_nmos w=4u l=24u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmfp1_5 FP1 BS VSS VSS sg13_lv_nmos w=4u l=24u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmfp1_6 FP1 BS VSS VSS sg13_lv_nmos w=4u l=24u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmfp1_7 FP1 BS VSS VSS sg13_lv_nmos w=4u l=24u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmfp1_8 FP1 BS VSS VSS sg13_lv_nmos w=4u l=24u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmfp1_9 FP1 BS VSS VSS sg13_lv_nmos w=4u l=24u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmfp2_0 FP2 BS VSS VSS sg13_lv_nmos w=4u l=24u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmfp2_1 FP2 BS VSS VSS sg13_lv_nmos w=4u l=24u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmfp2_2 FP2 BS VSS VSS sg13_lv_nmos w=4u l=24u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmfp2_3 FP2 BS VSS VSS sg13_lv_nmos w=4u l=24u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmfp2_4 FP2 BS VSS VSS sg13_lv_nmos w=4u l=24u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmfp2_5 FP2 BS VSS VSS sg13_lv_nmos w=4u l=24u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmfp2_6 FP2 BS VSS VSS sg13_lv_nmos w=4u l=24u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmfp2_7 FP2 BS VSS VSS sg13_lv_nmos w=4u l=24u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmfp2_8 FP2 BS VSS VSS sg13_lv_nmos w=4u l=24u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmfp2_9 FP2 BS VSS VSS sg13_lv_nmos w=4u l=24u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmkp1 XP BK FP1 VSS sg13_lv_nmos w=16u l=4u ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xmkp2 GP BK FP2 VSS sg13_lv_nmos w=16u l=4u ad=5.44p as=5.44p pd=32.68u ps=32.68u
 * cascoded PMOS mirror
 xmqp1 XP CP HP1 VDD sg13_lv_pmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
 xmqp2 GP CP HP2 VDD sg13_lv_pmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
-xmmp1 HP1 XP VDD VDD sg13_lv_pmos w=4u l=12u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmmp2 HP2 XP VDD VDD sg13_lv_pmos w=4u l=12u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmqp3 XP CP HP1 VDD sg13_lv_pmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
+xmqp4 GP CP HP2 VDD sg13_lv_pmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
+xmmp1 HP1 XP VDD VDD sg13_lv_pmos w=8u l=12u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmmp2 HP2 XP VDD VDD sg13_lv_pmos w=8u l=12u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 * dominant pole of the regulation loop
-xcgp GP VSS cap_cmim w=7u l=7u
+xcgp GP VSS cap_cmim w=24u l=24u $ margin of the drain loop at four times the first gm
 
 * regulation amplifier, N side
 xmtn1 TN BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmtn2 TN BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmtn3 TN BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmtn4 TN BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xman1 FN1 VDS TN TN sg13_lv_pmos w=24u l=3u ad=8.16p as=8.16p pd=48.68u ps=48.68u
-xman2 FN2 DN TN TN sg13_lv_pmos w=24u l=3u ad=8.16p as=8.16p pd=48.68u ps=48.68u
-xmfn1a FN1 BS VSS VSS sg13_lv_nmos w=4u l=24u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmfn1b FN1 BS VSS VSS sg13_lv_nmos w=4u l=24u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmfn1c FN1 BS VSS VSS sg13_lv_nmos w=4u l=24u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmfn2a FN2 BS VSS VSS sg13_lv_nmos w=4u l=24u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmfn2b FN2 BS VSS VSS sg13_lv_nmos w=4u l=24u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmfn2c FN2 BS VSS VSS sg13_lv_nmos w=4u l=24u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmkn1 XN BK FN1 VSS sg13_lv_nmos w=8u l=4u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xmkn2 GN BK FN2 VSS sg13_lv_nmos w=8u l=4u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmtn5 TN BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmtn6 TN BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmtn7 TN BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmtn8 TN BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmtn9 TN BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmtn10 TN BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmtn11 TN BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmtn12 TN BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmtn13 TN BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmtn14 TN BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmtn15 TN BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmtn16 TN BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xman1 FN1 VDS TN TN sg13_lv_pmos w=48u l=6u ad=16.32p as=16.32p pd=96.68u ps=96.68u
+xman2 FN2 DN TN TN sg13_lv_pmos w=48u l=6u ad=16.32p as=16.32p pd=96.68u ps=96.68u
+xmfn1_0 FN1 BS VSS VSS sg13_lv_nmos w=4u l=24u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmfn1_1 FN1 BS VSS VSS sg13_lv_nmos w=4u l=24u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmfn1_2 FN1 BS VSS VSS sg13_lv_nmos w=4u l=24u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmfn1_3 FN1 BS VSS VSS sg13_lv_nmos w=4u l=24u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmfn1_4 FN1 BS VSS VSS sg13_lv_nmos w=4u l=24u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmfn1_5 FN1 BS VSS VSS sg13_lv_nmos w=4u l=24u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmfn1_6 FN1 BS VSS VSS sg13_lv_nmos w=4u l=24u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmfn1_7 FN1 BS VSS VSS sg13_lv_nmos w=4u l=24u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmfn1_8 FN1 BS VSS VSS sg13_lv_nmos w=4u l=24u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmfn1_9 FN1 BS VSS VSS sg13_lv_nmos w=4u l=24u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmfn2_0 FN2 BS VSS VSS sg13_lv_nmos w=4u l=24u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmfn2_1 FN2 BS VSS VSS sg13_lv_nmos w=4u l=24u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmfn2_2 FN2 BS VSS VSS sg13_lv_nmos w=4u l=24u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmfn2_3 FN2 BS VSS VSS sg13_lv_nmos w=4u l=24u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmfn2_4 FN2 BS VSS VSS sg13_lv_nmos w=4u l=24u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmfn2_5 FN2 BS VSS VSS sg13_lv_nmos w=4u l=24u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmfn2_6 FN2 BS VSS VSS sg13_lv_nmos w=4u l=24u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmfn2_7 FN2 BS VSS VSS sg13_lv_nmos w=4u l=24u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmfn2_8 FN2 BS VSS VSS sg13_lv_nmos w=4u l=24u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmfn2_9 FN2 BS VSS VSS sg13_lv_nmos w=4u l=24u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmkn1 XN BK FN1 VSS sg13_lv_nmos w=16u l=4u ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xmkn2 GN BK FN2 VSS sg13_lv_nmos w=16u l=4u ad=5.44p as=5.44p pd=32.68u ps=32.68u
 xmqn1 XN CP HN1 VDD sg13_lv_pmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
 xmqn2 GN CP HN2 VDD sg13_lv_pmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
-xmmn1 HN1 XN VDD VDD sg13_lv_pmos w=4u l=12u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmmn2 HN2 XN VDD VDD sg13_lv_pmos w=4u l=12u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xcgn GN VSS cap_cmim w=7u l=7u
+xmqn3 XN CP HN1 VDD sg13_lv_pmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
+xmqn4 GN CP HN2 VDD sg13_lv_pmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
+xmmn1 HN1 XN VDD VDD sg13_lv_pmos w=8u l=12u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmmn2 HN2 XN VDD VDD sg13_lv_pmos w=8u l=12u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xcgn GN VSS cap_cmim w=24u l=24u
 
 * auxiliary drain cascodes, the P device feeds OUTP
 * Wide, because their gates sit near 0.65 V over a drain at V_S + V_DS.

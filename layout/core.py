@@ -328,6 +328,16 @@ def int1(layout):
             order += fingers if index % 2 == 0 else fingers[::-1]
         return order
 
+    def interleaved(first, second):
+        """Two lists of matched unit devices, alternating A B B A along the row."""
+        order = []
+        for index, pair in enumerate(zip(first, second)):
+            order += pair if index % 2 == 0 else pair[::-1]
+        return order
+
+    def units(prefix, count, start=1):
+        return [f"{prefix}{index}" for index in range(start, start + count)]
+
     def side(name):
         return devices[name][2]["w"]
 
@@ -357,14 +367,14 @@ def int1(layout):
          [("VDD", ["xmbp1", "xmbp2", "xmbk", "xmcb", "xmsb", "xmrb", "xmps", "xmpr", "xsrp", "xs1p", "xs2p",
                    "xs3p", "xs4p", "xirt", "xidt", "xpab1", "xpab2", "xiat", "xpbb1", "xpbb2", "xibt"])]),
         # main regulation amplifiers' sinks and cascodes
-        (pairs("xmfp1a", "xmfp2a") + ["xmfp1b", "xmfp2b", "xmfp1c", "xmfp2c", "xmkp1", "xmkp2", "xmsbd"]
+        (interleaved(units("xmfp1_", 10, 0), units("xmfp2_", 10, 0)) + pairs("xmkp1", "xmkp2", split=2) + ["xmsbd"]
          + pairs("xmfv1a", "xmfv2a") + ["xmfv1b", "xmfv2b", "xmkv1", "xmkv2"], []),
-        (pairs("xmfn1a", "xmfn2a") + ["xmfn1b", "xmfn2b", "xmfn1c", "xmfn2c", "xmkn1", "xmkn2"]
+        (interleaved(units("xmfn1_", 10, 0), units("xmfn2_", 10, 0)) + pairs("xmkn1", "xmkn2", split=2)
          + pairs("xmfap1a", "xmfap2a") + ["xmfap1b", "xmfap2b", "xmkap1", "xmkap2"], []),
         # auxiliary sinks, bias and CMFB NMOS, amplifier input pairs in their own wells
         (pairs("xmfan1a", "xmfan2a") + ["xmfan1b", "xmfan2b", "xmkan1", "xmkan2", "xmb0", "xmb1", "xmb2",
           "xmbkd"] + pairs("xmbc", "xmcs", "xmcr", split=4),
-         [("TP", pairs("xmap1", "xmap2", split=4)), ("TN", pairs("xman1", "xman2", split=4)),
+         [("TP", pairs("xmap1", "xmap2", split=8)), ("TN", pairs("xman1", "xman2", split=8)),
           ("VT", pairs("xmvf", "xmvr", split=2)), ("TAP", pairs("xmaap1", "xmaap2", split=2)),
           ("TAN", pairs("xmaan1", "xmaan2", split=2))]),
         # loads and their cascodes
@@ -372,11 +382,13 @@ def int1(layout):
                 + pairs("xmlkp2", "xmlkn2", split=4) + pairs("xmlkp3", "xmlkn3", split=4)
                 + pairs("xmlkp4", "xmlkn4", split=4))]),
         # amplifier tails, mirrors and their cascodes
-        ([], [("VDD", ["xmtp1", "xmtp2", "xmtp3", "xmtp4", "xmtn1", "xmtn2", "xmtn3", "xmtn4", "xmvt1", "xmvt2",
-                       "xmtap1", "xmtap2", "xmtan1", "xmtan2"] + pairs("xmmp1", "xmmp2") + pairs("xmmn1", "xmmn2")
+        ([], [("VDD", units("xmtp", 16) + units("xmtn", 16) + ["xmvt1", "xmvt2",
+                       "xmtap1", "xmtap2", "xmtan1", "xmtan2"] + pairs("xmmp1", "xmmp2", split=2)
+                + pairs("xmmn1", "xmmn2", split=2)
                 + pairs("xmmv1", "xmmv2") + pairs("xmmap1", "xmmap2") + pairs("xmman1", "xmman2")
                 + ["xmva", "xmvb", "xmvac", "xmvbc"])]),
-        ([], [("VDD", pairs("xmqp1", "xmqp2", split=4) + pairs("xmqn1", "xmqn2", split=4)
+        ([], [("VDD", pairs("xmqp1", "xmqp2", split=4) + pairs("xmqp3", "xmqp4", split=4)
+                + pairs("xmqn1", "xmqn2", split=4) + pairs("xmqn3", "xmqn4", split=4)
                 + pairs("xmqv1", "xmqv2", split=4) + pairs("xmqap1", "xmqap2", split=4)
                 + pairs("xmqan1", "xmqan2", split=4))]),
     ]

@@ -359,24 +359,26 @@ cwdxb1 dxb1_m VSS 1f
 cwdxb2 dxb2_m VSS 1f
 
 * drain regulation A
-xmrega_tail rega_s Y VDD VDD sg13_lv_pmos w=8u l=16u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xmrega_ref rega_d VDS rega_s VDD sg13_lv_pmos w=28u l=5u ad=9.52p as=9.52p pd=56.68u ps=56.68u $ 140 um2 in weak inversion, its noise reaches the input about 8 times
-xmrega_fb rga RA_FB rega_s VDD sg13_lv_pmos w=28u l=5u ad=9.52p as=9.52p pd=56.68u ps=56.68u
-xmrega_ld rega_d rega_d rega_ls VSS sg13_lv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmrega_lo rga rega_d rega_los VSS sg13_lv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xrrega_ld rega_ls VSS VSS rhigh w=0.5u l=90u $ lifts the load gates to the cascode gate level
-xrrega_lo rega_los VSS VSS rhigh w=0.5u l=90u
-xcrega rga VSS cap_cmim w=18u l=18u $ dominant pole
+xmrega_tail0 rega_s Y VDD VDD sg13_lv_pmos w=8u l=16u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmrega_tail1 rega_s Y VDD VDD sg13_lv_pmos w=8u l=16u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmrega_ref rega_d VDS rega_s VDD sg13_lv_pmos w=48u l=6u ad=16.32p as=16.32p pd=96.68u ps=96.68u $ 288 um2 at 1 uA in weak inversion, its noise reaches the input about 8 times whatever g1
+xmrega_fb rga RA_FB rega_s VDD sg13_lv_pmos w=48u l=6u ad=16.32p as=16.32p pd=96.68u ps=96.68u
+xmrega_ld rega_d rega_d rega_ls VSS sg13_lv_nmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmrega_lo rga rega_d rega_los VSS sg13_lv_nmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xrrega_ld rega_ls VSS VSS rhigh w=0.5u l=45u $ lifts the load gates to the cascode gate level
+xrrega_lo rega_los VSS VSS rhigh w=0.5u l=45u
+xcrega rga VSS cap_cmim w=26u l=26u $ dominant pole, twice the first for twice the gm
 
 * drain regulation B
-xmregb_tail regb_s Y VDD VDD sg13_lv_pmos w=8u l=16u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xmregb_ref regb_d VDS regb_s VDD sg13_lv_pmos w=28u l=5u ad=9.52p as=9.52p pd=56.68u ps=56.68u $ as in regulation A
-xmregb_fb rgb RB_FB regb_s VDD sg13_lv_pmos w=28u l=5u ad=9.52p as=9.52p pd=56.68u ps=56.68u
-xmregb_ld regb_d regb_d regb_ls VSS sg13_lv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmregb_lo rgb regb_d regb_los VSS sg13_lv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xrregb_ld regb_ls VSS VSS rhigh w=0.5u l=90u $ lifts the load gates to the cascode gate level
-xrregb_lo regb_los VSS VSS rhigh w=0.5u l=90u
-xcregb rgb VSS cap_cmim w=18u l=18u $ dominant pole
+xmregb_tail0 regb_s Y VDD VDD sg13_lv_pmos w=8u l=16u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmregb_tail1 regb_s Y VDD VDD sg13_lv_pmos w=8u l=16u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmregb_ref regb_d VDS regb_s VDD sg13_lv_pmos w=48u l=6u ad=16.32p as=16.32p pd=96.68u ps=96.68u $ as in regulation A
+xmregb_fb rgb RB_FB regb_s VDD sg13_lv_pmos w=48u l=6u ad=16.32p as=16.32p pd=96.68u ps=96.68u
+xmregb_ld regb_d regb_d regb_ls VSS sg13_lv_nmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmregb_lo rgb regb_d regb_los VSS sg13_lv_nmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xrregb_ld regb_ls VSS VSS rhigh w=0.5u l=45u $ lifts the load gates to the cascode gate level
+xrregb_lo regb_los VSS VSS rhigh w=0.5u l=45u
+xcregb rgb VSS cap_cmim w=26u l=26u $ dominant pole, twice the first for twice the gm
 
 * auxiliary drain reference VSD = V_S + V_DS, as in sdm_int1
 * A folded amplifier holds V_DS across R2, and a cascoded copy of its current flows through the matched R1

@@ -22,10 +22,14 @@ xmbyp_inv2p gb byp_b VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68
 * tail bias low-pass
 * Thin-oxide gate leakage (about 3 pA/um2 at 27 C, 20 pA/um2 at 85 C) keeps the corner far above the
 * band, so the filter only stops noise near fs/2. The thermal noise of its resistor reaches the input
-* whole below the corner, so it is 230 kohm on 5.4 pF (130 kHz) rather than 1 Mohm on a smaller cap.
+* whole below the corner, so it is 230 kohm on 21.6 pF (32 kHz) rather than 1 Mohm on a smaller cap.
+* The replica's noise near fs/2 falls with the corner, which the first 5.4 pF left at 130 kHz.
 xrlp VBN gf VSS rhigh w=0.5u l=85u
 xmlp_bypass gf gb VBN VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xclp gf VSS cap_cmim w=60u l=60u
+xclp0 gf VSS cap_cmim w=60u l=60u
+xclp1 gf VSS cap_cmim w=60u l=60u
+xclp2 gf VSS cap_cmim w=60u l=60u
+xclp3 gf VSS cap_cmim w=60u l=60u
 
 * degenerated tail and cascode
 xmtail0 tail_d gf tail_s VSS sg13_lv_nmos w=1u l=5u ad=0.34p as=0.34p pd=2.68u ps=2.68u

@@ -303,7 +303,10 @@ def dac1(layout):
         x = chain(sheet, row, top, x, "rppd", 2, 210, 6, "tail_s", "VSS") + 1.0
         x = chain(sheet, row, top, x, "rppd", 1, 840, 24, "cb_s", "VSS") + 1.0
         x = chain(sheet, row, top, x, "rppd", 1, 840, 24, "cb_r", "VSS") + 1.0
-        capacitor(sheet, row, top, x + 2.0, 60, "gf", "VSS")
+        # the filter capacitor as four units, each under the kit's largest MIM device
+        x += 2.0
+        for _unit in range(4):
+            x = capacitor(sheet, row, top, x, 60, "gf", "VSS")
         return 63.0
 
     def transistors(row, y):

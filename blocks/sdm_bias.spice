@@ -63,7 +63,8 @@ xmtinv3p t3b T3 VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=
 * Geometric taps, x0.72 times 1.0391^code of the nominal resistance.
 * Four feed fingers into a quarter of the resistance. The lower tap impedance quarters the shift from
 * the gate current of the regulation amplifiers on V_DS, and the uncorrelated units halve the feed's share
-* of the line noise.
+* of the line noise. The tap switches are 4 um wide, since their resistance adds to the tap's for that
+* gate current, which grew with the amplifiers' area at 8 uS.
 xmvds_feed vds_t15 Y VDD VDD sg13_lv_pmos w=32u l=16u ng=4 ad=10.88p as=10.88p pd=66.72u ps=66.72u
 xrvds0 vds_t0 VSS VSS rppd w=4.048u l=352.11u
 xrvds1 vds_t1 vds_t0 VSS rppd w=4.048u l=13.484u
@@ -81,36 +82,36 @@ xrvds12 vds_t12 vds_t11 VSS rppd w=4.048u l=20.716u
 xrvds13 vds_t13 vds_t12 VSS rppd w=4.048u l=21.537u
 xrvds14 vds_t14 vds_t13 VSS rppd w=4.048u l=22.391u
 xrvds15 vds_t15 vds_t14 VSS rppd w=4.048u l=23.278u
-xmvds_s0_0a vds_t0 t0b vds_m0_0 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmvds_s0_0b vds_t1 T0 vds_m0_0 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmvds_s0_1a vds_t2 t0b vds_m0_1 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmvds_s0_1b vds_t3 T0 vds_m0_1 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmvds_s0_2a vds_t4 t0b vds_m0_2 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmvds_s0_2b vds_t5 T0 vds_m0_2 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmvds_s0_3a vds_t6 t0b vds_m0_3 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmvds_s0_3b vds_t7 T0 vds_m0_3 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmvds_s0_4a vds_t8 t0b vds_m0_4 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmvds_s0_4b vds_t9 T0 vds_m0_4 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmvds_s0_5a vds_t10 t0b vds_m0_5 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmvds_s0_5b vds_t11 T0 vds_m0_5 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmvds_s0_6a vds_t12 t0b vds_m0_6 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmvds_s0_6b vds_t13 T0 vds_m0_6 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmvds_s0_7a vds_t14 t0b vds_m0_7 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmvds_s0_7b vds_t15 T0 vds_m0_7 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmvds_s1_0a vds_m0_0 t1b vds_m1_0 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmvds_s1_0b vds_m0_1 T1 vds_m1_0 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmvds_s1_1a vds_m0_2 t1b vds_m1_1 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmvds_s1_1b vds_m0_3 T1 vds_m1_1 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmvds_s1_2a vds_m0_4 t1b vds_m1_2 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmvds_s1_2b vds_m0_5 T1 vds_m1_2 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmvds_s1_3a vds_m0_6 t1b vds_m1_3 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmvds_s1_3b vds_m0_7 T1 vds_m1_3 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmvds_s2_0a vds_m1_0 t2b vds_m2_0 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmvds_s2_0b vds_m1_1 T2 vds_m2_0 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmvds_s2_1a vds_m1_2 t2b vds_m2_1 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmvds_s2_1b vds_m1_3 T2 vds_m2_1 VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmvds_s3_0a vds_m2_0 t3b VDS VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmvds_s3_0b vds_m2_1 T3 VDS VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmvds_s0_0a vds_t0 t0b vds_m0_0 VSS sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmvds_s0_0b vds_t1 T0 vds_m0_0 VSS sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmvds_s0_1a vds_t2 t0b vds_m0_1 VSS sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmvds_s0_1b vds_t3 T0 vds_m0_1 VSS sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmvds_s0_2a vds_t4 t0b vds_m0_2 VSS sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmvds_s0_2b vds_t5 T0 vds_m0_2 VSS sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmvds_s0_3a vds_t6 t0b vds_m0_3 VSS sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmvds_s0_3b vds_t7 T0 vds_m0_3 VSS sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmvds_s0_4a vds_t8 t0b vds_m0_4 VSS sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmvds_s0_4b vds_t9 T0 vds_m0_4 VSS sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmvds_s0_5a vds_t10 t0b vds_m0_5 VSS sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmvds_s0_5b vds_t11 T0 vds_m0_5 VSS sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmvds_s0_6a vds_t12 t0b vds_m0_6 VSS sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmvds_s0_6b vds_t13 T0 vds_m0_6 VSS sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmvds_s0_7a vds_t14 t0b vds_m0_7 VSS sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmvds_s0_7b vds_t15 T0 vds_m0_7 VSS sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmvds_s1_0a vds_m0_0 t1b vds_m1_0 VSS sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmvds_s1_0b vds_m0_1 T1 vds_m1_0 VSS sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmvds_s1_1a vds_m0_2 t1b vds_m1_1 VSS sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmvds_s1_1b vds_m0_3 T1 vds_m1_1 VSS sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmvds_s1_2a vds_m0_4 t1b vds_m1_2 VSS sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmvds_s1_2b vds_m0_5 T1 vds_m1_2 VSS sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmvds_s1_3a vds_m0_6 t1b vds_m1_3 VSS sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmvds_s1_3b vds_m0_7 T1 vds_m1_3 VSS sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmvds_s2_0a vds_m1_0 t2b vds_m2_0 VSS sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmvds_s2_0b vds_m1_1 T2 vds_m2_0 VSS sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmvds_s2_1a vds_m1_2 t2b vds_m2_1 VSS sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmvds_s2_1b vds_m1_3 T2 vds_m2_1 VSS sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmvds_s3_0a vds_m2_0 t3b VDS VSS sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmvds_s3_0b vds_m2_1 T3 VDS VSS sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xcvds VDS VSS cap_cmim w=20u l=20u $ tap filter
 
 * VDS2 ladder
@@ -372,8 +373,8 @@ xcrega rga VSS cap_cmim w=26u l=26u $ dominant pole, twice the first for twice t
 * drain regulation B
 xmregb_tail0 regb_s Y VDD VDD sg13_lv_pmos w=8u l=16u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xmregb_tail1 regb_s Y VDD VDD sg13_lv_pmos w=8u l=16u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xmregb_ref regb_d VDS regb_s VDD sg13_lv_pmos w=48u l=6u ad=16.32p as=16.32p pd=96.68u ps=96.68u $ as in regulation A
-xmregb_fb rgb RB_FB regb_s VDD sg13_lv_pmos w=48u l=6u ad=16.32p as=16.32p pd=96.68u ps=96.68u
+xmregb_ref regb_d VDS regb_s VDD sg13_lv_pmos w=28u l=5u ad=9.52p as=9.52p pd=56.68u ps=56.68u $ half of A's area for the gate current on V_DS, B's drain conductance being half of A's
+xmregb_fb rgb RB_FB regb_s VDD sg13_lv_pmos w=28u l=5u ad=9.52p as=9.52p pd=56.68u ps=56.68u
 xmregb_ld regb_d regb_d regb_ls VSS sg13_lv_nmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmregb_lo rgb regb_d regb_los VSS sg13_lv_nmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xrregb_ld regb_ls VSS VSS rhigh w=0.5u l=45u $ lifts the load gates to the cascode gate level
@@ -396,9 +397,9 @@ xmvsd_pc2 vsd_o pcas vsd_h2 VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.
 xmvsd_pm1 vsd_h1 vsd_x VDD VDD sg13_lv_pmos w=4u l=12u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmvsd_pm2 vsd_h2 vsd_x VDD VDD sg13_lv_pmos w=4u l=12u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xcvsd vsd_o VDD cap_cmim w=48u l=48u $ dominant pole
-xmvsd_pa vsd_am vsd_o VDD VDD sg13_lv_pmos w=4u l=8u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmvsd_pa vsd_am vsd_o VDD VDD sg13_lv_pmos w=8u l=16u ad=2.72p as=2.72p pd=16.68u ps=16.68u $ long against flicker, its current noise moves both auxiliary drains
 xmvsd_pac R2T pcas vsd_am VDD sg13_lv_pmos w=8u l=2u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xmvsd_pb vsd_bm vsd_o VDD VDD sg13_lv_pmos w=4u l=8u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmvsd_pb vsd_bm vsd_o VDD VDD sg13_lv_pmos w=8u l=16u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xmvsd_pbc vsd pcas vsd_bm VDD sg13_lv_pmos w=8u l=2u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xrvsd2 R2T VSS VSS rhigh w=1u l=160u
 xrvsd1 vsd VS VSS rhigh w=1u l=160u

@@ -55,7 +55,7 @@ let cm_error_mv = 1e3*max(abs(op1.cm_d1), abs(cm_d0))
 * only when V_DS, the output common mode, both slopes and the steered current are in range.
 let ok = (op1.vds_d1 gt 0.05) * (op1.vds_d1 lt 0.25) * (cm_error_mv lt 50)
 let ok = ok * (g1*g0 gt 0) * (g1_us gt 1) * (abs(g1 - g0) lt 0.1*abs(g1))
-let ok = ok * (i_dac1_ua gt 0.5) * (i_dac1_ua lt 4)
+let ok = ok * (i_dac1_ua gt 1) * (i_dac1_ua lt 8)
 echo "g1_us = $&g1_us"
 echo "i_dac1_ua = $&i_dac1_ua"
 echo "cm_error_mv = $&cm_error_mv"

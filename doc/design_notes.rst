@@ -29,7 +29,9 @@ operating point at one of its sixteen codes (ss, 1.08 V, 27 C) with the composit
 
 The auxiliary device is two 0.934/12 um devices in series. A single device of the same W/L at 0.467 um width,
 or at 0.84/21.6 um, moved the null by 6 to 7 mV of V_S, because of the narrow-width effect of the model, while
-the stack keeps the main device's width and gives 22 um2 of gate (about 0.8 mV threshold sigma).
+the stack keeps the main device's width and gives 22 um2 of gate (about 0.8 mV threshold sigma). At g1 of 8 uS
+both widths doubled (main 2.92/12 um, auxiliary 1.868/12 um), and int1_hd3 gives -82.7 dBc at tt (code 8) on the
+extracted core.
 
 VCMO buffer at small loads
 --------------------------
@@ -338,3 +340,57 @@ over the net g, about 3.7 instead of 2.5, the loads carry more current, and the 
 about three times I_DAC1, puts its drain regulation's noise on I_DAC1 with about twice the old g_ds. V_S and VSD
 noise do not cancel in the replica, because the two auxiliary stacks there sit at different gate levels. The
 noise row is open and taken up with the amplifier scaling of the noise budget.
+
+Noise at g1 of 8 uS
+-------------------
+
+The noise row read 96.9 uV at tt on the extracted core with g1 at 4 uS (balanced part 73.6 uV, steered DAC1
+current 61.6 uV weighted). Doubling g1, C1, the loads, the cascodes, I_DAC1 and the replica brought the balanced
+part only to 68.3 uV, since the regulation amplifiers' noise reaches the input by g_ds,main / g_net whatever g1.
+With four times their input gm and area it is 50.0 uV (per device at tt, schematic listing: loads 19.7 uV each,
+amplifier inputs 14.6, main pair 14.3, amplifier mirrors 5.3, auxiliary amplifiers 4.9, each of the forty sinks
+2.5).
+
+The steered part fell only from 61.6 to 59.6 uV. Its in-band density counts in proportion to the -6 dBFS signal
+and is flicker noise of the replica path: the A side's drain regulation (gate at 0.775 V, the largest g_ds), the
+auxiliary reference VSD, the NMOS subtracting mirror, the B side's and the auxiliary B side's regulations, the
+PMOS mirrors and the PTAT core. Like the int1 amplifiers, the replica's regulation amplifiers reach I_DAC1 by a
+ratio of conductances that does not fall with g1, so a higher g1 does not cut them. Near fs/2, where the
+bitstream counts whole, the degeneration resistor and the tail devices of DAC1 are now the largest terms.
+
+Twice the current and area in the replica's A regulation (twice the current in B), the dominant-pole
+capacitors doubled to keep the margin, the DAC1 tail filter at 32 kHz instead of 130 kHz, and longer VSD output
+sources brought the steered part to 49.2 uV, and the row to 71.2 uV at tt (balanced 49.9, V_DS line 13.0 uV;
+signoff sim, extracted core). Area beyond that runs into the gate-current rule: the input gates of the
+regulation amplifiers sit on V_DS and on the replica drains, and scaling the measured shifts, the area that
+flicker would need (about ten times) would move them by several tenths of a percent at fast_hot. The row stays
+open. Cutting the replica path's in-band flicker needs a
+change of structure, for instance chopping the replica's drain regulations, rather than larger devices.
+
+Gate current on V_DS with the larger amplifiers
+-----------------------------------------------
+
+With the int1 amplifiers at 288 um2 per input and both replica regulations at 288 um2, the leak bench gave
+0.0625 % at fast_hot on the replica drains, over the 0.05 % row, through V_DS. The B regulation went back to
+140 um2 inputs (its drain conductance is half of A's, so its noise counts half) at twice the tail current, and
+the V_DS tap switches went from 1 to 4 um, whose resistance added to the tap's. The bench gives 0.0446 % at
+fast_hot and 0.019 % at tt.
+
+Drain loop margin at four times the amplifier gm
+------------------------------------------------
+
+With four times the input gm, int1's drain loop kept 48 degrees at tt with the 7/7 um capacitors on GP and GN.
+24/24 um capacitors give 53.5 degrees at tt and 53.1 degrees at fast_hot (stability bench, extracted int1).
+
+Auxiliary replica regulations with larger inputs
+------------------------------------------------
+
+The replica's auxiliary drain regulations were tried at four times their input area (8/16 um) against flicker.
+Their feedback gates load the auxiliary drains, and the stability bench gave 28 degrees at tt on both loops.
+They are 4/8 um again, at 60 degrees.
+
+DAC1 filter capacitor
+---------------------
+
+A single 120/120 um capacitor for the 32 kHz filter failed the kit's DRC rule on the largest area of one MIM
+device (5625 um2). The filter capacitor is four 60/60 um units in parallel.

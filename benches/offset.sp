@@ -8,6 +8,10 @@ core input-referred offset, DAC steered to each side
 * leaves triode at slow_cold and overstates the offset by up to a half.
 
 .param code=8
+* Three mismatch samples at slow_cold found no operating point at zero input with the DAC on its second side,
+* where gmin and source stepping and the transient start all failed. 1 Tohm from every node lets them converge
+* and moved the offset of a sample that converged without it by 0.03 uV.
+.options rshunt=1e12
 .include $ROOT/benches/lib/offset_core.spice
 
 vin vsig 0 0

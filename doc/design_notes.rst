@@ -394,3 +394,12 @@ DAC1 filter capacitor
 
 A single 120/120 um capacitor for the 32 kHz filter failed the kit's DRC rule on the largest area of one MIM
 device (5625 um2). The filter capacitor is four 60/60 um units in parallel.
+
+Offset operating point at slow_cold
+-----------------------------------
+
+With the 8 uS core, three of the offset bench's 40 mismatch samples at slow_cold (5, 9 and 11) found no
+operating point at zero input with the DAC on its second side: gmin stepping, source stepping and the
+transient start all failed, while the first cut's core converged for the same samples. The deck now sets
+rshunt to 1 Tohm, which let sample 5 converge and moved sample 1's offset by 0.03 uV.
+

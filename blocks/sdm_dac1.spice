@@ -1,4 +1,4 @@
-* sdm_dac1: NRZ current-steering DAC, I_DAC1 = 2.0 uA
+* sdm_dac1: NRZ current-steering DAC, I_DAC1 = 4.0 uA
 .subckt sdm_dac1 OUTP OUTN D DB TRIM_EN BYP VBN VDD VSS
 
 * switch drivers
@@ -22,18 +22,26 @@ xmbyp_inv2p gb byp_b VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68
 * tail bias low-pass
 * Thin-oxide gate leakage (about 3 pA/um2 at 27 C, 20 pA/um2 at 85 C) keeps the corner far above the
 * band, so the filter only stops noise near fs/2. The thermal noise of its resistor reaches the input
-* whole below the corner, so it is 230 kohm on 5.4 pF (130 kHz) rather than 1 Mohm on a smaller cap.
+* whole below the corner, so it is 230 kohm on 21.6 pF (32 kHz) rather than 1 Mohm on a smaller cap.
+* The replica's noise near fs/2 falls with the corner, which the first 5.4 pF left at 130 kHz.
 xrlp VBN gf VSS rhigh w=0.5u l=85u
 xmlp_bypass gf gb VBN VSS sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xclp gf VSS cap_cmim w=60u l=60u
+xclp0 gf VSS cap_cmim w=60u l=60u
+xclp1 gf VSS cap_cmim w=60u l=60u
+xclp2 gf VSS cap_cmim w=60u l=60u
+xclp3 gf VSS cap_cmim w=60u l=60u
 
 * degenerated tail and cascode
 xmtail0 tail_d gf tail_s VSS sg13_lv_nmos w=1u l=5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmtail1 tail_d gf tail_s VSS sg13_lv_nmos w=1u l=5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmtail2 tail_d gf tail_s VSS sg13_lv_nmos w=1u l=5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmtail3 tail_d gf tail_s VSS sg13_lv_nmos w=1u l=5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xrdeg tail_s VSS VSS rppd w=1u l=210u $ matches the VBN1 diode in sdm_bias
-xmcas sw vcas tail_d VSS sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmtail4 tail_d gf tail_s VSS sg13_lv_nmos w=1u l=5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmtail5 tail_d gf tail_s VSS sg13_lv_nmos w=1u l=5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmtail6 tail_d gf tail_s VSS sg13_lv_nmos w=1u l=5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmtail7 tail_d gf tail_s VSS sg13_lv_nmos w=1u l=5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xrdeg tail_s VSS VSS rppd w=2u l=210u $ matches the VBN1 diode in sdm_bias
+xmcas sw vcas tail_d VSS sg13_lv_nmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 
 * steering switches
 xmswp OUTP gp sw VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ wide enough for a small drop at slow_cold

@@ -154,7 +154,7 @@ whether the covering test or run exists in the project now.
      - g1 = 8 uS with C1 31.3 pF and I_DAC1 4 uA, loads and amplifiers scaled with it; 12 uS if 8 uS leaves
        less than 10 % margin.
      - ``noise`` row with its parts at every corner; ``power`` row.
-     - row yes (unmet); 8 uS not built
+     - row yes (unmet at 8 uS, 71.2 uV at tt); 12 uS not built, since the steered part does not fall with g1
    * - R21
      - The bare triode pair gives -52, -47 and -56 dBc at -6 dBFS at a 0.65 V input CM, at any size or V_DS.
      - high
@@ -203,7 +203,7 @@ whether the covering test or run exists in the project now.
      - high
      - About four times the first cut's amplifier input gm and area, their gate current held under R15.
      - ``noise`` row with its per-device listing; ``offset`` row.
-     - row yes (unmet); larger amplifiers not built
+     - row yes (unmet); amplifiers at four times their gm and area built
    * - R28
      - The composite's g is no longer proportional to V_DS across codes (-1.5 % at code 0, +1.7 % at code 15),
        which the trim's code map assumed.
@@ -217,4 +217,5 @@ whether the covering test or run exists in the project now.
      - medium
      - xtrtol=7 on the DC, power and model runs once a slow_cold run agrees; .ci/run prints its CPU-minutes.
      - .ci/run's wall time and CPU-minutes; the dc rows unchanged.
-     - CPU-minutes printed yes; xtrtol=7 not adopted (slow_cold stalled)
+     - CPU-minutes printed yes; xtrtol=7 not adopted (slow_cold stalled on the schematics and on the extracted
+       core); couplings under 1 fF grounded in the extracted core

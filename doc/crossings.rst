@@ -81,23 +81,23 @@ carry the same current.
    * - sdm_int1
      - int1_hd3
      - ss_cold_high
-     - hd3_dbc -48.0
-     - misses int1_hd3 row
+     - hd3_dbc -95.5 (auxiliary pair, g1 8 uS)
+     - works
    * - sdm_int1
      - int1_hd3
      - ff_hot_low
-     - hd3_dbc -55.8
-     - misses int1_hd3 row
+     - hd3_dbc -83.7 (auxiliary pair, g1 8 uS)
+     - works
    * - sdm_int1
      - int1_hd3
      - ff_hot_wcs
-     - hd3_dbc -55.8
-     - misses int1_hd3 row
+     - hd3_dbc -85.4 (auxiliary pair, g1 8 uS)
+     - works
    * - sdm_int1
      - int1_hd3
      - ss_cold_bcs
-     - hd3_dbc -48.0
-     - misses int1_hd3 row
+     - hd3_dbc -75.4 (auxiliary pair, g1 8 uS)
+     - works
    * - sdm_int1
      - cmfb_range
      - ss_cold_high
@@ -276,9 +276,11 @@ bench's own decks with that corner's header and netlist, 20 ns maximum step, one
 (272 time points per clock, 23 CPU-minutes per input). The other crossings were not run on the whole modulator. So the main function misses the DC test
 at this crossing, and the case stands in signoff/pending.
 
-Third harmonic of int1. The crossings give -48.0 dBc with ss MOS and -55.8 dBc with ff MOS, the same as the
-locked corners of the same process, so the passives and the supply hardly move it. The cause is the one in the
-design notes, and the row stays pending.
+Third harmonic of int1. With the bare pair the crossings gave -48.0 dBc with ss MOS and -55.8 dBc with ff MOS.
+With the auxiliary pair and g1 at 8 uS, ``signoff sim sweeps/kaskade_sweeps.toml int1_hd3`` at each crossing gave
+-95.5, -83.7, -85.4 and -75.4 dBc (ss_cold_high, ff_hot_low, ff_hot_wcs, ss_cold_bcs) on the core of commit
+caed3a9, int1 extracted, so the row is met there too. The other blocks' rows in the table were not run again
+after the auxiliary pair and the 8 uS core, except start-up and stability at ss_cold_high.
 
 Start-up at ss, 1.32 V, -40 C. ngspice stopped with "timestep too small" at 11.2 us, just after the 10 us supply
 ramp, with a singular matrix at an internal node of an rppd in the V_DS ladder. A copy of the deck with a 50 ns

@@ -47,6 +47,34 @@ follows them to within 1.5 %. The procedure is in
 
 ## Results
 
+The core now has g1 at 8 uS (C1 31.2 pF, I_DAC1 4 uA) with the auxiliary pair, and int1 and DAC1 are drawn. The
+figures of that core below come from `signoff sim signoff/kaskade.toml BENCH --corner CORNER`, one bench at a
+time, on the commits from 3033aa1 to caed3a9, whose blocks are the same, with int1 and DAC1 simulated from
+their extraction and the other blocks from their schematics. The whole-modulator rows (dc_tt, dc_all, dc_swing,
+trim, power) of this core come only from the CI run of commit caed3a9, which is described in the last paragraph
+of this section. A blank cell was not run.
+
+| Row | Limit | tt | slow_cold | fast_hot | Source | Status |
+|---|---|---|---|---|---|---|
+| Input noise, 100 Hz to 10 kHz, at the trimmed code (noise) | 60 uV | 71.2 | 59.2 | 82.4 | extracted int1 and DAC1, .noise estimate | unmet |
+| Noise parts in uV: balanced / steered DAC1 weighted / V_DS line | reported | 49.9 / 49.2 / 13.0 | 39.5 / 41.1 / 15.9 | 60.1 / 55.4 / 10.1 | same | reported |
+| int1 HD3 at -6 dBFS at the trimmed code (own row, R9) | -70 dBc | -82.7 | -88.6 | -75.6 | extracted int1 | met |
+| int1 DC gain (own row, R4) | 60 dB | 74.8 | | | extracted int1 | met at tt |
+| Replica full scale I_DAC1 / (g1 VREF) (own row, R11) | 0.985 .. 1.015 | 0.993 | | | extracted DAC1, schematic replica | met at tt |
+| Phase margin, every loop (stability) | 45 deg | 53.5 | 53.9 | | extracted int1 and DAC1 | met where run |
+| Start-up settling (startup) | 100 us | 35.1 | | | extracted int1 and DAC1 | met at tt |
+| Gate-leakage shift (own row, R15) | 0.05 % | 0.019 | 0.0099 | 0.0446 | extracted int1 | met |
+| int2 linear range (own row, R1) | 320 mV | 497 | | | schematic int2 | met at tt |
+| Core offset, worst of 40 samples (offset) | 15 mV | | 5.57 | | extracted int1 and DAC1 | met |
+
+The noise is the one row that the 8 uS core misses. The steered part is in-band flicker of the replica's drain
+regulations and mirrors, which reach I_DAC1 by a conductance ratio that does not fall with g1, so the plan's
+step to 12 uS would not move it, and larger devices there break the gate-leakage row (see the design notes). An
+operating-point estimate of the analog power on the core harness gives 202 uW against 148 uW for the same
+estimate of the first cut, under the 250 uW of the specification.
+
+### First cut at 4 uS
+
 The figures below come from one `.ci/run` on a clean clone of commit a3c0418 with an empty HOME (1993 s of wall
 time), whose `signoff run signoff/kaskade.toml` ended SIGNOFF OPEN. They are simulated on the schematics (no block
 is drawn yet), at the three corners of the specification: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C) and

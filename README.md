@@ -51,8 +51,8 @@ The core now has g1 at 8 uS (C1 31.2 pF, I_DAC1 4 uA) with the auxiliary pair, a
 figures of that core below come from `signoff sim signoff/kaskade.toml BENCH --corner CORNER`, one bench at a
 time, on the commits from 3033aa1 to caed3a9, whose blocks are the same, with int1 and DAC1 simulated from
 their extraction and the other blocks from their schematics. The whole-modulator rows (dc_tt, dc_all, dc_swing,
-trim, power) of this core come only from the CI run of commit caed3a9, which is described in the last paragraph
-of this section. A blank cell was not run.
+trim, power) of this core come only from a whole CI run, and that run has not finished (below). A blank cell was
+not run.
 
 | Row | Limit | tt | slow_cold | fast_hot | Source | Status |
 |---|---|---|---|---|---|---|
@@ -72,6 +72,11 @@ regulations and mirrors, which reach I_DAC1 by a conductance ratio that does not
 step to 12 uS would not move it, and larger devices there break the gate-leakage row (see the design notes). An
 operating-point estimate of the analog power on the core harness gives 202 uW against 148 uW for the same
 estimate of the first cut, under the 250 uW of the specification.
+
+`.ci/run` was started on a clean clone of commit caed3a9 with an empty HOME. Its tests passed and `signoff run
+signoff/core.toml` ended SIGNOFF PASS. Its `signoff run signoff/kaskade.toml` had not finished 80 minutes after
+the start, with DC decks still running at 54 CPU-minutes each, so CI is over its 60 minutes on this core and the
+DC, trim and power rows of the 8 uS core have no figure yet. The run time stands open in signoff/pending.
 
 ### First cut at 4 uS
 

@@ -73,10 +73,11 @@ step to 12 uS would not move it, and larger devices there break the gate-leakage
 operating-point estimate of the analog power on the core harness gives 202 uW against 148 uW for the same
 estimate of the first cut, under the 250 uW of the specification.
 
-`.ci/run` was started on a clean clone of commit caed3a9 with an empty HOME. Its tests passed and `signoff run
-signoff/core.toml` ended SIGNOFF PASS. Its `signoff run signoff/kaskade.toml` had not finished 80 minutes after
-the start, with DC decks still running at 54 CPU-minutes each, so CI is over its 60 minutes on this core and the
-DC, trim and power rows of the 8 uS core have no figure yet. The run time stands open in signoff/pending.
+`.ci/run` on a clean clone of commit caed3a9 with an empty HOME took 5307 s and 496 CPU-minutes and failed. Its
+tests passed and `signoff run signoff/core.toml` ended SIGNOFF PASS, but `signoff run signoff/kaskade.toml` ended
+SIGNOFF FAIL. The dc bench at tt ran past its 80 minutes and gave no figure, the trim row read 4.219 % at
+slow_cold and 1.08 V against 4 %, and replica_full_scale read 0.9843 at slow_cold against 0.985. These rows were
+met on the 4 uS core and are open in signoff/pending with the run time.
 
 ### First cut at 4 uS
 

@@ -2,12 +2,14 @@
 
 // Reset, hold and trim control of the modulator, with a 2-flop synchroniser on CLK for every pin. RST_N resets the
 // logic asynchronously and is released on a clock edge, after which both integrators are held in reset for
-// HOLD_CLOCKS, as they are again after TRIM falls. In trim mode int2 stays in reset, and int1 is held on its start
-// threshold for THRESHOLD_CLOCKS after TRIM rises or TDIR changes. The trim code register loads only in reset or
-// trim mode, and only a value that the synchronised pins have kept for two clocks.
+// HOLD_CLOCKS, as they are again after TRIM falls. In trim mode int2 stays in reset. When TRIM rises, int1 is first
+// held at zero for SETTLE_CLOCKS with DAC1 dumped, and then on its start threshold for THRESHOLD_CLOCKS; a TDIR
+// change in trim mode starts the threshold hold alone. The trim code register loads only in reset or trim mode,
+// and only a value that the synchronised pins have kept for two clocks.
 
 module kaskade_ctrl #(
     parameter int HOLD_CLOCKS = 128,
+    parameter int SETTLE_CLOCKS = 16,
     parameter int THRESHOLD_CLOCKS = 8
 ) (
     input  logic       CLK,
@@ -25,6 +27,7 @@ module kaskade_ctrl #(
 );
 
   localparam int HoldWidth = $clog2(HOLD_CLOCKS);
+  localparam int SettleWidth = $clog2(SETTLE_CLOCKS);
   localparam int ThresholdWidth = $clog2(THRESHOLD_CLOCKS);
 
   logic reset_meta, reset_n;
@@ -35,6 +38,9 @@ module kaskade_ctrl #(
 
   logic running;
   logic [HoldWidth-1:0] hold_count;
+
+  logic settling, settle_hold;
+  logic [SettleWidth-1:0] settle_count;
 
   logic threshold_busy, threshold_done, threshold_direction;
   logic [ThresholdWidth-1:0] threshold_count;
@@ -111,8 +117,31 @@ module kaskade_ctrl #(
     end
   end
 
-  // Threshold hold in trim mode
-  assign threshold_start = trim_sync && (!trim_last || direction_sync != direction_last);
+  // Settling at zero on trim entry
+  // Out of reset or normal mode, DAC1's current leaves int1's outputs on the edge that enters trim mode. The
+  // outputs are shorted and the common mode left free until the CMFB has taken up that step, because with both
+  // outputs on the threshold taps it cannot, and the common mode rose to 0.84 V at the release.
+  assign settle_hold = (trim_sync && !trim_last) || settling;
+
+  always_ff @(posedge CLK or negedge reset_n) begin
+    if (!reset_n) begin
+      settling <= 1'b0;
+      settle_count <= '0;
+    end else if (!trim_sync) begin
+      settling <= 1'b0;
+      settle_count <= '0;
+    end else if (!trim_last) begin
+      settling <= 1'b1;
+      settle_count <= SettleWidth'(1);
+    end else if (settling) begin
+      settle_count <= settle_count + 1'b1;
+      if (settle_count == SettleWidth'(SETTLE_CLOCKS - 1)) settling <= 1'b0;
+    end
+  end
+
+  // Threshold hold in trim mode, once the settling has ended or after a TDIR change
+  assign threshold_start = trim_sync && !settle_hold &&
+      ((!threshold_busy && !threshold_done) || direction_sync != direction_last);
 
   always_ff @(posedge CLK or negedge reset_n) begin
     if (!reset_n) begin
@@ -120,7 +149,7 @@ module kaskade_ctrl #(
       threshold_done <= 1'b0;
       threshold_direction <= 1'b0;
       threshold_count <= '0;
-    end else if (!trim_sync) begin
+    end else if (!trim_sync || settle_hold) begin
       threshold_busy <= 1'b0;
       threshold_done <= 1'b0;
       threshold_count <= '0;
@@ -144,9 +173,10 @@ module kaskade_ctrl #(
   // short low glitch on RST2 or TRST while it should stay high.
   assign TRIM_EN = trim_sync;
   assign DIR = direction_sync;
-  assign RST1 = !running && !trim_sync;
+  assign RST1 = (!running && !trim_sync) || settle_hold;
   assign RST2 = !running || trim_sync;
   assign BYP = !running && !trim_sync;
-  assign TRST = trim_sync && (threshold_busy || !threshold_done || direction_sync != threshold_direction);
+  assign TRST = trim_sync && !settle_hold &&
+      (threshold_busy || !threshold_done || direction_sync != threshold_direction);
 
 endmodule

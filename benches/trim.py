@@ -139,6 +139,16 @@ def start_level(path):
     return columns["v(xafe.out1p)"][index] - columns["v(xafe.out1n)"][index]
 
 
+def release_result(path, vdd):
+    """OUTP, OUTN and common-mode extremes in the window after the release, as (low, high) pairs."""
+    columns = read_columns(path, ["time", "v(trst)", "v(xafe.out1p)", "v(xafe.out1n)"])
+    try:
+        return trim.release_extremes(columns["time"], columns["v(trst)"], columns["v(xafe.out1p)"],
+                                     columns["v(xafe.out1n)"], vdd / 2)
+    except ValueError as error:
+        raise BenchError(f"{pathlib.Path(path).name}: {error}") from None
+
+
 def ac_result(path, log_text, temperature):
     found = analysis_temperatures(log_text)
     if not found or any(abs(value - temperature) > 1e-6 for value in found):
@@ -167,6 +177,7 @@ def main():
     counts = {name: ramp_result(directory / f"ramp_{direction}.txt", vdd, direction)
               for name, direction in RAMPS.items()}
     starts = {name: start_level(directory / f"ramp_{direction}.txt") for name, direction in RAMPS.items()}
+    releases = {name: release_result(directory / f"ramp_{direction}.txt", vdd) for name, direction in RAMPS.items()}
     tau_ramp = trim.tau_from_counts(counts["up"], counts["down"])
     code = trim.best_code(tau_ramp, START_CODE)
 
@@ -190,6 +201,10 @@ def main():
     print(f"start_down_mv = {1e3 * starts['down']:.2f}")
     print(f"tau_ramp_us = {1e6 * tau_ramp:.4f}")
     print(f"ramp_error_pct = {100 * (tau_ramp / taus['tau_start'] - 1):.3f}")
+    for name, extremes in releases.items():
+        for node, (low, high) in extremes.items():
+            print(f"release_{name}_{node}_min_v = {low:.4f}")
+            print(f"release_{name}_{node}_max_v = {high:.4f}")
     print(f"code = {code}")
     for name, tau in taus.items():
         print(f"{name}_us = {1e6 * tau:.4f}")

@@ -110,6 +110,56 @@ def test_garbled_waveforms_fail():
         trim.ramp_count([], [], [], [], VDD / 2)
 
 
+# outputs after the release
+def release_waveforms(bump_p=0.2, bump_n=0.1, peak_p=1.0e-6, peak_n=3.0e-6, release_edge=14):
+    """OUTP from 0.40 V and OUTN from 0.70 V, each with a triangular bump after the release peaking at its own
+    time, and a larger bump of 0.5 V on both 7 us after the release, outside the window."""
+    time, _clock, trst, _dout = ramp_waveforms(96, False, release_edge=release_edge)
+    release = (release_edge + 0.5) * T + 1e-9
+
+    def bump(height, peak, width=1.0e-6):
+        return height * np.clip(1 - np.abs(time - release - peak) / width, 0.0, None)
+
+    late = bump(0.5, 7.0e-6)
+    return time, trst, 0.40 + bump(bump_p, peak_p) + late, 0.70 + bump(bump_n, peak_n) + late
+
+
+def test_release_extremes_of_known_bumps():
+    time, trst, outp, outn = release_waveforms()
+    extremes = trim.release_extremes(time, trst, outp, outn, VDD / 2)
+    assert extremes["outp"] == pytest.approx((0.40, 0.60), abs=2e-3)
+    assert extremes["outn"] == pytest.approx((0.70, 0.80), abs=2e-3)
+    # the bumps peak 2 us apart, so the common mode peaks at half the larger one
+    assert extremes["cm"] == pytest.approx((0.55, 0.65), abs=2e-3)
+
+
+def test_release_extremes_follow_each_output_in_both_orders():
+    time, trst, outp, outn = release_waveforms(bump_p=-0.05, bump_n=0.15, peak_p=3.0e-6, peak_n=1.0e-6)
+    extremes = trim.release_extremes(time, trst, outp, outn, VDD / 2)
+    assert extremes["outp"] == pytest.approx((0.35, 0.40), abs=2e-3)
+    assert extremes["outn"] == pytest.approx((0.70, 0.85), abs=2e-3)
+    assert extremes["cm"] == pytest.approx((0.525, 0.625), abs=2e-3)
+    swapped = trim.release_extremes(time, trst, outn, outp, VDD / 2)
+    assert swapped["outp"] == extremes["outn"] and swapped["outn"] == extremes["outp"]
+    assert swapped["cm"] == pytest.approx(extremes["cm"])
+
+
+def test_release_extremes_need_a_release_and_the_whole_window():
+    time, trst, outp, outn = release_waveforms()
+    with pytest.raises(ValueError, match="released"):
+        trim.release_extremes(time, np.zeros_like(time), outp, outn, VDD / 2)
+    release = (14 + 0.5) * T
+    short = time < release + 4e-6
+    with pytest.raises(ValueError, match="window"):
+        trim.release_extremes(time[short], trst[short], outp[short], outn[short], VDD / 2)
+    bad = outn.copy()
+    bad[-5] = math.nan
+    with pytest.raises(ValueError, match="finite"):
+        trim.release_extremes(time, trst, outp, bad, VDD / 2)
+    with pytest.raises(ValueError, match="points"):
+        trim.release_extremes(time, trst, outp[:-1], outn, VDD / 2)
+
+
 # small signal
 def integrator(tau, gain, frequency):
     return gain / (1 + 2j * math.pi * frequency * gain * tau)
@@ -155,8 +205,19 @@ def test_ramp_file_gives_the_count(tmp_path):
                  np.column_stack([time, clock, trst, dout, v1, v1 - 0.29]))
     assert bench.ramp_result(tmp_path / "ramp_1.txt", VDD, 1) == 97
     assert bench.start_level(tmp_path / "ramp_1.txt") == pytest.approx(0.29)
+    assert bench.release_result(tmp_path / "ramp_1.txt", VDD)["cm"] == pytest.approx((0.555, 0.555))
     with pytest.raises(bench.BenchError, match="starts high"):
         bench.ramp_result(tmp_path / "ramp_1.txt", VDD, 0)
+
+
+def test_release_file_without_outputs_fails(tmp_path):
+    time, clock, trst, dout = ramp_waveforms(97, True)
+    write_wrdata(tmp_path / "ramp_1.txt", ["time", "v(clk)", "v(trst)", "v(dout)"],
+                 np.column_stack([time, clock, trst, dout]))
+    with pytest.raises(bench.BenchError, match="no column"):
+        bench.release_result(tmp_path / "ramp_1.txt", VDD)
+    with pytest.raises(bench.BenchError, match="not written"):
+        bench.release_result(tmp_path / "ramp_0.txt", VDD)
 
 
 def test_missing_or_garbled_files_fail(tmp_path):

@@ -17,6 +17,9 @@ CODES = range(16)
 # Start level over ramp input: 0.6 VREF from the ladder over VREF / 16 at the input
 RAMP_RATIO = 0.6 * 16
 
+# Outputs are judged against their window for this long after the release
+RELEASE_WINDOW = 5e-6
+
 
 # g1 over its value at code 8, measured on the int1 composite cell at tt (benches/trim_map.py). The
 # auxiliary pair's share of g1 grows with V_DS, so g1 departs from the V_DS ratio by up to 1.5 % at the ends.
@@ -128,12 +131,7 @@ def ramp_count(time, clock, trst, dout, threshold):
                          (("clock", clock), ("TRST", trst), ("DOUT", dout)))
 
     # release
-    hold = crossings(time, trst, threshold)
-    if len(hold) < 2 or hold[0][1] != 1 or hold[1][1] != -1:
-        raise ValueError("TRST is not held and then released")
-    release = hold[1][0]
-    if len(hold) > 2:
-        raise ValueError("TRST rises again after the release")
+    release = release_time(time, trst, threshold)
 
     # first decision after the release
     start = float(np.interp(release, time, dout))
@@ -153,6 +151,40 @@ def ramp_count(time, clock, trst, dout, threshold):
     if np.ptp(periods) > 0.1 * np.median(periods):
         raise ValueError("clock edges are not evenly spaced")
     return int(edges.size), bool(start > threshold)
+
+
+def release_time(time, trst, threshold):
+    """The time at which TRST falls after its one hold."""
+    hold = crossings(time, trst, threshold)
+    if len(hold) < 2 or hold[0][1] != 1 or hold[1][1] != -1:
+        raise ValueError("TRST is not held and then released")
+    if len(hold) > 2:
+        raise ValueError("TRST rises again after the release")
+    return hold[1][0]
+
+
+def release_extremes(time, trst, outp, outn, threshold, window=RELEASE_WINDOW):
+    """Lowest and highest OUTP, OUTN and common mode within window after the release, as (low, high) pairs."""
+    time = _waveform("time", time)
+    if np.any(np.diff(time) < 0):
+        raise ValueError("time runs backwards")
+    trst, outp, outn = (_waveform(name, values, time.size) for name, values in
+                        (("TRST", trst), ("OUTP", outp), ("OUTN", outn)))
+    if not window > 0:
+        raise ValueError(f"window {window!r} is not a positive time")
+    release = release_time(time, trst, threshold)
+    if time[-1] < release + window:
+        raise ValueError(f"the waveform ends {1e6 * (time[-1] - release):.3g} us after the release, within the "
+                         f"{1e6 * window:.3g} us window")
+
+    # the window's ends interpolated, the points between taken as they are
+    inside = (time > release) & (time < release + window)
+    ends = [release, release + window]
+    extremes = {}
+    for name, values in (("outp", outp), ("outn", outn), ("cm", 0.5 * (outp + outn))):
+        seen = np.concatenate([values[inside], np.interp(ends, time, values)])
+        extremes[name] = (float(seen.min()), float(seen.max()))
+    return extremes
 
 
 def tau_from_transfer(frequency, response):

@@ -422,3 +422,41 @@ operating point at zero input with the DAC on its second side: gmin stepping, so
 transient start all failed, while the first cut's core converged for the same samples. The deck now sets
 rshunt to 1 Tohm, which let sample 5 converge and moved sample 1's offset by 0.03 uV.
 
+
+Common mode at the trim release
+-------------------------------
+
+At the release of the trim hold, int1's common mode rose to 0.84 V and OUTN to 0.99 V for about 3 us, and V1
+stepped about 15 mV toward zero, so every ramp at 1.08 V read tau1 about 4 % short (design review R31). A copy
+of the trim bench's ramp deck, stopped 6.5 us after the release, shows the cause (tt, 1.08 V, upward ramp,
+extracted int1). The load gates (Z) sat at 0.606 V when the hold began and at 0.611 V at its end, and settled
+near 0.63 V about 5 us after the release. The step that Z must make comes from DAC1, not from a windup of the
+CMFB. In reset, BYP steers DAC1's 4 uA into int1's outputs, and TRIM_EN dumps it on the very edge at which TRST
+rises, so the loads must give up about 2 uA a side at the start of the hold. With both outputs on the taps, the
+CMFB sees only the few millivolts across the hold switches. Z, about 30 pF of load gate, moves a few millivolts
+in the 8 clocks, and the surplus current flows into the taps until the release.
+
+The runs below were made the same way (schematic int1 where noted, tt, 1.08 V). A longer reset before the trim
+entry (10 clocks instead of 2) still gave 0.855 V, so the bench's short reset is not the cause. After a TDIR
+change in trim mode, when Z had settled with DAC1 dumped, the common mode reached only 0.63 V (extracted), with
+both outputs within 0.375 to 0.776 V. Three changes inside int1 did not help. The CMFB reference gates on VTL and
+VTH during the hold gave 0.832 V against 0.833 V. Holding OUTP alone and leaving OUTN to the CMFB failed,
+because the free output carries C1 and the CMFB could not bring it to its level within the hold (V1 at -353 mV
+instead of -300 mV going up, and at -35 mV going down). The reference on the taps with an eight-fold sense
+boost during the hold raised Z at the release from 0.463 to 0.468 V, against the 0.48 V needed, and the common
+mode still reached 0.79 V.
+
+One-side holding has a second cost. The held output then carries the whole Gm current of the ramp input (about
+0.25 uA) into its tap, and the CMFB mirrors the tap's shift into the other output, so the start level falls by
+twice the shift on both ramps. A common shift of both start levels cancels in the averaged rates to first order,
+like a comparator offset, but a shrink toward zero on both ramps does not, and reads tau1 short by its own
+fraction. With the hold switch and the VTL tap's Thevenin resistance (about 18 kohm) that is about 9 mV, or 3 %.
+The VTH series units in sdm_bias are built for both outputs on their taps and stay right as long as both are
+held.
+
+The fix therefore belongs where DAC1's current leaves int1. On TRIM rising, kaskade_ctrl can hold int1 in reset
+with TRIM_EN high for about 8 clocks before TRST, so that the CMFB settles with the common mode free, or DAC1
+can dump its current from the first clock of that reset. Neither is built. The same runs show that after a
+TDIR change the 8-clock hold leaves V1 at -295.0 mV, since it charges C1 from +256 mV through the hold switches
+and the ladder with a time constant of about 1 us, so wider hold switches are worth having with that fix.
+Open.

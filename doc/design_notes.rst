@@ -433,7 +433,7 @@ extracted int1). The load gates (Z) sat at 0.606 V when the hold began and at 0.
 near 0.63 V about 5 us after the release. The step that Z must make comes from DAC1, not from a windup of the
 CMFB. In reset, BYP steers DAC1's 4 uA into int1's outputs, and TRIM_EN dumps it on the very edge at which TRST
 rises, so the loads must give up about 2 uA a side at the start of the hold. With both outputs on the taps, the
-CMFB sees only the few millivolts across the hold switches. Z, about 30 pF of load gate, moves a few millivolts
+CMFB sees only the few millivolts across the hold switches. Z, an estimated 30 pF of load gate, moves a few millivolts
 in the 8 clocks, and the surplus current flows into the taps until the release.
 
 The runs below were made the same way (schematic int1 where noted, tt, 1.08 V). A longer reset before the trim

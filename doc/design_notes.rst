@@ -454,9 +454,19 @@ fraction. With the hold switch and the VTL tap's Thevenin resistance (about 18 k
 The VTH series units in sdm_bias are built for both outputs on their taps and stay right as long as both are
 held.
 
-The fix therefore belongs where DAC1's current leaves int1. On TRIM rising, kaskade_ctrl can hold int1 in reset
-with TRIM_EN high for about 8 clocks before TRST, so that the CMFB settles with the common mode free, or DAC1
-can dump its current from the first clock of that reset. Neither is built. The same runs show that after a
-TDIR change the 8-clock hold leaves V1 at -295.0 mV, since it charges C1 from +256 mV through the hold switches
-and the ladder with a time constant of about 1 us, so wider hold switches are worth having with that fix.
-Open.
+The fix therefore belongs where DAC1's current leaves int1. On TRIM rising, kaskade_ctrl now holds int1 at zero
+(RST1 high) with TRIM_EN already high for 16 clocks before the threshold hold, so that the CMFB takes up DAC1's
+step with the common mode free. A TDIR change in trim mode starts the threshold hold alone, as before. The release
+is then 26 clocks after the synchronised TRIM edge instead of 10, and the trim ramps run 176 clocks. On the same
+trim point (tt, 27 C, 1.08 V, extracted int1 and DAC1, `signoff sim signoff/kaskade.toml trim`) the common mode
+now stays within 0.522 to 0.646 V in the 5 us after each release, against 0.53 to 0.85 V before. The ramp's own
+error fell from -3.79 % to -1.28 %, and the trim row from 3.93 % to -0.15 % (code 9), in 2 ramp runs and 26.3
+CPU-minutes.
+
+The remaining ramp error is the start level. The 8-clock threshold hold now starts from zero and reaches -295.7
+and +295.7 mV, about 1.4 % short of the taps, because it charges C1 through the hold switches and the ladder
+with a time constant of about 1.1 us and the ramp input's current shifts the held level toward zero through
+the same resistance. A shrink of both start levels reads tau1 short by its own fraction and is not cancelled by
+the averaging. The outputs also still reach 0.758 and 0.793 V, above the 0.72 V of the output window, for a
+short time after the release. Wider hold switches would lower both, at the cost of the off leakage that their
+0.3 um length was chosen to keep below the load conductance at fast_hot. They are not changed yet.

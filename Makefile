@@ -21,18 +21,23 @@ build/rtl/kaskade_ctrl.vvp: $(RTL)
 # drawn core, never committed
 DRAWN = build/layout/sdm_dac1.gds build/layout/sdm_int1.gds
 GROUNDED = build/extracted/sdm_dac1_grounded.spice build/extracted/sdm_int1_grounded.spice
-layout: $(DRAWN) $(GROUNDED)
+MERGED = build/extracted/sdm_dac1_merged.spice build/extracted/sdm_int1_merged.spice
+layout: $(DRAWN) $(MERGED)
 gds: $(DRAWN)
 
 $(DRAWN) &: layout/core.py blocks/sdm_dac1.spice blocks/sdm_int1.spice
 	@test -n "$(KLAYOUT_PYTHON)" || { echo "set KLAYOUT_PYTHON (or PYTHON_EXE) to a Python with the klayout module" >&2; exit 1; }
 	$(KLAYOUT_PYTHON) layout/core.py --out build/layout
 
-# Magic's extraction of the drawn core with its couplings under 1 fF grounded, which the whole-modulator
-# benches simulate
+# Magic's extraction of the drawn core with its couplings under 1 fF grounded
+.SECONDARY: $(GROUNDED)
 build/extracted/%_grounded.spice: build/layout/%.gds layout/couplings.py
 	$(SIGNOFF) extract signoff/core.toml $*
 	$(PYTHON) layout/couplings.py build/extracted/$*.spice $@
+
+# the grounded netlist with its parallel fingers merged into m = N, which the whole-modulator benches simulate
+build/extracted/%_merged.spice: build/extracted/%_grounded.spice layout/fingers.py
+	$(PYTHON) layout/fingers.py $< $@
 
 # picture of the drawn core for the documents
 doc/core_layout.png: $(DRAWN)

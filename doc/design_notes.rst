@@ -422,3 +422,19 @@ operating point at zero input with the DAC on its second side: gmin stepping, so
 transient start all failed, while the first cut's core converged for the same samples. The deck now sets
 rshunt to 1 Tohm, which let sample 5 converge and moved sample 1's offset by 0.03 uV.
 
+
+Parallel fingers of the extracted core
+--------------------------------------
+
+Magic writes each drawn finger as a device of its own, so the extracted int1 has 343 kit MOS lines that are 120
+parallel devices, and DAC1 has 37 in 27. `layout/fingers.py` merges each group with the same model, w, l, gate,
+bulk and pair of drain and source nets into one kit device with m = N and the mean junction areas and
+perimeters, a finger with drain and source swapped taking its areas swapped. `make layout` writes the merged
+netlists (`build/extracted/*_merged.spice`) from the grounded ones, and every bench in the modulator's
+configuration simulates them. The core's own rows keep Magic's netlist.
+
+An operating point of the int1_core deck at tt, run once on the grounded and once on the merged netlist of the
+same extraction, gave the same supply current (50.873 uA in both), every drain current of the 92 devices above
+1 nA within 6e-5 of the sum over its fingers (the listing's sixth digit), and every node within 17 uV. The
+largest node difference is on the outputs of the open-loop integrator, 32 uV of differential output at 76 dB of
+gain, or 5 nV at the input.

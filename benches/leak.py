@@ -92,7 +92,7 @@ set pmos = ( {int1_pmos}
 + xb_bias.xloops.xmvsd_fb xb_bias.xloops.xmvsd_pa xb_bias.xloops.xmvsd_pb xb_bias.xloops.xmregxa_ref
 + xb_bias.xloops.xmregxb_ref xb_bias.xloops.xmvs_ref xb_bias.xloops.xmvs_fb )
 set nmos = ( {int1_nmos}
-+ xb_loads.x2.xmq1 xb_loads.x2.xmq2 xb_loads.x2.xmrp xb_loads.x2.xmrn
++ xb_loads.x2.xmq xb_loads.x2.xmr
 + xb_bias.xloops.xmvcm_in xb_bias.xloops.xmrepa1 xb_bias.xloops.xmrepa2 xb_bias.xloops.xmrepb1 xb_bias.xloops.xmrepb2
 + xb_bias.xloops.xmrepa_cas xb_bias.xloops.xmrepb_cas
 + xb_loads.x2.xmcp xb_loads.x2.xmcn

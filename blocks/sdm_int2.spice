@@ -5,8 +5,7 @@
 xmb0 IBN IBN VSS VSS sg13_lv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmb1 BP IBN VSS VSS sg13_lv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmb2 CP IBN VSS VSS sg13_lv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmbp1 BP BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmbp2 BP BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmbp BP BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u m=2 $ two units, as each tail
 xmcb CP CP VDD VDD sg13_lv_pmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * triode pair
@@ -20,9 +19,7 @@ xmcp OUTN GP DP VSS sg13_lv_nmos w=4u l=3u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmcn OUTP GN DN VSS sg13_lv_nmos w=4u l=3u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * regulation amplifier, P side
-* tail of two 0.5 uA units
-xmtp1 TP BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmtp2 TP BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmtp TP BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u m=2 $ tail of two 0.5 uA units
 xmap1 XP VDS2 TP TP sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmap2 GP DP TP TP sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmmp1 XP XP VSS VSS sg13_lv_nmos w=2u l=8u ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -30,8 +27,7 @@ xmmp2 GP XP VSS VSS sg13_lv_nmos w=2u l=8u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xcgp GP VSS cap_cmim w=8u l=8u
 
 * regulation amplifier, N side
-xmtn1 TN BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmtn2 TN BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmtn TN BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u m=2 $ tail of two 0.5 uA units
 xman1 XN VDS2 TN TN sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xman2 GN DN TN TN sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmmn1 XN XN VSS VSS sg13_lv_nmos w=2u l=8u ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -47,8 +43,7 @@ xmkn OUTN CP LN VDD sg13_lv_pmos w=10u l=2u ad=3.4p as=3.4p pd=20.68u ps=20.68u
 * CMFB cascode bias
 xmrb VBC BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmbc VBC VBC CB VSS sg13_lv_nmos w=8u l=4u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xmq1 CB VOCM VSS VSS sg13_lv_nmos w=0.5u l=6u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmq2 CB VOCM VSS VSS sg13_lv_nmos w=0.5u l=6u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmq CB VOCM VSS VSS sg13_lv_nmos w=0.5u l=6u ad=0.17p as=0.17p pd=1.68u ps=1.68u m=2 $ two sense-pair units, a copy of both CMFB branches
 
 * CMFB sense branch, small gates to keep C2 the dominant capacitance
 xmsp CS OUTP VSS VSS sg13_lv_nmos w=0.5u l=6u ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -57,8 +52,7 @@ xmcs YS VBC CS VSS sg13_lv_nmos w=8u l=4u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xmps YS YS VDD VDD sg13_lv_pmos w=8u l=3u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 
 * CMFB reference branch
-xmrp CR VOCM VSS VSS sg13_lv_nmos w=0.5u l=6u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmrn CR VOCM VSS VSS sg13_lv_nmos w=0.5u l=6u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmr CR VOCM VSS VSS sg13_lv_nmos w=0.5u l=6u ad=0.17p as=0.17p pd=1.68u ps=1.68u m=2 $ two units against the sense pair's two
 xmcr Z VBC CR VSS sg13_lv_nmos w=8u l=4u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xmpr Z YS VDD VDD sg13_lv_pmos w=8u l=3u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 

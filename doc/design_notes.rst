@@ -438,3 +438,9 @@ same extraction, gave the same supply current (50.873 uA in both), every drain c
 1 nA within 6e-5 of the sum over its fingers (the listing's sixth digit), and every node within 17 uV. The
 largest node difference is on the outputs of the open-loop integrator, 32 uV of differential output at 76 dB of
 gain, or 5 nV at the input.
+
+In the schematics that are simulated as drawn, int2's five pairs of identical units (the bias diode, the two
+amplifier tails and the two CMFB VOCM pairs) are one kit device each with m = 2, 42 MOS to 37. The comparator and
+DAC2 have no two devices on the same nets. int2_range gave the same figures at tt before and after (g2 1.9917 uS,
+range 496.56 mV, schematic), and the leak bench, whose list of switched gates names the merged devices, 0.0191 %
+at tt.

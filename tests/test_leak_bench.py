@@ -39,7 +39,7 @@ def test_int1_gates_missing_fail():
 def test_deck_lists_the_found_gates_and_keeps_its_parameters():
     deck = bench.leak_deck(SETTINGS, ["xb_loads.x1.x0"], ["xb_loads.x1.x1", "xb_loads.x1.x2"])
     assert "set pmos = ( xb_loads.x1.x0\n+ xb_bias.xloops.xmrega_ref" in deck
-    assert "set nmos = ( xb_loads.x1.x1 xb_loads.x1.x2\n+ xb_loads.x2.xmq1" in deck
+    assert "set nmos = ( xb_loads.x1.x1 xb_loads.x1.x2\n+ xb_loads.x2.xmq xb_loads.x2.xmr" in deck
     assert "vdd vdd 0 {vdd}" in deck
     assert "xb_loads.x1.xm" not in deck
     assert bench.continued([f"n{index}" for index in range(6)]) == "n0 n1 n2 n3\n+ n4 n5"

@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 CONFIG = signoff/kaskade.toml
 
-.PHONY: all rtl layout gds test dc trim-map signoff trim-exit trim-mismatch crossings clean
+.PHONY: all rtl layout gds test dc trim-map signoff trim-exit trim-mismatch crossings dc-xtrtol clean
 
 all: rtl layout
 
@@ -69,6 +69,11 @@ trim-exit: all
 # trim procedure over the first TRIM_SAMPLES mismatch samples, slow process at 27 C and 1.08 V
 trim-mismatch: all
 	$(PYTHON) sweeps/trim_mismatch.py --samples $(TRIM_SAMPLES)
+
+# the DC test at xtrtol=7 and at trtol 1 at the three corners, three decks at once, and their table
+dc-xtrtol: all
+	$(SIGNOFF) sim $(SWEEPS) dc_xtrtol --corner tt,slow_cold,fast_hot -j 3 --out build/dc-xtrtol
+	$(PYTHON) benches/dc.py --table build/dc-xtrtol
 
 # each block's shortest bench once at the crossing corners
 crossings: all

@@ -17,11 +17,13 @@ def power_deck(settings, max_step):
 
 def main():
     settings = spicerun.environment()
-    runs = {}
+    runs, cpu = {}, {}
     logs = spicerun.run_decks(settings["SIGNOFF_DIR"],
-                              {"power": [power_deck(settings, step) for step in spicerun.MAX_STEPS]}, runs=runs)
+                              {"power": [power_deck(settings, step) for step in spicerun.MAX_STEPS]}, runs=runs,
+                              cpu=cpu)
     result = spicerun.figures(logs["power"], NAMES)
     print(f"runs = {runs['power']}")
+    print(f"cpu_s = {cpu['power']:.0f}")
     for name in NAMES:
         print(f"{name} = {result[name]:.4g}")
 

@@ -84,7 +84,59 @@ def test_check_log_fails_when_the_logic_image_does_not_open():
 def test_each_attempt_of_a_side_has_its_own_maximum_step():
     settings = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
     decks = [dc_bench.side_deck(settings, -0.4, step) for step in spicerun.MAX_STEPS]
-    assert spicerun.MAX_STEPS[0] == "20n"
+    assert spicerun.MAX_STEPS == ("14n", "12n", "10n")
     for step, text in zip(spicerun.MAX_STEPS, decks):
         assert f".param vin_fs=-0.4 code=8 max_step={step}\n" in text
         assert "tran 781.25n 320u 0 $&max_step" in text
+
+
+def test_side_deck_sets_xtrtol():
+    settings = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
+    assert ".options xtrtol=7\n" in dc_bench.side_deck(settings, 0.4, "14n")
+    text = dc_bench.side_deck(settings, 0.4, "14n", xtrtol=1)
+    assert ".options xtrtol=1\n" in text and "xtrtol=7" not in text
+
+
+def rows(plus7, minus7, plus1, minus1):
+    return {"dc_plus_trtol7": {"mean_fs": plus7}, "dc_minus_trtol7": {"mean_fs": minus7},
+            "dc_plus_trtol1": {"mean_fs": plus1}, "dc_minus_trtol1": {"mean_fs": minus1}}
+
+
+def test_mean_shift_is_the_largest_of_either_side():
+    assert dc_bench.mean_shift(rows(0.40625, -0.39844, 0.39844, -0.39844)) == pytest.approx(0.00781)
+    assert dc_bench.mean_shift(rows(0.39844, -0.39844, 0.39844, -0.40625)) == pytest.approx(0.00781)
+    assert dc_bench.mean_shift(rows(0.39844, -0.39063, 0.40625, -0.40625)) == pytest.approx(0.01562)
+    assert dc_bench.mean_shift(rows(0.4, -0.4, 0.4, -0.4)) == 0
+
+
+def comparison_log(mean_plus):
+    lines = []
+    for side, mean in (("plus", mean_plus), ("minus", -0.39844)):
+        for xtrtol in (7, 1):
+            lines += [f"mean_fs_{side}_trtol{xtrtol} = {mean}", f"swing_margin_mv_{side}_trtol{xtrtol} = 150.5",
+                      f"points_per_clock_{side}_trtol{xtrtol} = {162.6 if xtrtol == 7 else 272}",
+                      f"cpu_s_{side}_trtol{xtrtol} = {1620 if xtrtol == 7 else 2472}",
+                      f"runs_{side}_trtol{xtrtol} = 1"]
+    return "\n".join(lines) + "\n"
+
+
+def test_table_has_a_line_per_corner_and_side(tmp_path):
+    for corner, mean in (("tt", 0.39844), ("slow_cold", 0.40625)):
+        folder = tmp_path / "spec" / "dc_xtrtol" / corner
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(comparison_log(mean))
+    lines = dc_bench.table(tmp_path).splitlines()
+    assert lines[0].startswith("| Corner | Side | mean_fs trtol 7 | mean_fs trtol 1 | swing_margin_mv trtol 7")
+    assert len(lines) == 6
+    assert lines[2].startswith("| slow_cold | plus | 0.40625 | 0.40625 | 150.5 | 150.5 | 162.6 | 272 | 1620 | 2472")
+    assert lines[5].startswith("| tt | minus | -0.39844 |")
+
+
+def test_table_fails_without_logs_or_with_a_missing_figure(tmp_path):
+    with pytest.raises(spicerun.BenchError, match="no comparison logs"):
+        dc_bench.table(tmp_path)
+    folder = tmp_path / "spec" / "dc_xtrtol" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(comparison_log(0.4).replace("cpu_s_minus_trtol1 = 2472\n", ""))
+    with pytest.raises(spicerun.BenchError, match="cpu_s_minus_trtol1 was not printed"):
+        dc_bench.table(tmp_path)

@@ -13,7 +13,7 @@ SETTINGS = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
 
 
 def test_each_attempt_has_its_own_maximum_step():
-    assert spicerun.MAX_STEPS[0] == "20n"
+    assert spicerun.MAX_STEPS == ("14n", "12n", "10n")
     for step in spicerun.MAX_STEPS:
         text = power_bench.power_deck(SETTINGS, step)
         assert f".param max_step={step}\n" in text
@@ -26,3 +26,7 @@ def test_power_figures_are_read_and_a_missing_one_fails():
     assert spicerun.figures(log, power_bench.NAMES) == {"analog_uw": 115.1, "digital_uw": 3.2}
     with pytest.raises(spicerun.BenchError, match="digital_uw was not printed"):
         spicerun.figures("analog_uw = 115.1\n", power_bench.NAMES)
+
+
+def test_power_runs_at_xtrtol_7():
+    assert ".options xtrtol=7\n" in power_bench.power_deck(SETTINGS, "14n")

@@ -40,3 +40,22 @@ def test_run_sides_keys_figures_and_runs_by_side(tool_on_path):
                                        ["mean_fs"])
     assert results == {"plus": {"mean_fs": 0.4}, "minus": {"mean_fs": -0.4}}
     assert runs == {"plus": 1, "minus": 2}
+
+
+def test_cpu_time_of_every_attempt_is_counted(tool_on_path):
+    # each run spins for about 0.3 CPU-seconds, and a deck holding 'stall' stops as ngspice does on its time step
+    work = tool_on_path("ngspice", "python3 -c 'import time\nend = time.process_time() + 0.3\n"
+                                   "while time.process_time() < end: pass'\n"
+                                   "grep -q stall \"$2\" && { echo 'Timestep too small'; exit 1; }\n"
+                                   "echo 'x = 1'\n")
+    runs, cpu = {}, {}
+    spicerun.run_decks(work, {"once": ["fine"], "twice": ["stall", "fine"]}, runs=runs, cpu=cpu)
+    assert runs == {"once": 1, "twice": 2}
+    assert 0.25 < cpu["once"] < 0.6
+    assert 1.5 < cpu["twice"] / cpu["once"] < 2.5
+
+
+def test_exit_code_is_kept_after_the_cpu_time_is_taken(tool_on_path):
+    work = tool_on_path("ngspice", "exit 3\n")
+    with pytest.raises(spicerun.BenchError, match="exited with 3"):
+        spicerun.run_decks(work, {"deck": "fine"})

@@ -4,6 +4,8 @@
 .include $ROOT/benches/lib/code_pins.spice
 .csparam vsup={vdd}
 .csparam max_step={max_step}
+* The logic's XSPICE devices would cut trtol to 1 for the whole circuit, which costs 40 % more time points.
+.options xtrtol=7
 
 * zero input, reset released after two clocks, normal mode
 vvin vind 0 {vin_fs*vref}

@@ -56,7 +56,8 @@ STALL = "Timestep too small"
 
 # ngspice now and then stalls on a clock edge of the whole modulator ("timestep too small"). A transient run of
 # it is given as one attempt for each of these maximum steps, which move the time points and not the figures.
-MAX_STEPS = ("20n", "17n", "14n")
+# With xtrtol=7 the slow_cold DC decks stalled at 20 and 17 ns and ran through at 14 ns, so the attempts start there.
+MAX_STEPS = ("14n", "12n", "10n")
 
 
 def check_log(name, text, returncode):
@@ -69,15 +70,16 @@ def check_log(name, text, returncode):
         raise BenchError(f"ngspice on {name} exited with {returncode}")
 
 
-def run_decks(directory, decks, parallel=2, runs=None):
+def run_decks(directory, decks, parallel=2, runs=None, cpu=None):
     """Runs ngspice on each deck, a few at a time, and returns the logs; any error in a log fails.
 
     A deck given as a list of attempts moves on to the next one when ngspice stalls on its time step. runs, when
-    given, receives the number of runs that each deck took.
+    given, receives the number of runs that each deck took, and cpu the CPU seconds of all of them.
     """
     directory = pathlib.Path(directory)
     pending = [(name, [text] if isinstance(text, str) else list(text)) for name, text in decks.items()]
     counts = {name: 0 for name in decks}
+    seconds = {name: 0.0 for name in decks}
     running = []
     logs = {}
     try:
@@ -92,7 +94,7 @@ def run_decks(directory, decks, parallel=2, runs=None):
                 counts[name] += 1
                 running.append((name, process, attempts))
             name, process, attempts = running.pop(0)
-            process.wait()
+            seconds[name] += wait(process)
             text = (directory / f"{name}.log").read_text()
             both = text + "\n" + (directory / f"{name}.err").read_text()
             stall = [line.strip() for line in both.splitlines() if STALL in line]
@@ -111,16 +113,27 @@ def run_decks(directory, decks, parallel=2, runs=None):
             process.wait()
     if runs is not None:
         runs.update(counts)
+    if cpu is not None:
+        cpu.update(seconds)
     return logs
 
 
-def run_sides(settings, prefix, side_deck, sides, names):
+def wait(process):
+    """Waits for the process and returns the CPU seconds that it used."""
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run_sides(settings, prefix, side_deck, sides, names, cpu=None):
     """One transient deck per side, each with the MAX_STEPS attempts, side by side; each side's figures and the
-    number of runs it took."""
+    number of runs it took. cpu, when given, receives each side's CPU seconds."""
     decks = {f"{prefix}_{side}": [side_deck(settings, value, step) for step in MAX_STEPS]
              for side, value in sides.items()}
-    runs = {}
-    logs = run_decks(settings["SIGNOFF_DIR"], decks, runs=runs)
+    runs, seconds = {}, {}
+    logs = run_decks(settings["SIGNOFF_DIR"], decks, runs=runs, cpu=seconds)
+    if cpu is not None:
+        cpu.update({side: seconds[f"{prefix}_{side}"] for side in sides})
     return ({side: figures(logs[f"{prefix}_{side}"], names) for side in sides},
             {side: runs[f"{prefix}_{side}"] for side in sides})
 

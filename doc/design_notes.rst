@@ -439,6 +439,11 @@ same extraction, gave the same supply current (50.873 uA in both), every drain c
 largest node difference is on the outputs of the open-loop integrator, 32 uV of differential output at 76 dB of
 gain, or 5 nV at the input.
 
+A merged device draws one mismatch sample with the sigma of its N fingers together, so the statistics stay and
+the draws of a sample change. The offset bench at slow_cold over 40 samples gave 6.37 mV worst (sample 28, sigma
+3.07 mV) with the merged int1 and DAC1 (`signoff sim signoff/kaskade.toml offset --corner slow_cold --samples 40`
+at commit e031780), against 5.57 mV before the merge, both under the 15 mV row.
+
 In the schematics that are simulated as drawn, int2's five pairs of identical units (the bias diode, the two
 amplifier tails and the two CMFB VOCM pairs) are one kit device each with m = 2, 42 MOS to 37. The comparator and
 DAC2 have no two devices on the same nets. int2_range gave the same figures at tt before and after (g2 1.9917 uS,

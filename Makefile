@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 CONFIG = signoff/kaskade.toml
 
-.PHONY: all rtl layout gds test dc trim-map signoff trim-exit trim-mismatch crossings clean
+.PHONY: all rtl layout gds test dc trim-map signoff trim-exit trim-mismatch crossings dc-xtrtol clean
 
 all: rtl layout
 
@@ -21,18 +21,23 @@ build/rtl/kaskade_ctrl.vvp: $(RTL)
 # drawn core, never committed
 DRAWN = build/layout/sdm_dac1.gds build/layout/sdm_int1.gds
 GROUNDED = build/extracted/sdm_dac1_grounded.spice build/extracted/sdm_int1_grounded.spice
-layout: $(DRAWN) $(GROUNDED)
+MERGED = build/extracted/sdm_dac1_merged.spice build/extracted/sdm_int1_merged.spice
+layout: $(DRAWN) $(MERGED)
 gds: $(DRAWN)
 
 $(DRAWN) &: layout/core.py blocks/sdm_dac1.spice blocks/sdm_int1.spice
 	@test -n "$(KLAYOUT_PYTHON)" || { echo "set KLAYOUT_PYTHON (or PYTHON_EXE) to a Python with the klayout module" >&2; exit 1; }
 	$(KLAYOUT_PYTHON) layout/core.py --out build/layout
 
-# Magic's extraction of the drawn core with its couplings under 1 fF grounded, which the whole-modulator
-# benches simulate
+# Magic's extraction of the drawn core with its couplings under 1 fF grounded
+.SECONDARY: $(GROUNDED)
 build/extracted/%_grounded.spice: build/layout/%.gds layout/couplings.py
 	$(SIGNOFF) extract signoff/core.toml $*
 	$(PYTHON) layout/couplings.py build/extracted/$*.spice $@
+
+# the grounded netlist with its parallel fingers merged into m = N, which the whole-modulator benches simulate
+build/extracted/%_merged.spice: build/extracted/%_grounded.spice layout/fingers.py
+	$(PYTHON) layout/fingers.py $< $@
 
 # picture of the drawn core for the documents
 doc/core_layout.png: $(DRAWN)
@@ -64,6 +69,11 @@ trim-exit: all
 # trim procedure over the first TRIM_SAMPLES mismatch samples, slow process at 27 C and 1.08 V
 trim-mismatch: all
 	$(PYTHON) sweeps/trim_mismatch.py --samples $(TRIM_SAMPLES)
+
+# the DC test at xtrtol=7 and at trtol 1 at the three corners, three decks at once, and their table
+dc-xtrtol: all
+	$(SIGNOFF) sim $(SWEEPS) dc_xtrtol --corner tt,slow_cold,fast_hot -j 3 --out build/dc-xtrtol
+	$(PYTHON) benches/dc.py --table build/dc-xtrtol
 
 # each block's shortest bench once at the crossing corners
 crossings: all

@@ -470,3 +470,29 @@ the same resistance. A shrink of both start levels reads tau1 short by its own f
 the averaging. The outputs also still reach 0.758 and 0.793 V, above the 0.72 V of the output window, for a
 short time after the release. Wider hold switches would lower both, at the cost of the off leakage that their
 0.3 um length was chosen to keep below the load conductance at fast_hot. They are not changed yet.
+Parallel fingers of the extracted core
+--------------------------------------
+
+Magic writes each drawn finger as a device of its own, so the extracted int1 has 343 kit MOS lines that are 120
+parallel devices, and DAC1 has 37 in 27. `layout/fingers.py` merges each group with the same model, w, l, gate,
+bulk and pair of drain and source nets into one kit device with m = N and the mean junction areas and
+perimeters, a finger with drain and source swapped taking its areas swapped. `make layout` writes the merged
+netlists (`build/extracted/*_merged.spice`) from the grounded ones, and every bench in the modulator's
+configuration simulates them. The core's own rows keep Magic's netlist.
+
+An operating point of the int1_core deck at tt, run once on the grounded and once on the merged netlist of the
+same extraction, gave the same supply current (50.873 uA in both), every drain current of the 92 devices above
+1 nA within 6e-5 of the sum over its fingers (the listing's sixth digit), and every node within 17 uV. The
+largest node difference is on the outputs of the open-loop integrator, 32 uV of differential output at 76 dB of
+gain, or 5 nV at the input.
+
+A merged device draws one mismatch sample with the sigma of its N fingers together, so the statistics stay and
+the draws of a sample change. The offset bench at slow_cold over 40 samples gave 6.37 mV worst (sample 28, sigma
+3.07 mV) with the merged int1 and DAC1 (`signoff sim signoff/kaskade.toml offset --corner slow_cold --samples 40`
+at commit e031780), against 5.57 mV before the merge, both under the 15 mV row.
+
+In the schematics that are simulated as drawn, int2's five pairs of identical units (the bias diode, the two
+amplifier tails and the two CMFB VOCM pairs) are one kit device each with m = 2, 42 MOS to 37. The comparator and
+DAC2 have no two devices on the same nets. int2_range gave the same figures at tt before and after (g2 1.9917 uS,
+range 496.56 mV, schematic), and the leak bench, whose list of switched gates names the merged devices, 0.0191 %
+at tt.

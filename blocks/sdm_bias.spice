@@ -480,7 +480,15 @@ xmdac1_diode4 dac1_d VBN1 dac1_s VSS sg13_lv_nmos w=1u l=5u ad=0.34p as=0.34p pd
 xmdac1_diode5 dac1_d VBN1 dac1_s VSS sg13_lv_nmos w=1u l=5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmdac1_diode6 dac1_d VBN1 dac1_s VSS sg13_lv_nmos w=1u l=5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xmdac1_diode7 dac1_d VBN1 dac1_s VSS sg13_lv_nmos w=1u l=5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xrdac1_deg dac1_s VSS VSS rppd w=2u l=210u
+* The degeneration is six 35 um segments in series, as sdm_dac1's tail is drawn. Each segment adds its two
+* head resistances (35 ohm um / w each, with their own temperature coefficient), which left a single 210 um
+* resistor 0.64% below the drawn one and I_DAC1 0.3 to 0.5% low.
+xrdac1_deg0 dac1_s dac1_deg_1 VSS rppd w=2u l=35u
+xrdac1_deg1 dac1_deg_1 dac1_deg_2 VSS rppd w=2u l=35u
+xrdac1_deg2 dac1_deg_2 dac1_deg_3 VSS rppd w=2u l=35u
+xrdac1_deg3 dac1_deg_3 dac1_deg_4 VSS rppd w=2u l=35u
+xrdac1_deg4 dac1_deg_4 dac1_deg_5 VSS rppd w=2u l=35u
+xrdac1_deg5 dac1_deg_5 VSS VSS rppd w=2u l=35u
 xmdac1_cas VBN1 dac1_cas dac1_d VSS sg13_lv_nmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xmdac1_cb_copy dac1_cb_d VBN1 dac1_cb_s VSS sg13_lv_nmos w=1u l=5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xrdac1_cb_deg0 dac1_cb_s dac1_cb_deg_1 VSS rppd w=1u l=210u

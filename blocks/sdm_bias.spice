@@ -431,31 +431,41 @@ xrregxb_ld regxb_ls VSS VSS rhigh w=0.5u l=130u
 xrregxb_lo regxb_los VSS VSS rhigh w=0.5u l=130u
 xcregxb rxb VSS cap_cmim w=18u l=18u $ dominant pole
 
+* cascode bias of the subtracting mirrors
+* The mirror devices need more source-drain voltage than the other PMOS copies. A unit current through
+* R_PM above a diode of the cascodes' current density leaves its drop, I_P times a ratio of rppd, on
+* them, about 0.3 V at 27 C. The common pcas left 0.16 V at slow_cold, where they ran in triode and A's
+* copy fell 0.2% short.
+xmpcasm_sink pcasm vs_n VSS VSS sg13_lv_nmos w=16u l=4u ad=5.44p as=5.44p pd=32.68u ps=32.68u $ copy of the V_S shift diode, one unit
+xmpcasm_diode pcasm pcasm pcasm_s VDD sg13_lv_pmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xrpcasm VDD pcasm_s VSS rppd w=0.5u l=640u
+cwpcasm pcasm VSS 5f
+
 * subtracting mirrors
 * Low-voltage cascodes on every copy, because the larger replica current is twice I_DAC1. Each mirror
 * device's noise reaches I_DAC1 whole, so the PMOS ones are 22.5 um long against flicker. Their gate
 * current cancels between the A and B sides, but that of the NMOS pair adds to I_DAC1 (1.5% at
 * fast_hot with 500 um2), so the NMOS pair stays at 216 um2 with a low W/L.
 xmpa1 pa1_m ga VDD VDD sg13_lv_pmos w=90u l=22.5u ad=30.6p as=30.6p pd=180.68u ps=180.68u
-xmpa1_cas0 ga pcas pa1_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
-xmpa1_cas1 ga pcas pa1_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
-xmpa1_cas2 ga pcas pa1_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
-xmpa1_cas3 ga pcas pa1_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xmpa1_cas0 ga pcasm pa1_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xmpa1_cas1 ga pcasm pa1_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xmpa1_cas2 ga pcasm pa1_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xmpa1_cas3 ga pcasm pa1_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
 xmpa2 pa2_m ga VDD VDD sg13_lv_pmos w=90u l=22.5u ad=30.6p as=30.6p pd=180.68u ps=180.68u
-xmpa2_cas0 VBN1 pcas pa2_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
-xmpa2_cas1 VBN1 pcas pa2_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
-xmpa2_cas2 VBN1 pcas pa2_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
-xmpa2_cas3 VBN1 pcas pa2_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xmpa2_cas0 VBN1 pcasm pa2_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xmpa2_cas1 VBN1 pcasm pa2_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xmpa2_cas2 VBN1 pcasm pa2_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xmpa2_cas3 VBN1 pcasm pa2_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
 xmpb1 pb1_m gb VDD VDD sg13_lv_pmos w=90u l=22.5u ad=30.6p as=30.6p pd=180.68u ps=180.68u
-xmpb1_cas0 gb pcas pb1_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
-xmpb1_cas1 gb pcas pb1_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
-xmpb1_cas2 gb pcas pb1_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
-xmpb1_cas3 gb pcas pb1_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xmpb1_cas0 gb pcasm pb1_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xmpb1_cas1 gb pcasm pb1_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xmpb1_cas2 gb pcasm pb1_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xmpb1_cas3 gb pcasm pb1_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
 xmpb2 pb2_m gb VDD VDD sg13_lv_pmos w=90u l=22.5u ad=30.6p as=30.6p pd=180.68u ps=180.68u
-xmpb2_cas0 nb pcas pb2_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
-xmpb2_cas1 nb pcas pb2_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
-xmpb2_cas2 nb pcas pb2_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
-xmpb2_cas3 nb pcas pb2_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xmpb2_cas0 nb pcasm pb2_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xmpb2_cas1 nb pcasm pb2_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xmpb2_cas2 nb pcasm pb2_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xmpb2_cas3 nb pcasm pb2_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
 xmnb1_cas0 nb ncas nb1_m VSS sg13_lv_nmos w=16u l=1u ad=5.44p as=5.44p pd=32.68u ps=32.68u
 xmnb1_cas1 nb ncas nb1_m VSS sg13_lv_nmos w=16u l=1u ad=5.44p as=5.44p pd=32.68u ps=32.68u
 xmnb1_cas2 nb ncas nb1_m VSS sg13_lv_nmos w=16u l=1u ad=5.44p as=5.44p pd=32.68u ps=32.68u

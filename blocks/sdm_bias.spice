@@ -431,21 +431,31 @@ xrregxb_ld regxb_ls VSS VSS rhigh w=0.5u l=130u
 xrregxb_lo regxb_los VSS VSS rhigh w=0.5u l=130u
 xcregxb rxb VSS cap_cmim w=18u l=18u $ dominant pole
 
-* cascode bias of the subtracting mirrors
-* The mirror devices need more source-drain voltage than the other PMOS copies. A unit current through
-* R_PM above a diode of the cascodes' current density leaves its drop, I_P times a ratio of rppd, on
-* them, about 0.3 V at 27 C. The common pcas left 0.16 V at slow_cold, where they ran in triode and A's
-* copy fell 0.2% short.
+* cascode biases of the subtracting mirrors
+* The PMOS mirror devices get a unit current's drop on R_PM above a diode of their cascodes' current
+* density, a PTAT 0.23 to 0.5 V from a ratio of rppd. The common pcas left them 0.16 V at slow_cold, in
+* triode, and A's copy 0.2% short.
 xmpcasm_sink pcasm vs_n VSS VSS sg13_lv_nmos w=16u l=4u ad=5.44p as=5.44p pd=32.68u ps=32.68u $ copy of the V_S shift diode, one unit
 xmpcasm_diode pcasm pcasm pcasm_s VDD sg13_lv_pmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xrpcasm VDD pcasm_s VSS rppd w=0.5u l=640u
+xrpcasm VDD pcasm_s VSS rppd w=0.5u l=640u $ R_PM
 cwpcasm pcasm VSS 5f
+* The NMOS cascode gate is a diode of the mirror type at a lower current density under a diode of the
+* cascodes' density, fed by an eighth of I_B, so it follows the mirror in every corner and crossing. The
+* common ncas, a unit current on a narrow diode, left the diode-side cascode 32 mV at fast_hot.
+xmncasm_feed ncasm gb VDD VDD sg13_lv_pmos w=11.25u l=22.5u ad=3.825p as=3.825p pd=23.18u ps=23.18u $ an eighth of pb1
+xmncasm_diode ncasm ncasm ncasm_s VSS sg13_lv_nmos w=8u l=2u ad=2.72p as=2.72p pd=16.68u ps=16.68u $ the cascodes' current density
+xmncasm_low ncasm_s ncasm_s VSS VSS sg13_lv_nmos w=33u l=15u ad=11.22p as=11.22p pd=66.68u ps=66.68u
+cwncasm_s ncasm_s VSS 2f
+cwncasm ncasm VSS 5f
 
 * subtracting mirrors
 * Low-voltage cascodes on every copy, because the larger replica current is twice I_DAC1. Each mirror
 * device's noise reaches I_DAC1 whole, so the PMOS ones are 22.5 um long against flicker. Their gate
-* current cancels between the A and B sides, but that of the NMOS pair adds to I_DAC1 (1.5% at
-* fast_hot with 500 um2), so the NMOS pair stays at 216 um2 with a low W/L.
+* current mostly cancels between the A and B sides, but that of the NMOS pair adds to I_DAC1 (1.5% at
+* fast_hot with 500 um2), so the NMOS pair stays near 216 um2.
+* The NMOS cascodes hold their sources to about 1% of the drain difference only, so the NMOS pair is
+* square, which puts its diode within 0.12 V of V_BN1 at every corner (0.2 V with 18/12 um). At fast_hot
+* it cannot leave room for both cascode and mirror in saturation, and its own drain sensitivity is high.
 xmpa1 pa1_m ga VDD VDD sg13_lv_pmos w=90u l=22.5u ad=30.6p as=30.6p pd=180.68u ps=180.68u
 xmpa1_cas0 ga pcasm pa1_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
 xmpa1_cas1 ga pcasm pa1_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
@@ -466,16 +476,10 @@ xmpb2_cas0 nb pcasm pb2_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68
 xmpb2_cas1 nb pcasm pb2_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
 xmpb2_cas2 nb pcasm pb2_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
 xmpb2_cas3 nb pcasm pb2_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
-xmnb1_cas0 nb ncas nb1_m VSS sg13_lv_nmos w=16u l=1u ad=5.44p as=5.44p pd=32.68u ps=32.68u
-xmnb1_cas1 nb ncas nb1_m VSS sg13_lv_nmos w=16u l=1u ad=5.44p as=5.44p pd=32.68u ps=32.68u
-xmnb1_cas2 nb ncas nb1_m VSS sg13_lv_nmos w=16u l=1u ad=5.44p as=5.44p pd=32.68u ps=32.68u
-xmnb1_cas3 nb ncas nb1_m VSS sg13_lv_nmos w=16u l=1u ad=5.44p as=5.44p pd=32.68u ps=32.68u
-xmnb1 nb1_m nb VSS VSS sg13_lv_nmos w=18u l=12u ad=6.12p as=6.12p pd=36.68u ps=36.68u
-xmnb2_cas0 VBN1 ncas nb2_m VSS sg13_lv_nmos w=16u l=1u ad=5.44p as=5.44p pd=32.68u ps=32.68u
-xmnb2_cas1 VBN1 ncas nb2_m VSS sg13_lv_nmos w=16u l=1u ad=5.44p as=5.44p pd=32.68u ps=32.68u
-xmnb2_cas2 VBN1 ncas nb2_m VSS sg13_lv_nmos w=16u l=1u ad=5.44p as=5.44p pd=32.68u ps=32.68u
-xmnb2_cas3 VBN1 ncas nb2_m VSS sg13_lv_nmos w=16u l=1u ad=5.44p as=5.44p pd=32.68u ps=32.68u
-xmnb2 nb2_m nb VSS VSS sg13_lv_nmos w=18u l=12u ad=6.12p as=6.12p pd=36.68u ps=36.68u
+xmnb1_cas nb ncasm nb1_m VSS sg13_lv_nmos w=64u l=2u ng=4 ad=21.76p as=21.76p pd=130.7u ps=130.7u $ four 16 um fingers, 2 um long for a higher intrinsic gain
+xmnb1 nb1_m nb VSS VSS sg13_lv_nmos w=15u l=15u ad=5.1p as=5.1p pd=30.68u ps=30.68u
+xmnb2_cas VBN1 ncasm nb2_m VSS sg13_lv_nmos w=64u l=2u ng=4 ad=21.76p as=21.76p pd=130.7u ps=130.7u $ four 16 um fingers, 2 um long for a higher intrinsic gain
+xmnb2 nb2_m nb VSS VSS sg13_lv_nmos w=15u l=15u ad=5.1p as=5.1p pd=30.68u ps=30.68u
 cwga ga VSS 5f
 cwgb gb VSS 5f
 cwnb nb VSS 5f

@@ -84,22 +84,17 @@ xb_loads xb_vcmo xb_vds xb_vds2 xb_vs xb_vocm xb_vocm xb_vth xb_vtl xb_vbn1 xb_v
 set pmos = ( {int1_pmos}
 + xb_bias.xloops.xmrega_ref xb_bias.xloops.xmregb_ref
 + xb_loads.x2.xmap1 xb_loads.x2.xman1 xb_bias.xloops.xmvcm_pass
-+ xb_bias.xloops.xmaref_pass0 xb_bias.xloops.xmaref_pass1 xb_bias.xloops.xmaref_pass2 xb_bias.xloops.xmaref_pass3
-+ xb_bias.xloops.xmaref_pass4 xb_bias.xloops.xmaref_pass5 xb_bias.xloops.xmaref_pass6 xb_bias.xloops.xmaref_pass7
-+ xb_bias.xloops.xmaref_pass8 xb_bias.xloops.xmaref_pass9 xb_bias.xloops.xmaref_pass10 xb_bias.xloops.xmaref_pass11
-+ xb_bias.xloops.xmaref_pass12 xb_bias.xloops.xmaref_pass13 xb_bias.xloops.xmaref_pass14 xb_bias.xloops.xmaref_pass15
-+ xb_bias.xloops.xmaref_pass16 xb_bias.xloops.xmaref_pass17 xb_bias.xloops.xmaref_pass18 xb_bias.xloops.xmaref_pass19
++ xb_bias.xloops.xmaref_pass
 + xb_bias.xloops.xmvsd_fb xb_bias.xloops.xmvsd_pa xb_bias.xloops.xmvsd_pb xb_bias.xloops.xmregxa_ref
 + xb_bias.xloops.xmregxb_ref xb_bias.xloops.xmvs_ref xb_bias.xloops.xmvs_fb )
 set nmos = ( {int1_nmos}
 + xb_loads.x2.xmq1 xb_loads.x2.xmq2 xb_loads.x2.xmrp xb_loads.x2.xmrn
-+ xb_bias.xloops.xmvcm_in xb_bias.xloops.xmrepa1 xb_bias.xloops.xmrepa2 xb_bias.xloops.xmrepb1 xb_bias.xloops.xmrepb2
++ xb_bias.xloops.xmvcm_in xb_bias.xloops.xmrepa xb_bias.xloops.xmrepb
 + xb_bias.xloops.xmrepa_cas xb_bias.xloops.xmrepb_cas
 + xb_loads.x2.xmcp xb_loads.x2.xmcn
 + xb_loads.xdac2.xmtail0 xb_loads.xdac2.xmcb_copy xb_loads.xdac2.xmlp_bypass
 + xb_bias.xloops.xmrepxa_cas xb_bias.xloops.xmrepxb_cas xb_bias.xloops.xmvs_sink
-+ xb_bias.xloops.xmrepxa1a xb_bias.xloops.xmrepxa1b xb_bias.xloops.xmrepxa2a xb_bias.xloops.xmrepxa2b
-+ xb_bias.xloops.xmrepxb1a xb_bias.xloops.xmrepxb1b xb_bias.xloops.xmrepxb2a xb_bias.xloops.xmrepxb2b )
++ xb_bias.xloops.xmrepxa_top xb_bias.xloops.xmrepxa_bottom xb_bias.xloops.xmrepxb_top xb_bias.xloops.xmrepxb_bottom )
 foreach device $pmos
   altermod {{$device}}:sg13g2_lv_pmos_psp swigate=0
 end

@@ -15,14 +15,7 @@ xloops VREF T0 T1 T2 T3 VDS VDS2 VS VOCM VTH VTL VCMO VBN1 VBN2 IB1 IB2 VDD VSS 
 * are four fingers of the copies' unit, since the kit's model gives a single wide device another
 * current density (28% at the PMOS unit).
 xmcore1 x x VSS VSS sg13_lv_nmos w=80u l=2u ng=4 ad=27.2p as=27.2p pd=162.7u ps=162.7u $ four fingers of the unit of every copy on x
-xmcore2_0 Y x ns VSS sg13_lv_nmos w=80u l=2u ng=4 ad=27.2p as=27.2p pd=162.7u ps=162.7u
-xmcore2_1 Y x ns VSS sg13_lv_nmos w=80u l=2u ng=4 ad=27.2p as=27.2p pd=162.7u ps=162.7u
-xmcore2_2 Y x ns VSS sg13_lv_nmos w=80u l=2u ng=4 ad=27.2p as=27.2p pd=162.7u ps=162.7u
-xmcore2_3 Y x ns VSS sg13_lv_nmos w=80u l=2u ng=4 ad=27.2p as=27.2p pd=162.7u ps=162.7u
-xmcore2_4 Y x ns VSS sg13_lv_nmos w=80u l=2u ng=4 ad=27.2p as=27.2p pd=162.7u ps=162.7u
-xmcore2_5 Y x ns VSS sg13_lv_nmos w=80u l=2u ng=4 ad=27.2p as=27.2p pd=162.7u ps=162.7u
-xmcore2_6 Y x ns VSS sg13_lv_nmos w=80u l=2u ng=4 ad=27.2p as=27.2p pd=162.7u ps=162.7u
-xmcore2_7 Y x ns VSS sg13_lv_nmos w=80u l=2u ng=4 ad=27.2p as=27.2p pd=162.7u ps=162.7u
+xmcore2 Y x ns VSS sg13_lv_nmos w=80u l=2u ng=4 ad=27.2p as=27.2p pd=162.7u ps=162.7u m=8 $ eight units of four fingers, the 1:8 weak-inversion ratio
 xrp ns VSS VSS rppd w=4.048u l=290u $ R_P, same width as the V_DS ladder so V_DS is a resistor ratio
 xmcore3 Y Y VDD VDD sg13_lv_pmos w=32u l=16u ng=4 ad=10.88p as=10.88p pd=66.72u ps=66.72u $ four fingers of the unit of every copy on Y, long for flicker
 xmcore4 x CORE_FB VDD VDD sg13_lv_pmos w=32u l=16u ng=4 ad=10.88p as=10.88p pd=66.72u ps=66.72u
@@ -32,8 +25,7 @@ cwy Y VSS 10f
 * start-up
 * The weak pull-up must stay below the sense current at fast_hot, hence L=40u.
 xmstart_pull sense VSS VDD VDD sg13_lv_pmos w=0.5u l=40u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmstart_sense1 sense x VSS VSS sg13_lv_nmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
-xmstart_sense2 sense x VSS VSS sg13_lv_nmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
+xmstart_sense sense x VSS VSS sg13_lv_nmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u m=2 $ two units
 xmstart_kick Y sense x VSS sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 cwsense sense VSS 2f
 
@@ -168,33 +160,13 @@ xcvdh VDS2 VSS cap_cmim w=20u l=20u $ tap filter
 
 * A_REF
 * NMOS pair because the 0.5 V input leaves no room for a PMOS tail at 1.08 V.
-xmaref_tail1 aref_s x VSS VSS sg13_lv_nmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
-xmaref_tail2 aref_s x VSS VSS sg13_lv_nmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
+xmaref_tail aref_s x VSS VSS sg13_lv_nmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u m=2 $ two units
 xmaref_fb aref_d REF_FB aref_s VSS sg13_lv_nmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u $ wide for weak inversion, tail stays above 0.15 V at slow_cold
 xmaref_in aref_o VREF aref_s VSS sg13_lv_nmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
 xmaref_ld aref_d aref_d VDD VDD sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmaref_lo aref_o aref_d VDD VDD sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * Pass device of twenty load units, so its gate sits at the load gate level with no systematic offset.
-xmaref_pass0 r_top aref_o VDD VDD sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmaref_pass1 r_top aref_o VDD VDD sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmaref_pass2 r_top aref_o VDD VDD sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmaref_pass3 r_top aref_o VDD VDD sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmaref_pass4 r_top aref_o VDD VDD sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmaref_pass5 r_top aref_o VDD VDD sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmaref_pass6 r_top aref_o VDD VDD sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmaref_pass7 r_top aref_o VDD VDD sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmaref_pass8 r_top aref_o VDD VDD sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmaref_pass9 r_top aref_o VDD VDD sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmaref_pass10 r_top aref_o VDD VDD sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmaref_pass11 r_top aref_o VDD VDD sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmaref_pass12 r_top aref_o VDD VDD sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmaref_pass13 r_top aref_o VDD VDD sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmaref_pass14 r_top aref_o VDD VDD sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmaref_pass15 r_top aref_o VDD VDD sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmaref_pass16 r_top aref_o VDD VDD sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmaref_pass17 r_top aref_o VDD VDD sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmaref_pass18 r_top aref_o VDD VDD sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmaref_pass19 r_top aref_o VDD VDD sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmaref_pass r_top aref_o VDD VDD sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u m=20 $ twenty load units
 xraref_z aref_o aref_z VSS rppd w=1u l=84.093u $ Miller zero nulling
 xcaref_c aref_z r_top cap_cmim w=26u l=26u $ Miller compensation, about 1 pF
 cwaref_o aref_o VSS 5f
@@ -289,14 +261,7 @@ xcvcm_lag vcm_lag vcm_d cap_cmim w=80u l=80u $ C_lag, lag zero near 17 kHz
 xrvcm_z vcm_o vcm_z VSS rhigh w=0.5u l=60u $ Miller zero
 xcvcm_c vcm_z VCMO cap_cmim w=30u l=30u $ Miller capacitor, about 1.4 pF
 xmvcm_pass VCMO vcm_o VDD VDD sg13_lv_pmos w=15u l=1u ad=5.1p as=5.1p pd=30.68u ps=30.68u
-xmvcm_bleed0 VCMO x VSS VSS sg13_lv_nmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u $ eight units, above the 6.7 uA of 100 kohm to vdd at 1.32 V
-xmvcm_bleed1 VCMO x VSS VSS sg13_lv_nmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
-xmvcm_bleed2 VCMO x VSS VSS sg13_lv_nmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
-xmvcm_bleed3 VCMO x VSS VSS sg13_lv_nmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
-xmvcm_bleed4 VCMO x VSS VSS sg13_lv_nmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
-xmvcm_bleed5 VCMO x VSS VSS sg13_lv_nmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
-xmvcm_bleed6 VCMO x VSS VSS sg13_lv_nmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
-xmvcm_bleed7 VCMO x VSS VSS sg13_lv_nmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
+xmvcm_bleed VCMO x VSS VSS sg13_lv_nmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u m=8 $ eight units, above the 6.7 uA of 100 kohm to vdd at 1.32 V
 cwvcm_o vcm_o VSS 5f
 cwvcmo VCMO VSS 20f
 
@@ -314,8 +279,7 @@ xmvs_lo vs_o vs_d VSS VSS sg13_lv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.68u ps=4
 xmvs_sink VS vs_o VSS VSS sg13_lv_nmos w=12u l=4u ad=4.08p as=4.08p pd=24.68u ps=24.68u
 xrvs_z vs_o vs_z VSS rppd w=1u l=40u $ zero nulling
 xcvs_c vs_z VS cap_cmim w=25u l=25u $ Miller compensation, about 1 pF
-xmvs_pull0 VS Y VDD VDD sg13_lv_pmos w=8u l=16u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xmvs_pull1 VS Y VDD VDD sg13_lv_pmos w=8u l=16u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmvs_pull VS Y VDD VDD sg13_lv_pmos w=8u l=16u ad=2.72p as=2.72p pd=16.68u ps=16.68u m=2 $ two units
 xrvs_shift VS VSF VSS rppd w=1u l=113.5u
 * The shift current is a PMOS unit turned around by an NMOS mirror. A direct copy of x, whose diode sits at
 * 72 mV at fast_hot, came out 15% high there and made V_S rise 0.17 mV/K.
@@ -332,18 +296,12 @@ cwvsf VSF VSS 2f
 * the 0.65 V input level: A has its main devices on 0.775 V and its auxiliary stacks on 0.525 V, B the
 * reverse. I_A - I_B is then g1 VREF with the composite's own curvature, which is nearly symmetric, so
 * the 25 mV shift that the plain pair needed would now read full scale about 2% high.
-xmrepa1 DA r_top VSS VSS sg13_lv_nmos w=2.92u l=12u ad=0.9928p as=0.9928p pd=6.52u ps=6.52u
-xmrepa2 DA r_top VSS VSS sg13_lv_nmos w=2.92u l=12u ad=0.9928p as=0.9928p pd=6.52u ps=6.52u
-xmrepb1 DB r0525 VSS VSS sg13_lv_nmos w=2.92u l=12u ad=0.9928p as=0.9928p pd=6.52u ps=6.52u
-xmrepb2 DB r0525 VSS VSS sg13_lv_nmos w=2.92u l=12u ad=0.9928p as=0.9928p pd=6.52u ps=6.52u
-xmrepxa1a DXA r0525 dxa1_m VSS sg13_lv_nmos w=1.868u l=12u ad=0.6351p as=0.6351p pd=4.416u ps=4.416u
-xmrepxa1b dxa1_m r0525 VS VSS sg13_lv_nmos w=1.868u l=12u ad=0.6351p as=0.6351p pd=4.416u ps=4.416u
-xmrepxa2a DXA r0525 dxa2_m VSS sg13_lv_nmos w=1.868u l=12u ad=0.6351p as=0.6351p pd=4.416u ps=4.416u
-xmrepxa2b dxa2_m r0525 VS VSS sg13_lv_nmos w=1.868u l=12u ad=0.6351p as=0.6351p pd=4.416u ps=4.416u
-xmrepxb1a DXB r_top dxb1_m VSS sg13_lv_nmos w=1.868u l=12u ad=0.6351p as=0.6351p pd=4.416u ps=4.416u
-xmrepxb1b dxb1_m r_top VS VSS sg13_lv_nmos w=1.868u l=12u ad=0.6351p as=0.6351p pd=4.416u ps=4.416u
-xmrepxb2a DXB r_top dxb2_m VSS sg13_lv_nmos w=1.868u l=12u ad=0.6351p as=0.6351p pd=4.416u ps=4.416u
-xmrepxb2b dxb2_m r_top VS VSS sg13_lv_nmos w=1.868u l=12u ad=0.6351p as=0.6351p pd=4.416u ps=4.416u
+xmrepa DA r_top VSS VSS sg13_lv_nmos w=2.92u l=12u ad=0.9928p as=0.9928p pd=6.52u ps=6.52u m=2 $ two int1 main devices
+xmrepb DB r0525 VSS VSS sg13_lv_nmos w=2.92u l=12u ad=0.9928p as=0.9928p pd=6.52u ps=6.52u m=2 $ two int1 main devices
+xmrepxa_top DXA r0525 dxa_m VSS sg13_lv_nmos w=1.868u l=12u ad=0.6351p as=0.6351p pd=4.416u ps=4.416u m=2 $ two auxiliary stacks, whose middle nodes sit alike
+xmrepxa_bottom dxa_m r0525 VS VSS sg13_lv_nmos w=1.868u l=12u ad=0.6351p as=0.6351p pd=4.416u ps=4.416u m=2
+xmrepxb_top DXB r_top dxb_m VSS sg13_lv_nmos w=1.868u l=12u ad=0.6351p as=0.6351p pd=4.416u ps=4.416u m=2 $ two auxiliary stacks, whose middle nodes sit alike
+xmrepxb_bottom dxb_m r_top VS VSS sg13_lv_nmos w=1.868u l=12u ad=0.6351p as=0.6351p pd=4.416u ps=4.416u m=2
 xmrepa_cas ga rga DA VSS sg13_lv_nmos w=12u l=1u ad=4.08p as=4.08p pd=24.68u ps=24.68u
 xmrepb_cas gb rgb DB VSS sg13_lv_nmos w=6u l=1u ad=2.04p as=2.04p pd=12.68u ps=12.68u $ half of repa_cas, so both amplifier outputs sit alike
 * The cascode gates sit at the level of their amplifier's load gates, which keeps the amplifiers free of
@@ -354,14 +312,11 @@ cwda DA VSS 3f
 cwdb DB VSS 3f
 cwdxa DXA VSS 3f
 cwdxb DXB VSS 3f
-cwdxa1 dxa1_m VSS 1f
-cwdxa2 dxa2_m VSS 1f
-cwdxb1 dxb1_m VSS 1f
-cwdxb2 dxb2_m VSS 1f
+cwdxa_m dxa_m VSS 2f
+cwdxb_m dxb_m VSS 2f
 
 * drain regulation A
-xmrega_tail0 rega_s Y VDD VDD sg13_lv_pmos w=8u l=16u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xmrega_tail1 rega_s Y VDD VDD sg13_lv_pmos w=8u l=16u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmrega_tail rega_s Y VDD VDD sg13_lv_pmos w=8u l=16u ad=2.72p as=2.72p pd=16.68u ps=16.68u m=2 $ two units
 xmrega_ref rega_d VDS rega_s VDD sg13_lv_pmos w=48u l=6u ad=16.32p as=16.32p pd=96.68u ps=96.68u $ 288 um2 at 1 uA in weak inversion, its noise reaches the input about 8 times whatever g1
 xmrega_fb rga RA_FB rega_s VDD sg13_lv_pmos w=48u l=6u ad=16.32p as=16.32p pd=96.68u ps=96.68u
 xmrega_ld rega_d rega_d rega_ls VSS sg13_lv_nmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
@@ -371,8 +326,7 @@ xrrega_lo rega_los VSS VSS rhigh w=0.5u l=45u
 xcrega rga VSS cap_cmim w=26u l=26u $ dominant pole, twice the first for twice the gm
 
 * drain regulation B
-xmregb_tail0 regb_s Y VDD VDD sg13_lv_pmos w=8u l=16u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xmregb_tail1 regb_s Y VDD VDD sg13_lv_pmos w=8u l=16u ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmregb_tail regb_s Y VDD VDD sg13_lv_pmos w=8u l=16u ad=2.72p as=2.72p pd=16.68u ps=16.68u m=2 $ two units
 xmregb_ref regb_d VDS regb_s VDD sg13_lv_pmos w=28u l=5u ad=9.52p as=9.52p pd=56.68u ps=56.68u $ half of A's area for the gate current on V_DS, B's drain conductance being half of A's
 xmregb_fb rgb RB_FB regb_s VDD sg13_lv_pmos w=28u l=5u ad=9.52p as=9.52p pd=56.68u ps=56.68u
 xmregb_ld regb_d regb_d regb_ls VSS sg13_lv_nmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
@@ -457,25 +411,13 @@ cwncasm ncasm VSS 5f
 * square, which puts its diode within 0.12 V of V_BN1 at every corner (0.2 V with 18/12 um). At fast_hot
 * it cannot leave room for both cascode and mirror in saturation, and its own drain sensitivity is high.
 xmpa1 pa1_m ga VDD VDD sg13_lv_pmos w=90u l=22.5u ad=30.6p as=30.6p pd=180.68u ps=180.68u
-xmpa1_cas0 ga pcasm pa1_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
-xmpa1_cas1 ga pcasm pa1_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
-xmpa1_cas2 ga pcasm pa1_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
-xmpa1_cas3 ga pcasm pa1_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xmpa1_cas ga pcasm pa1_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u m=4 $ four units
 xmpa2 pa2_m ga VDD VDD sg13_lv_pmos w=90u l=22.5u ad=30.6p as=30.6p pd=180.68u ps=180.68u
-xmpa2_cas0 VBN1 pcasm pa2_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
-xmpa2_cas1 VBN1 pcasm pa2_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
-xmpa2_cas2 VBN1 pcasm pa2_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
-xmpa2_cas3 VBN1 pcasm pa2_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xmpa2_cas VBN1 pcasm pa2_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u m=4 $ four units
 xmpb1 pb1_m gb VDD VDD sg13_lv_pmos w=90u l=22.5u ad=30.6p as=30.6p pd=180.68u ps=180.68u
-xmpb1_cas0 gb pcasm pb1_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
-xmpb1_cas1 gb pcasm pb1_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
-xmpb1_cas2 gb pcasm pb1_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
-xmpb1_cas3 gb pcasm pb1_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xmpb1_cas gb pcasm pb1_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u m=4 $ four units
 xmpb2 pb2_m gb VDD VDD sg13_lv_pmos w=90u l=22.5u ad=30.6p as=30.6p pd=180.68u ps=180.68u
-xmpb2_cas0 nb pcasm pb2_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
-xmpb2_cas1 nb pcasm pb2_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
-xmpb2_cas2 nb pcasm pb2_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
-xmpb2_cas3 nb pcasm pb2_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xmpb2_cas nb pcasm pb2_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u m=4 $ four units
 xmnb1_cas nb ncasm nb1_m VSS sg13_lv_nmos w=64u l=2u ng=4 ad=21.76p as=21.76p pd=130.7u ps=130.7u $ four 16 um fingers, 2 um long for a higher intrinsic gain
 xmnb1 nb1_m nb VSS VSS sg13_lv_nmos w=15u l=15u ad=5.1p as=5.1p pd=30.68u ps=30.68u
 xmnb2_cas VBN1 ncasm nb2_m VSS sg13_lv_nmos w=64u l=2u ng=4 ad=21.76p as=21.76p pd=130.7u ps=130.7u $ four 16 um fingers, 2 um long for a higher intrinsic gain
@@ -486,14 +428,7 @@ cwnb nb VSS 5f
 
 * DAC1 tail diode
 * Cascoded and biased like the sdm_dac1 tail, so both tails see the same drain voltage.
-xmdac1_diode0 dac1_d VBN1 dac1_s VSS sg13_lv_nmos w=1u l=5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmdac1_diode1 dac1_d VBN1 dac1_s VSS sg13_lv_nmos w=1u l=5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmdac1_diode2 dac1_d VBN1 dac1_s VSS sg13_lv_nmos w=1u l=5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmdac1_diode3 dac1_d VBN1 dac1_s VSS sg13_lv_nmos w=1u l=5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmdac1_diode4 dac1_d VBN1 dac1_s VSS sg13_lv_nmos w=1u l=5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmdac1_diode5 dac1_d VBN1 dac1_s VSS sg13_lv_nmos w=1u l=5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmdac1_diode6 dac1_d VBN1 dac1_s VSS sg13_lv_nmos w=1u l=5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmdac1_diode7 dac1_d VBN1 dac1_s VSS sg13_lv_nmos w=1u l=5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmdac1_diode dac1_d VBN1 dac1_s VSS sg13_lv_nmos w=1u l=5u ad=0.34p as=0.34p pd=2.68u ps=2.68u m=8 $ eight units, as the sdm_dac1 tail
 * The degeneration is six 35 um segments in series, as sdm_dac1's tail is drawn. Each segment adds its two
 * head resistances (35 ohm um / w each, with their own temperature coefficient), which left a single 210 um
 * resistor 0.64% below the drawn one and I_DAC1 0.3 to 0.5% low.
@@ -527,19 +462,8 @@ xrdac2_copy_deg1 dac2_copy_deg_1 dac2_copy_deg_2 VSS rppd w=1u l=210u
 xrdac2_copy_deg2 dac2_copy_deg_2 dac2_copy_deg_3 VSS rppd w=1u l=210u
 xrdac2_copy_deg3 dac2_copy_deg_3 VSS VSS rppd w=1u l=210u
 xmdac2_copy_cas v2d dac1_cas v2c_d VSS sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmdac2_feed0 v2d v2d VDD VDD sg13_lv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmdac2_feed1 v2d v2d VDD VDD sg13_lv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmdac2_feed2 v2d v2d VDD VDD sg13_lv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmdac2_feed3 v2d v2d VDD VDD sg13_lv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmdac2_feed4 v2d v2d VDD VDD sg13_lv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmdac2_feed5 v2d v2d VDD VDD sg13_lv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmdac2_feed6 v2d v2d VDD VDD sg13_lv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmdac2_feed7 v2d v2d VDD VDD sg13_lv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmdac2_feed8 v2d v2d VDD VDD sg13_lv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmdac2_feed9 v2d v2d VDD VDD sg13_lv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmdac2_out0 VBN2 v2d VDD VDD sg13_lv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmdac2_out1 VBN2 v2d VDD VDD sg13_lv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmdac2_out2 VBN2 v2d VDD VDD sg13_lv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmdac2_feed v2d v2d VDD VDD sg13_lv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u m=10 $ ten units
+xmdac2_out VBN2 v2d VDD VDD sg13_lv_pmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u m=3 $ three units
 xmdac2_diode dac2_d VBN2 dac2_s VSS sg13_lv_nmos w=0.3u l=5u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xrdac2_deg dac2_s VSS VSS rhigh w=0.5u l=225u
 xmdac2_cas VBN2 dac2_cas dac2_d VSS sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u

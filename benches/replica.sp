@@ -36,27 +36,33 @@ edrain drain_src 0 vds 0 1
 vmu drain_src drain 0
 eaux aux_src 0 vol='v(vds) + v(vs)'
 vma aux_src aux_drain 0
-vgate gate 0 0.65
+vgate gate 0 dc 0.65 ac 1
 xunit drain gate 0 0 sg13_lv_nmos w=2.92u l=12u ad=0.9928p as=0.9928p pd=6.52u ps=6.52u
 xaux1 aux_drain gate aux_mid 0 sg13_lv_nmos w=1.868u l=12u ad=0.6351p as=0.6351p pd=4.416u ps=4.416u
 xaux2 aux_mid gate vs 0 sg13_lv_nmos w=1.868u l=12u ad=0.6351p as=0.6351p pd=4.416u ps=4.416u
 
 .control
-dc vgate 0.649 0.651 0.002
-let g1 = (i(vmu)[1] - i(vmu)[0] - i(vma)[1] + i(vma)[0]) / 0.002
-let idac1 = i(vmp1)[0]
-let idac2 = i(vmp2)[0]
-let i_dac1_ua = idac1 * 1e6
+* g1 is the small-signal slope from .ac at the operating point. A 2 mV .dc step read it up to 0.3% apart
+* between runs, because each sweep point settles V_DS afresh within reltol.
+op
+let idac1 = i(vmp1)
+let idac2 = i(vmp2)
+let vref_v = v(vref)
+let vds_mv = v(vds) * 1000
+let vs_mv = v(vs) * 1000
+ac lin 1 1 1
+let g1 = real(i(vmu)) - real(i(vma))
+let i_dac1_ua = op1.idac1 * 1e6
 let g1_us = g1 * 1e6
-let ratio = idac1 / (g1 * v(vref)[0])
-let i_dac2_ratio = idac2 / (0.0375 * idac1)
-let vds_mv = v(vds)[0] * 1000
+let ratio = op1.idac1 / (g1 * op1.vref_v)
+let i_dac2_ratio = op1.idac2 / (0.0375 * op1.idac1)
+let vds_mv = op1.vds_mv
+let vs_mv = op1.vs_mv
 echo "i_dac1_ua = $&i_dac1_ua"
 echo "g1_us = $&g1_us"
 echo "ratio = $&ratio"
 echo "i_dac2_ratio = $&i_dac2_ratio"
 echo "vds_mv = $&vds_mv"
-let vs_mv = v(vs)[0] * 1000
 echo "vs_mv = $&vs_mv"
 .endc
 .end

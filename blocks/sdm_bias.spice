@@ -161,8 +161,15 @@ xcvdh VDS2 VSS cap_cmim w=20u l=20u $ tap filter
 * A_REF
 * NMOS pair because the 0.5 V input leaves no room for a PMOS tail at 1.08 V.
 xmaref_tail aref_s x VSS VSS sg13_lv_nmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u m=2 $ two units
-xmaref_fb aref_d REF_FB aref_s VSS sg13_lv_nmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u $ wide for weak inversion, tail stays above 0.15 V at slow_cold
-xmaref_in aref_o VREF aref_s VSS sg13_lv_nmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xmaref_fb aref_fd REF_FB aref_s VSS sg13_lv_nmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u $ wide for weak inversion, tail stays above 0.15 V at slow_cold
+xmaref_in aref_od VREF aref_s VSS sg13_lv_nmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
+* The tail is a unit copy and the pass units carry the ladder current, which differ by up to 40% between
+* corners, so the two load drains sit up to 47 mV apart. Cascodes on the 0.65 V tap keep that off the
+* pair, where it gave VREF an offset of 1.5 mV at fast_hot and full scale 0.3% high.
+xmaref_fbc aref_d r065 aref_fd VSS sg13_lv_nmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xmaref_inc aref_o r065 aref_od VSS sg13_lv_nmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
+cwaref_fd aref_fd VSS 2f
+cwaref_od aref_od VSS 2f
 xmaref_ld aref_d aref_d VDD VDD sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmaref_lo aref_o aref_d VDD VDD sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * Pass device of twenty load units, so its gate sits at the load gate level with no systematic offset.

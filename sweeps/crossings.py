@@ -1,4 +1,4 @@
-"""Each block's shortest bench once at the crossing corners, judged and written out as a table."""
+"""Each block's shortest bench once at the crossing corners, and the DC test at the passive ones, judged as a table."""
 
 import argparse
 import pathlib
@@ -31,7 +31,14 @@ BENCHES = {
     "replica": ("sdm_bias", [("ratio", 0.985, 1.015, "replica_full_scale row")]),
     "stability": ("sdm_bias", [("phase_margin_deg", 45, None, "stability row")]),
     "leak": ("sdm_bias", [("leak_shift_pct", None, 0.05, "gate_leakage row")]),
+    "dc": ("whole modulator", [("mean_error_fs", None, 0.02, "dc_all row"),
+                               ("swing_margin_mv", 0, None, "dc_swing row")]),
 }
+
+# The DC test is a whole-modulator transient of 15 to 45 CPU-minutes a deck with two decks a run, so it runs
+# only where the passives cross the MOS, one corner at a time.
+PASSIVE_CROSSINGS = ("ff_hot_wcs", "ss_cold_bcs")
+LONG = {"dc": PASSIVE_CROSSINGS}
 
 RESULT = re.compile(r"^(\S+) (\S+): (.*)$")
 MORE = re.compile(r" and \d+ more$")
@@ -83,11 +90,17 @@ def log_figures(text):
     return {name: (min(found), max(found)) for name, found in values.items()}
 
 
+def corners(bench):
+    return LONG.get(bench, CORNERS)
+
+
 def complete(results, folder):
     """The results with each run's figures read in full from its log, because the summary line is cut short."""
     full = {}
     for (bench, corner), figures in results.items():
         log = pathlib.Path(folder) / bench / corner / "run.log"
+        if not log.is_file() and (log.parent / "command.log").is_file():
+            log = log.parent / "command.log"
         if isinstance(figures, dict) and log.is_file():
             full[(bench, corner)] = log_figures(log.read_text())
         elif isinstance(figures, dict):
@@ -117,38 +130,53 @@ def table(results):
     lines = [".. list-table::", "   :header-rows: 1", "   :widths: 14 12 14 44 16", "",
              "   * - Block", "     - Bench", "     - Crossing", "     - Figure", "     - Verdict"]
     for bench, (block, _) in BENCHES.items():
-        for corner in CORNERS:
+        for corner in corners(bench):
             text, verdict = judge(bench, results.get((bench, corner), "not run"))
             lines += [f"   * - {block}", f"     - {bench}", f"     - {corner}", f"     - {text}", f"     - {verdict}"]
     return "\n".join(lines) + "\n"
+
+
+def simulate(benches, corner_list, parallel, folder):
+    """(stdout, exit code) of one signoff sim over the benches and corners, its output kept in folder/sim.log."""
+    command = ["signoff", "sim", CONFIG, *benches, "--corner", ",".join(corner_list), "--samples", "0",
+               "-j", str(parallel), "--out", str(folder)]
+    process = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "sim.log").write_text(process.stdout + process.stderr)
+    return process.stdout, process.returncode
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--parallel", type=int, default=3)
     parser.add_argument("--reuse", action="store_true", help="judge the last run again without simulating")
+    parser.add_argument("--skip-long", action="store_true", help="leave out the DC test at the passive crossings")
     arguments = parser.parse_args()
-    if arguments.reuse:
-        if not (OUT / "sim.log").is_file():
-            raise CrossingError(f"{OUT / 'sim.log'} is missing: run without --reuse first")
-        stdout, returncode = (OUT / "sim.log").read_text(), 0
-    else:
-        command = ["signoff", "sim", CONFIG, *BENCHES, "--corner", ",".join(CORNERS), "--samples", "0",
-                   "-j", str(arguments.parallel), "--out", str(OUT)]
-        process = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-        OUT.mkdir(parents=True, exist_ok=True)
-        (OUT / "sim.log").write_text(process.stdout + process.stderr)
-        stdout, returncode = process.stdout, process.returncode
-    print(stdout, end="")
-    results = complete(parse(stdout), OUT / "spec")
+    groups = [(OUT / "blocks", [bench for bench in BENCHES if bench not in LONG], CORNERS, arguments.parallel)]
+    if not arguments.skip_long:
+        groups += [(OUT / bench, [bench], corner_list, 1) for bench, corner_list in LONG.items()]
+    results = {}
+    returncodes = []
+    for folder, benches, corner_list, parallel in groups:
+        if arguments.reuse:
+            if not (folder / "sim.log").is_file():
+                raise CrossingError(f"{folder / 'sim.log'} is missing: run without --reuse first")
+            stdout, returncode = (folder / "sim.log").read_text(), 0
+        else:
+            stdout, returncode = simulate(benches, corner_list, parallel, folder)
+        print(stdout, end="")
+        results.update(complete(parse(stdout), folder / "spec"))
+        returncodes.append(returncode)
     if not results:
-        raise CrossingError(f"signoff sim printed no bench results (exit {returncode})")
+        raise CrossingError(f"signoff sim printed no bench results (exit {max(returncodes)})")
+    skipped = set(LONG) if arguments.skip_long else set()
     text = table(results)
     (OUT / "table.rst").write_text(text)
     print(text, end="")
-    verdicts = [judge(bench, results.get((bench, corner), "not run"))[1] for bench in BENCHES for corner in CORNERS]
+    verdicts = [judge(bench, results.get((bench, corner), "not run"))[1]
+                for bench in BENCHES if bench not in skipped for corner in corners(bench)]
     print(f"crossings: {verdicts.count('works')} of {len(verdicts)} work; table in {OUT / 'table.rst'}")
-    if returncode != 0 or any(verdict == "no figures" for verdict in verdicts):
+    if max(returncodes) != 0 or any(verdict == "no figures" for verdict in verdicts):
         sys.exit(1)
 
 

@@ -75,8 +75,33 @@ def test_a_missing_figure_or_a_failed_run_does_not_work():
 def test_every_bench_and_crossing_has_a_table_row():
     text = crossings.table(crossings.parse(SIM))
     rows = text.count("   * - ") - 1
-    assert rows == len(crossings.BENCHES) * len(crossings.CORNERS)
+    assert rows == (len(crossings.BENCHES) - 1) * len(crossings.CORNERS) + len(crossings.PASSIVE_CROSSINGS)
     assert "     - not run\n     - no figures" in text
+
+
+def test_the_dc_test_runs_at_the_passive_crossings_only():
+    assert crossings.corners("dc") == ("ff_hot_wcs", "ss_cold_bcs")
+    assert crossings.corners("replica") == crossings.CORNERS
+    text = crossings.table({})
+    assert "     - dc\n     - ff_hot_low" not in text
+    assert "     - dc\n     - ss_cold_bcs" in text
+
+
+def test_the_dc_test_is_read_from_its_command_log_and_judged_by_both_rows(tmp_path):
+    run = tmp_path / "dc" / "ff_hot_wcs"
+    run.mkdir(parents=True)
+    (run / "command.log").write_text("mean_fs_plus = 0.40391\nmean_error_fs = 0.0039\nswing_margin_mv = 212.5\n")
+    summary = "dc ff_hot_wcs: mean_error_fs=0.0039, swing_margin_mv=212.5\ndc ss_cold_bcs: mean_error_fs=0.0039\n"
+    results = crossings.complete(crossings.parse(summary), tmp_path)
+    assert results[("dc", "ff_hot_wcs")]["mean_error_fs"] == (0.0039, 0.0039)
+    assert crossings.judge("dc", results[("dc", "ff_hot_wcs")]) == (
+        "mean_error_fs 0.0039, swing_margin_mv 212.5", "works")
+    assert results[("dc", "ss_cold_bcs")].endswith("run.log is missing")
+    assert crossings.judge("dc", {"mean_error_fs": (0.025, 0.025), "swing_margin_mv": (212.5, 212.5)})[1] == (
+        "misses dc_all row")
+    assert crossings.judge("dc", {"mean_error_fs": (0.004, 0.004), "swing_margin_mv": (-3.0, -3.0)})[1] == (
+        "misses dc_swing row")
+    assert crossings.judge("dc", {"mean_error_fs": (0.004, 0.004)}) == ("swing_margin_mv not printed", "no figures")
 
 
 # trim mismatch

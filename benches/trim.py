@@ -19,11 +19,11 @@ CHECK_TEMPERATURES = (-40.0, 85.0)
 AC_FREQUENCY = 10e3
 CONTROL_IMAGE = ROOT / "build" / "rtl" / "kaskade_ctrl.vvp"
 
-# The release comes about 30 clocks into the run, after the settling at zero and the threshold hold, and no code
-# reaches design beyond a count of 126, so a run of 176 clocks that has seen no DOUT change has failed. The run
+# The release comes about 46 clocks into the run, after the settling at zero and the threshold hold, and no code
+# reaches design beyond a count of 126, so a run of 192 clocks that has seen no DOUT change has failed. The run
 # stops at the first change after the release.
-RUN_CLOCKS = 176
-STOP_AFTER_CLOCKS = 36
+RUN_CLOCKS = 192
+STOP_AFTER_CLOCKS = 52
 
 # ngspice now and then stalls at a clock edge of this circuit ("timestep too small"), once in 100 to 300 clocks
 # and whatever the tolerances. A ramp that stalls runs again with another maximum step and clock edge, which

@@ -10,7 +10,7 @@
 module kaskade_ctrl #(
     parameter int HOLD_CLOCKS = 128,
     parameter int SETTLE_CLOCKS = 16,
-    parameter int THRESHOLD_CLOCKS = 8
+    parameter int THRESHOLD_CLOCKS = 24
 ) (
     input  logic       CLK,
     input  logic       RST_N,

@@ -6,6 +6,7 @@ module tb_kaskade_ctrl;
   localparam real Period = 781.25;
   localparam int Hold = 128;
   localparam int Settle = 16;
+  localparam int Threshold = 24;
 
   logic CLK = 1'b0;
   logic RST_N = 1'b0;
@@ -272,7 +273,7 @@ module tb_kaskade_ctrl;
 
     // Trim mode takes code 10, then code 2 lands on the last edge of trim mode
     TRIM = 1'b1;
-    clocks(Settle + 20);
+    clocks(Settle + Threshold + 12);
     expect_code(10, "trim mode");
     TRIM_CODE = 4'd2;
     clocks(2);
@@ -295,7 +296,7 @@ module tb_kaskade_ctrl;
 
     // Code 5 one clock before TRIM falls is too late
     TRIM = 1'b1;
-    clocks(Settle + 20);
+    clocks(Settle + Threshold + 12);
     expect_code(10, "trim mode again");
     TRIM_CODE = 4'd5;
     clocks(1);
@@ -371,27 +372,27 @@ module tb_kaskade_ctrl;
     TRIM = 1'b1;
     clocks(1);
     expect_outputs(0, 0, 0, 0, 0, "TRIM rising, edge 1");
-    for (int n = 2; n <= Settle + 30; n++) begin
+    for (int n = 2; n <= Settle + Threshold + 20; n++) begin
       clocks(1);
-      expect_outputs(n < Settle + 2, 1, 1, n >= Settle + 2 && n < Settle + 10, 0,
+      expect_outputs(n < Settle + 2, 1, 1, n >= Settle + 2 && n < Settle + Threshold + 2, 0,
                      $sformatf("TRIM rising, edge %0d", n));
       expect_dir(0, $sformatf("TRIM rising, edge %0d", n));
     end
 
     // TDIR rising in trim mode
     TDIR = 1'b1;
-    for (int n = 1; n <= 30; n++) begin
+    for (int n = 1; n <= Threshold + 20; n++) begin
       clocks(1);
-      expect_outputs(0, 1, 1, n >= 2 && n < 10, 0, $sformatf("TDIR rising, edge %0d", n));
+      expect_outputs(0, 1, 1, n >= 2 && n < Threshold + 2, 0, $sformatf("TDIR rising, edge %0d", n));
       expect_dir(n >= 2, $sformatf("TDIR rising, edge %0d", n));
     end
 
     // TDIR falling, and rising again four clocks later: the hold runs from the last change
     TDIR = 1'b0;
-    for (int n = 1; n <= 30; n++) begin
+    for (int n = 1; n <= Threshold + 20; n++) begin
       if (n == 5) TDIR = 1'b1;
       clocks(1);
-      expect_outputs(0, 1, 1, n >= 2 && n < 14, 0, $sformatf("TDIR falling and rising, edge %0d", n));
+      expect_outputs(0, 1, 1, n >= 2 && n < Threshold + 6, 0, $sformatf("TDIR falling and rising, edge %0d", n));
       expect_dir(n < 2 || n >= 6, $sformatf("TDIR falling and rising, edge %0d", n));
     end
 
@@ -427,10 +428,10 @@ module tb_kaskade_ctrl;
     RST_N = 1'b1;
     clocks(50);
     TRIM = 1'b1;
-    for (int n = 1; n <= Settle + 20; n++) begin
+    for (int n = 1; n <= Settle + Threshold + 12; n++) begin
       clocks(1);
       if (n < 2) expect_outputs(1, 1, 0, 0, 1, $sformatf("TRIM rising in the hold, edge %0d", n));
-      else expect_outputs(n < Settle + 2, 1, 1, n >= Settle + 2 && n < Settle + 10, 0,
+      else expect_outputs(n < Settle + 2, 1, 1, n >= Settle + 2 && n < Settle + Threshold + 2, 0,
                           $sformatf("TRIM rising in the hold, edge %0d", n));
     end
     TRIM = 1'b0;
@@ -448,10 +449,10 @@ module tb_kaskade_ctrl;
     TDIR = 1'b1;
     clocks(8);
     RST_N = 1'b1;
-    for (int n = 1; n <= Settle + 30; n++) begin
+    for (int n = 1; n <= Settle + Threshold + 20; n++) begin
       clocks(1);
       if (n < 4) expect_outputs(1, 1, 0, 0, 1, $sformatf("release in trim mode, edge %0d", n));
-      else expect_outputs(n < Settle + 4, 1, 1, n >= Settle + 4 && n < Settle + 12, 0,
+      else expect_outputs(n < Settle + 4, 1, 1, n >= Settle + 4 && n < Settle + Threshold + 4, 0,
                           $sformatf("release in trim mode, edge %0d", n));
       expect_dir(n >= 4, $sformatf("release in trim mode, edge %0d", n));
     end

@@ -65,8 +65,8 @@ def test_broken_map_files_fail(tmp_path, broken):
 
 
 def test_design_tau_gives_96_clocks_and_keeps_the_code():
-    # 9.6 tau1 = 75 us = 96 clocks; the half-clock of latency makes it 96.5 as a count
-    tau = trim.tau_from_counts(96, 97)
+    # held 1.4 % inside 0.6 VREF, 9.466 tau1 = 73.95 us = 94.7 clocks; the half-clock of latency makes it 95.2
+    tau = trim.tau_from_counts(95, 95)
     assert tau == pytest.approx(trim.TAU1_DESIGN, rel=0.006)
     assert trim.best_code(trim.TAU1_DESIGN * trim.vds_scale(8) / trim.vds_scale(8), 8) == 8
 

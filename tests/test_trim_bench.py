@@ -50,10 +50,10 @@ def test_known_count_in_both_directions(count, start_high):
 
 
 def test_counts_of_both_ramps_give_the_code_in_either_order():
-    # 116 and 106 clocks: tau 15 % long at code 8, about 3.5 steps of the measured g1 map up
-    up = trim.ramp_count(*ramp_waveforms(116, False), VDD / 2)[0]
-    down = trim.ramp_count(*ramp_waveforms(106, True), VDD / 2)[0]
-    assert (up, down) == (116, 106)
+    # 114 and 104 clocks: tau 14 % long at code 8, about 3.4 steps of the measured g1 map up
+    up = trim.ramp_count(*ramp_waveforms(114, False), VDD / 2)[0]
+    down = trim.ramp_count(*ramp_waveforms(104, True), VDD / 2)[0]
+    assert (up, down) == (114, 104)
     assert trim.code_from_counts(up, down, 8) == trim.code_from_counts(down, up, 8) == 11
 
 

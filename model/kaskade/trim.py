@@ -15,7 +15,12 @@ CODE_STEP = 1.0391
 CODES = range(16)
 
 # Start level over ramp input: 0.6 VREF from the ladder over VREF / 16 at the input
-RAMP_RATIO = 0.6 * 16
+# The held level sits 1.4 % inside 0.6 VREF, because the ramp input's Gm current flows through the hold switches
+# and the ladder taps during the threshold hold. That shrinks both ramps alike, which the averaging does not
+# cancel, so the ratio takes the level that the trim bench measured on the macro at tt, 27 C, 1.08 V (start
+# levels -295.75 and +295.82 mV).
+HELD_SHORTFALL = 0.014
+RAMP_RATIO = 0.6 * 16 * (1 - HELD_SHORTFALL)
 
 # Outputs are judged against their window for this long after the release
 RELEASE_WINDOW = 5e-6

@@ -449,3 +449,14 @@ amplifier tails and the two CMFB VOCM pairs) are one kit device each with m = 2,
 DAC2 have no two devices on the same nets. int2_range gave the same figures at tt before and after (g2 1.9917 uS,
 range 496.56 mV, schematic), and the leak bench, whose list of switched gates names the merged devices, 0.0191 %
 at tt.
+
+xtrtol on the merged core
+-------------------------
+
+The DC decks at xtrtol=7 from a 14 ns maximum step went through at the first attempt at tt, slow_cold and fast_hot
+on the merged core (make dc-xtrtol, commit 64e8a52), where the schematics had stalled at 20 and 17 ns at
+slow_cold. At +0.4 FS they gave the same means as trtol 1 at all three corners (102 of 256, 0.39844 FS) with
+swing margins within 0.3 mV, at 182 to 184 time points per clock against 292 to 301. At -0.4 FS the xtrtol=7 decks
+read -0.40625 at tt and -0.39844 at slow_cold and fast_hot. The trtol 1 decks at -0.4 FS had not finished when
+this was written, so the DC bench stays at trtol 1 and the power run, whose figure is an average supply current,
+takes xtrtol=7.

@@ -92,7 +92,8 @@ def test_each_attempt_of_a_side_has_its_own_maximum_step():
 
 def test_side_deck_sets_xtrtol():
     settings = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
-    assert ".options xtrtol=7\n" in dc_bench.side_deck(settings, 0.4, "14n")
+    assert f".options xtrtol={dc_bench.XTRTOL}\n" in dc_bench.side_deck(settings, 0.4, "14n")
+    assert ".options xtrtol=7\n" in dc_bench.side_deck(settings, 0.4, "14n", xtrtol=7)
     text = dc_bench.side_deck(settings, 0.4, "14n", xtrtol=1)
     assert ".options xtrtol=1\n" in text and "xtrtol=7" not in text
 

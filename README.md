@@ -154,30 +154,34 @@ trim points two, and every dc and power deck ran once. `.ci/run` ends by printin
 minutes of its children (user and system time, in all and for the signoff part alone), from which the time on a
 machine with fewer cores can be estimated.
 
-The trim ramps run with `.options xtrtol=7`, which keeps ngspice from cutting trtol to 1 for the whole circuit
-because of its XSPICE devices. On the DC bench at tt it gave 163 instead of 272 time points per clock and 27.0
-instead of 41.2 CPU-minutes for both inputs, with the same means. The DC and power benches were to take it once a
-run at slow_cold agreed, and it did not. We ran the four decks of the dc bench at slow_cold (two inputs, with and
-without the option) side by side in one folder, on the schematics of commit 003413d, with the header and netlist
-that `signoff sim` writes for that corner, while other work kept the 8-core machine loaded. Each deck with the
-option stopped with "timestep too small" at the 20 ns and at the 17 ns maximum step, always on a rising clock edge
-(at 127.0, 140.2, 167.6 and 127.0 us), and ran through only at 14 ns, the bench's last attempt. The run at +0.4 FS
-then came out one bit above the default's. The DC and power benches therefore keep trtol at 1.
+Magic writes each drawn finger as a device of its own, so `make layout` also merges the identical parallel fingers
+of the grounded netlist into one kit device with m = N (`layout/fingers.py`, 343 MOS lines to 120 devices in
+int1, 37 to 27 in DAC1), and int2's schematic has its five identical unit pairs as m = 2. The whole modulator now
+simulates 528 MOS instead of 766, besides the twelve kit buffers. The dc, power and trim-exit benches try maximum
+steps of 14, 12 and 10 ns in turn, and the dc and power benches print their CPU seconds (cpu_s).
 
-| slow_cold, schematic, dc bench decks | trtol 1 (default) | xtrtol=7 |
-|---|---|---|
-| Mean at +0.4 FS | 0.39844 | 0.40625 |
-| Mean at -0.4 FS | -0.39844 | -0.39844 |
-| Swing margin at +0.4 / -0.4 FS | 230.6 / 231.3 mV | 229.7 / 229.5 mV |
-| Time points per clock, +0.4 / -0.4 FS | 278.5 / 278.3 | 179.5 / 180.4 |
-| CPU-minutes of the run that finished, +0.4 / -0.4 FS | 21.8 / 21.0 | 13.5 / 13.9 |
-| CPU-minutes with the stalled runs, +0.4 / -0.4 FS | 21.8 / 21.0 | 21.3 / 22.9 |
-| Runs to finish (maximum step) | 1 (20 ns) | 3 (20, 17 and 14 ns) |
+The trim ramps and the power run take `.options xtrtol=7`, which keeps ngspice from cutting trtol to 1 for the
+whole circuit because of its XSPICE devices. An earlier run at slow_cold on the schematics (commit 003413d) read
+one bit apart at +0.4 FS with it, after stalls at 20 and 17 ns, so the DC decks take it only when `make dc-xtrtol`
+gives the same means at both inputs at all three corners. The run below, on the merged core at commit 64e8a52
+with three decks at once on a machine shared with other runs, agreed at +0.4 FS at every corner, and at
+-0.4 FS it had not finished. Until it has, the DC decks run at trtol 1.
+
+| Corner, +0.4 FS | Mean, xtrtol=7 / trtol 1 | Swing margin (mV) | Points per clock | Runs |
+|---|---|---|---|---|
+| tt | 0.39844 / 0.39844 | 215.1 / 215.2 | 181.6 / 293.5 | 1 / 1 |
+| slow_cold | 0.39844 / 0.39844 | 220.5 / 220.5 | 184.3 / 301.0 | 1 / 1 |
+| fast_hot | 0.39844 / 0.39844 | 197.4 / 197.7 | 184.1 / 291.7 | 1 / 1 |
+
+At -0.4 FS the xtrtol=7 decks gave -0.40625 at tt, -0.39844 at slow_cold and fast_hot, with swing margins of 216.5,
+229.0 and 198.5 mV at about 182 points per clock. Read from the process list while the run went on, each xtrtol=7
+deck took about 20 to 28 CPU-minutes there, and each trtol 1 deck about 40. The power bench at tt took 654 CPU-seconds (201.7 uW, one run, xtrtol=7).
+Each bench's time-out is at least twice its CPU time, the dc bench's 180 minutes for its two trtol 1 decks.
 
 ## Runs outside CI
 
-Three make targets run what costs too much for every landing. Each uses `sweeps/kaskade_sweeps.toml`, a sign-off
-configuration of its own that includes `signoff/kaskade.toml` and adds the crossing corners and two benches, or the
+Four make targets run what costs too much for every landing. Each uses `sweeps/kaskade_sweeps.toml`, a sign-off
+configuration of its own that includes `signoff/kaskade.toml` and adds the crossing corners and three benches, or the
 trim bench of `signoff/kaskade.toml`, and leaves its decks and logs under `build/`.
 
 | Target | What it runs | Cost |
@@ -185,6 +189,7 @@ trim bench of `signoff/kaskade.toml`, and leaves its decks and logs under `build
 | `make trim-exit` | the DC test at tt straight after a code set in trim mode, both inputs side by side | 61 CPU-minutes, 31 minutes of wall time |
 | `make trim-mismatch` | the trim bench over the first TRIM_SAMPLES (40) mismatch samples, ss, 27 C, 1.08 V | about 6 minutes and 12 CPU-minutes per sample, after one run without mismatch |
 | `make crossings` | each block's shortest bench once at the four crossing corners | about 17 minutes on one core |
+| `make dc-xtrtol` | the DC test's two inputs at xtrtol=7 and at trtol 1 at tt, slow_cold and fast_hot, three decks at once, with a table of means, swing margins, points per clock, CPU time and runs | about 7 CPU-hours, 2.5 hours of wall time on a shared machine |
 
 The trim-exit bench (`benches/trim_exit.py`) drives kaskade_ctrl through d_cosim with real edges. It releases
 reset with code 8 on TC[3:0], runs the 128-clock hold and ten clocks of the loop, raises TRIM at clock 140, sets
@@ -241,6 +246,7 @@ specification. Only a run that ends in `SIGNOFF PASS` is signed off. `SIGNOFF OP
 listed in `signoff/pending`, which CI prints.
 
     make dc              # whole-modulator DC test at the typical corner
+    make dc-xtrtol       # DC test at xtrtol=7 and at trtol 1 at three corners, side by side
     make trim-exit       # DC test after a code set in trim mode, typical corner
     make trim-mismatch   # trim procedure over mismatch samples (TRIM_SAMPLES=40)
     make crossings       # block benches at the crossing corners
@@ -255,6 +261,6 @@ listed in `signoff/pending`, which CI prints.
 | benches | ngspice decks and command benches, one per row or block check |
 | model | the Python loop mapping and per-clock loop, trim procedure and trimmed code, DAC noise weighting, bench helpers |
 | signoff | the sign-off configuration, the locked limits and the pending list |
-| layout | the script that draws the core and its picture |
+| layout | the script that draws the core and its picture, and the two that prepare its extraction for the modulator's benches |
 | sweeps | the configuration and runners of the make targets outside CI |
 | doc | design review, design notes and the crossings |

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed three times before the first transistor work (R1 to R18) and twice after it (R19 to R29),
+The plan was reviewed three times before the first transistor work (R1 to R18) and four times after it (R19 to R40),
 each time by reviewers who had no part in it and got only the requirements, the plan and, in the later rounds, the
 first design's figures. They worked concrete cases through it by hand, with a behavioural loop model and with
 single-device runs of the kit's models, and reported only faults they could show.
@@ -219,3 +219,71 @@ whether the covering test or run exists in the project now.
      - .ci/run's wall time and CPU-minutes; the dc rows unchanged.
      - CPU-minutes printed yes; xtrtol=7 not adopted (slow_cold stalled on the schematics and on the extracted
        core); couplings under 1 fF grounded in the extracted core
+   * - R30
+     - CI took 5307 s and 496 CPU-minutes, and the dc bench at tt passed its 80-minute time-out, because a
+       whole-modulator run simulated 766 MOS (Magic's fingers as devices of their own) with every bench at once.
+     - high
+     - Identical parallel fingers of the extracted core merged into one kit device with m = N before simulation
+       (``layout/fingers.py``), unit repeats of the simulated schematics as m on the kit device, xtrtol=7 on the
+       power run and on the dc decks once ``make dc-xtrtol`` agrees, time-outs at twice each bench's CPU time.
+     - ``tests/test_fingers.py``; int1's operating point merged against unmerged; the offset row after the merge;
+       .ci/run's printed cores, wall time and CPU-minutes.
+     - yes
+   * - R31
+     - In trim mode the common mode rose to 0.84 V for about 3 us at the release and V1 stepped 15 mV toward zero,
+       so every ramp at 1.08 V read tau1 about 4 % short. The cause is DAC1's current leaving int1's outputs on the
+       edge that enters trim mode, while both outputs sit on the taps.
+     - high
+     - kaskade_ctrl holds int1 at zero with DAC1 dumped for 16 clocks on trim entry, so the CMFB settles with the
+       common mode free, then holds the threshold for 24 clocks. The procedure takes the held level that the trim
+       bench measures (1.4 % inside 0.6 VREF at tt).
+     - ``trim`` row at six points, with the outputs' extremes in the 5 us after each release and the ramp's own
+       error printed; the kaskade_ctrl testbench's trim case.
+     - yes
+   * - R32
+     - Replica full scale read 0.9843 at slow_cold and 1.057 at the crossing of ff MOS with wcs passives.
+     - medium
+     - The copy path traced stage by stage in sdm_bias and mended where a stage left saturation or followed a
+       passive (design notes, replica full scale).
+     - ``replica_full_scale`` row at every corner; ``make crossings``.
+     - yes
+   * - R33
+     - Noise 71 / 59 / 82 uV after two attempts, spread over many devices of int1 and of the replica chain.
+     - high
+     - One redesign, budgeted from the fast_hot listing (R37).
+     - ``noise`` row at every corner with its per-role listing.
+     - row yes (unmet); the redesign is not built
+   * - R34
+     - Gate-current shot noise is 14 uV of the balanced part and grows with the gate area that lowers flicker.
+     - medium
+     - Each large device at the optimum that the listing shows.
+     - The noise bench's listing by kind.
+     - no
+   * - R35
+     - Rows once met went back to signoff/pending when the 8 uS core missed them, so CI passed with them missed.
+     - high
+     - Such a row never goes back to pending, and the change that misses it is mended before it lands.
+     - CI, with every met row out of signoff/pending.
+     - yes
+   * - R36
+     - A model bench that printed the agreement row would repeat every transistor DC run.
+     - medium
+     - The agreement figure is the dc bench's (dc.model_agreement_fs), from the model's DC test beside its own
+       transistor runs.
+     - ``agreement`` row at every corner.
+     - no, the model is not built
+   * - R39
+     - Merging and xtrtol alone leave the run-time table at about 270 CPU-minutes, above 200.
+     - high
+     - Further cuts in order of yield (stalled decks at their root, sdm_bias's trim decode and repeated mirrors);
+       .ci/run prints its core count beside its wall time and CPU-minutes.
+     - .ci/run's printed figures.
+     - printed yes; the stall's root not found yet
+   * - R40
+     - One bit of the DC window is 0.0078 FS, and the agreement row's 0.01 FS is spent by int1's input offset and
+       by xtrtol's one-bit shift at slow_cold.
+     - medium
+     - The model starts from the transistor run's states and takes the offset from block benches; the dc decks
+       keep xtrtol=7 only where ``make dc-xtrtol`` gave the same counts as trtol 1 at all six points.
+     - ``make dc-xtrtol``; the agreement row.
+     - make dc-xtrtol yes; model no

@@ -161,15 +161,8 @@ xcvdh VDS2 VSS cap_cmim w=20u l=20u $ tap filter
 * A_REF
 * NMOS pair because the 0.5 V input leaves no room for a PMOS tail at 1.08 V.
 xmaref_tail aref_s x VSS VSS sg13_lv_nmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u m=2 $ two units
-xmaref_fb aref_fd REF_FB aref_s VSS sg13_lv_nmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u $ wide for weak inversion, tail stays above 0.15 V at slow_cold
-xmaref_in aref_od VREF aref_s VSS sg13_lv_nmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
-* The tail is a unit copy and the pass units carry the ladder current, which differ by up to 40% between
-* corners, so the two load drains sit up to 47 mV apart. Cascodes on the 0.65 V tap keep that off the
-* pair, where it gave VREF an offset of 1.5 mV at fast_hot and full scale 0.3% high.
-xmaref_fbc aref_d r065 aref_fd VSS sg13_lv_nmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
-xmaref_inc aref_o r065 aref_od VSS sg13_lv_nmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
-cwaref_fd aref_fd VSS 2f
-cwaref_od aref_od VSS 2f
+xmaref_fb aref_d REF_FB aref_s VSS sg13_lv_nmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u $ wide for weak inversion, tail stays above 0.15 V at slow_cold
+xmaref_in aref_o VREF aref_s VSS sg13_lv_nmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u
 xmaref_ld aref_d aref_d VDD VDD sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xmaref_lo aref_o aref_d VDD VDD sg13_lv_pmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * Pass device of twenty load units, so its gate sits at the load gate level with no systematic offset.
@@ -414,9 +407,9 @@ cwncasm ncasm VSS 5f
 * device's noise reaches I_DAC1 whole, so the PMOS ones are 22.5 um long against flicker. Their gate
 * current mostly cancels between the A and B sides, but that of the NMOS pair adds to I_DAC1 (1.5% at
 * fast_hot with 500 um2), so the NMOS pair stays near 216 um2.
-* The NMOS cascodes hold their sources to about 1% of the drain difference only, so the NMOS pair is
-* square, which puts its diode within 0.12 V of V_BN1 at every corner (0.2 V with 18/12 um). At fast_hot
-* it cannot leave room for both cascode and mirror in saturation, and its own drain sensitivity is high.
+* The NMOS cascodes hold their sources to only about 3% of the drain difference, so the NMOS pair is
+* square, which puts its diode 0.17 V below V_BN1 at slow_cold at most (0.2 V with 18/12 um). At fast_hot
+* its threshold leaves no room for both cascode and mirror in saturation.
 xmpa1 pa1_m ga VDD VDD sg13_lv_pmos w=90u l=22.5u ad=30.6p as=30.6p pd=180.68u ps=180.68u
 xmpa1_cas ga pcasm pa1_m VDD sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u m=4 $ four units
 xmpa2 pa2_m ga VDD VDD sg13_lv_pmos w=90u l=22.5u ad=30.6p as=30.6p pd=180.68u ps=180.68u

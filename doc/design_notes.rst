@@ -422,3 +422,70 @@ operating point at zero input with the DAC on its second side: gmin stepping, so
 transient start all failed, while the first cut's core converged for the same samples. The deck now sets
 rshunt to 1 Tohm, which let sample 5 converge and moved sample 1's offset by 0.03 uV.
 
+
+Replica full scale at every corner
+----------------------------------
+
+The replica bench read I_DAC1 / (g1 VREF) 0.9929 at tt, 0.9843 at slow_cold and 0.9903 at fast_hot, against
+0.985 to 1.015. We traced the copy path stage by stage at the operating point (each stage's current against the
+one before it, in percent, schematic sdm_bias with the extracted DAC1):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - tt
+     - slow_cold
+     - fast_hot
+     - Cause
+   * - PMOS copy of A
+     - 0.00
+     - -0.22
+     - 0.01
+     - mirror at 0.16 V source-drain, in triode
+   * - NMOS copy of B
+     - +0.15
+     - +0.26
+     - +0.43
+     - diode-side cascode at 32 mV at fast_hot, in triode
+   * - DAC1 tail against its diode
+     - -0.34
+     - -0.50
+     - +0.26
+     - drawn degeneration in six segments
+   * - A_REF offset on the replica gates
+     - +0.07
+     - -0.12
+     - +0.41
+     - load drains up to 47 mV apart
+
+The NMOS error counts 1.5 to 2.5 times in I_DAC1 and the PMOS one 2.5 times, because the replica currents are
+that many times their difference. Three changes were made, each at its cause.
+
+- The drawn DAC1 tail has its 210 um degeneration in six 35 um segments, and every segment adds two head
+  resistances (35 ohm um / w, with their own temperature coefficient of -950 ppm/K). The single resistor of the
+  bias diode was 0.64% lower. The diode's degeneration is now six segments too.
+- The PMOS subtracting mirrors got their own cascode bias, a unit current on an rppd above a diode of the
+  cascodes' density. The drop is PTAT and a ratio of rppd, 0.23 V at slow_cold and 0.5 V at fast_hot.
+- The NMOS mirror got its own cascode bias, a diode of the mirror type under one of the cascodes' type, fed by
+  an eighth of I_B. A first cut fed it with a unit current, which is set by R_P, and the copy then read 0.6% off
+  with ff MOS and wcs passives. The kit's NMOS cascodes hold their sources to only about 3% of a drain
+  difference, so the mirror went from 18/12 um to 15/15 um, which puts its diode 0.08, 0.17 and -0.01 V below
+  V_BN1 at tt, slow_cold and fast_hot (0.12, 0.20 and 0.06 V before). At
+  fast_hot the mirror and its diode-side cascode cannot both be in saturation, because the long device's
+  threshold falls to 74 mV.
+The bench's g1 also came from a 2 mV .dc step, whose two points each settle V_DS within reltol. The same deck
+read g1 0.1 to 0.3% apart with other tolerances, so g1 is now the small-signal slope from .ac.
+
+After the changes, ``signoff sim signoff/kaskade.toml replica`` reads 0.9998 at tt, 0.9970 at slow_cold and
+1.0084 at fast_hot, and 0.996 to 1.009 at the four crossings. At fast_hot most of what is left is the DAC1
+tail, +0.63%, whose drain sits at 0.364 V there while V_BN1 is 0.356 V, so no diode-through-cascode copy in
+sdm_bias can reach it. A lower cascode level in sdm_dac1's tail would take it out.
+
+A_REF's offset stays. Its tail is a unit copy of x while its output devices carry the ladder current, so the two
+load drains sit 47 mV apart at fast_hot and 23 mV at slow_cold. Cascoding the input pair on the 0.65 V tap cut
+the offset from 1.5 to 0.3 mV at fast_hot, but it was taken out again for two reasons. With those cascodes the
+trim_map deck's .dc at code 15 settled with int1's V_SD reference at 0.11 V and read g1 at 4.6 instead of 10.6
+uS (the same deck without them reads 10.56 uS). Their gates also hang on the ladder that A_REF itself drives,
+so with the ladder at zero the pair would carry no current; this state was not simulated. A cascode bias that
+does not come from the ladder would keep the gain.

@@ -201,23 +201,23 @@ carry the same current.
    * - sdm_bias
      - replica
      - ss_cold_high
-     - ratio 0.9985
+     - ratio 0.9991 (commit 2e78149)
      - works
    * - sdm_bias
      - replica
      - ff_hot_low
-     - ratio 0.9942
+     - ratio 1.0094 (commit 2e78149)
      - works
    * - sdm_bias
      - replica
      - ff_hot_wcs
-     - ratio 1.057
-     - misses replica_full_scale row
+     - ratio 1.0023 (commit 2e78149)
+     - works
    * - sdm_bias
      - replica
      - ss_cold_bcs
-     - ratio 0.9744
-     - misses replica_full_scale row
+     - ratio 0.9970 (commit 2e78149)
+     - works
    * - sdm_bias
      - stability
      - ss_cold_high
@@ -265,16 +265,15 @@ Cases that miss or stop
 Each case below that still misses is listed in signoff/pending. The blocks were not changed for them, and the
 two benches that stopped were mended.
 
-Replica full scale against the passives. I_DAC1 / (g1 VREF) is 1.057 with ff MOS and wcs passives and 0.974 with
-ss MOS and bcs passives, against 0.985 to 1.015 in the replica_full_scale row, while it stays within 0.6 % at the
-two crossings whose passives follow the MOS. So part of the copy path from the replica to I_DAC1 follows a resistor
-or capacitor against the MOS devices, which the locked corners never show. We have not traced which part. A
-full-scale error of 5.7 % moves the DC test's mean by about 0.023 FS at 0.4 FS. To see it on the whole modulator,
-we ran the two decks of the dc bench once at ff_hot_wcs, by hand outside the make target (ngspice on the
-bench's own decks with that corner's header and netlist, 20 ns maximum step, one run each). The means came out at
-0.375 and -0.38281, errors of 0.025 and 0.017 FS against the DC test's 0.02 FS, with 215 mV of swing margin
-(272 time points per clock, 23 CPU-minutes per input). The other crossings were not run on the whole modulator. So the main function misses the DC test
-at this crossing, and the case stands in signoff/pending.
+Replica full scale against the passives. I_DAC1 / (g1 VREF) read 1.057 with ff MOS and wcs passives and 0.974
+with ss MOS and bcs passives on the earlier 4 uS core, against 0.985 to 1.015 in the replica_full_scale row, and the
+two decks of the dc bench, run by hand at ff_hot_wcs on that core (20 ns maximum step), gave errors of 0.025 and
+0.017 FS against the DC test's 0.02 FS. On the 8 uS core the copy path was traced stage by stage (design notes,
+replica full scale at every corner). The DAC1 diode's degeneration did not match the drawn DAC1 tail's head
+resistances, and both subtracting mirrors' cascode biases left a mirror or a cascode in triode at an extreme. With
+those mended, ``signoff sim sweeps/kaskade_sweeps.toml replica`` gives 0.9970 to 1.0094 at the four crossings
+(table above), where the bench now takes g1 from .ac. ``make crossings`` now also runs the dc bench at
+ff_hot_wcs and ss_cold_bcs, one corner at a time; its figures are recorded below once it has run.
 
 Third harmonic of int1. With the bare pair the crossings gave -48.0 dBc with ss MOS and -55.8 dBc with ff MOS.
 With the auxiliary pair and g1 at 8 uS, ``signoff sim sweeps/kaskade_sweeps.toml int1_hd3`` at each crossing gave

@@ -276,7 +276,7 @@ those mended, ``signoff sim sweeps/kaskade_sweeps.toml replica`` gives 0.9970 to
 ff_hot_wcs and ss_cold_bcs, one corner at a time. ``signoff sim sweeps/kaskade_sweeps.toml dc --corner
 ff_hot_wcs`` on commit 853a540, whose A_REF cascodes were taken out again afterwards (full scale 1.0004 there
 against 1.0023 now), gave means of 0.40625 and -0.39062, an error of 0.0094 FS against 0.02 FS, with 212.3 mV of
-swing margin (280 time points per clock, about 58 CPU-minutes a deck). The DC test was not run on the final
+swing margin (280 time points per clock, more than 55 CPU-minutes a deck). The DC test was not run on the final
 sdm_bias, nor at ss_cold_bcs.
 
 Third harmonic of int1. With the bare pair the crossings gave -48.0 dBc with ss MOS and -55.8 dBc with ff MOS.

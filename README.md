@@ -33,13 +33,19 @@ every Gm and the replica together to trim the loop time constant in production.
 
 The trim sets the first integrator's time constant tau1 (7.8125 us by design) at 27 C. The tester sets TRIM and
 TDIR during reset, with code 8 on TC[3:0], and drives +VREF/16 (TDIR low) or -VREF/16 (TDIR high) at the input.
-kaskade_ctrl then holds int1 at 0.6 VREF (0.3 V) differential from the reference ladder and releases it, and
-DOUT changes when int1 crosses zero. The tester counts the clocks from the release to the first DOUT change, in
-both directions. With t = (count - 0.5) T_clk for each ramp,
+On trim entry kaskade_ctrl first holds int1 at zero for 16 clocks with DAC1's current dumped, so that int1's CMFB
+takes up the loss of that current with the common mode free. It then holds int1 at 0.6 VREF (0.3 V) differential
+from the reference ladder for 24 clocks and releases it, and DOUT changes when int1 crosses zero. The release
+comes 42 clocks after the synchronised TRIM edge, or 26 clocks after a TDIR change in trim mode, which starts the
+threshold hold alone. The tester counts the clocks from the release to the first DOUT change, in both directions.
+With t = (count - 0.5) T_clk for each ramp,
 
-    tau1 = 1 / (9.6 * (1/t_up + 1/t_down) / 2)
+    tau1 = 1 / (9.466 * (1/t_up + 1/t_down) / 2)
 
-and averaging the two rates cancels the comparator offset and the Gm offset to first order. The code whose g1
+and averaging the two rates cancels the comparator offset and the Gm offset to first order. The ratio 9.466 is
+the held level over the ramp input. The held level sits 1.4 % inside 0.3 V, because the ramp input's Gm current
+flows through the hold switches and the ladder taps, and a shrink of both start levels is not cancelled by the
+averaging. The trim bench measured that level on the macro at tt, 1.08 V. The code whose g1
 brings tau1 closest to design is then written to TC[3:0]. The V_DS taps step by 0.72 x 1.0391^code, and g1 of
 the composite input cell, measured at every code at tt (model/kaskade/trim_map.csv, written by make trim-map),
 follows them to within 1.5 %. The procedure is in

@@ -36,7 +36,7 @@ TDIR during reset, with code 8 on TC[3:0], and drives +VREF/16 (TDIR low) or -VR
 On trim entry kaskade_ctrl first holds int1 at zero for 16 clocks with DAC1's current dumped, so that int1's CMFB
 takes up the loss of that current with the common mode free. It then holds int1 at 0.6 VREF (0.3 V) differential
 from the reference ladder for 24 clocks and releases it, and DOUT changes when int1 crosses zero. The release
-comes 42 clocks after the synchronised TRIM edge, or 26 clocks after a TDIR change in trim mode, which starts the
+comes on the 42nd clock edge after TRIM rises, or on the 26th after a TDIR change in trim mode, which starts the
 threshold hold alone. The tester counts the clocks from the release to the first DOUT change, in both directions.
 With t = (count - 0.5) T_clk for each ramp,
 

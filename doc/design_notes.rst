@@ -463,13 +463,21 @@ now stays within 0.522 to 0.646 V in the 5 us after each release, against 0.53 t
 error fell from -3.79 % to -1.28 %, and the trim row from 3.93 % to -0.15 % (code 9), in 2 ramp runs and 26.3
 CPU-minutes.
 
-The remaining ramp error is the start level. The 8-clock threshold hold now starts from zero and reaches -295.7
-and +295.7 mV, about 1.4 % short of the taps, because it charges C1 through the hold switches and the ladder
-with a time constant of about 1.1 us and the ramp input's current shifts the held level toward zero through
-the same resistance. A shrink of both start levels reads tau1 short by its own fraction and is not cancelled by
-the averaging. The outputs also still reach 0.758 and 0.793 V, above the 0.72 V of the output window, for a
-short time after the release. Wider hold switches would lower both, at the cost of the off leakage that their
-0.3 um length was chosen to keep below the load conductance at fast_hot. They are not changed yet.
+The remaining ramp error was the start level. The 8-clock threshold hold started from zero and reached -295.7
+and +295.7 mV at tt, and -292.6 mV at slow_cold, because C1 charges through the hold switches and the ladder taps
+with a time constant of about 1.1 us at tt and 1.8 us at slow_cold. The hold is therefore 24 clocks. The level it
+settles to is still 1.4 % inside 0.3 V at tt (-295.75 and +295.82 mV) and 1.7 % at slow_cold (-294.99 and
++295.07 mV), since the ramp input's Gm current flows through the same resistance during the hold. A shrink of
+both start levels reads tau1 short by its own fraction and is not cancelled by the averaging, and at slow_cold,
+1.08 V it made the procedure pick code 11, 4.22 % long, instead of code 12. The procedure's ratio of held level
+to input is therefore 9.6 times 0.986, the level that the trim bench measures at tt. With that ratio the trim row
+read 0.12 % at slow_cold, 1.08 V (code 12, ramp error -0.64 %) and 0.80 % at fast_hot, 1.32 V (code 4, ramp
+error +0.29 %), `signoff sim signoff/kaskade.toml trim` on the merged core, extracted int1 and DAC1.
+
+The outputs still leave the 0.38 to 0.72 V window for a short time after the release, reaching 0.357 and 0.729 V
+at slow_cold, 1.08 V and 0.776 V at fast_hot, 1.32 V, while the common mode stays within 0.50 to 0.63 V. With both
+outputs on the taps the CMFB again has no hold on the common mode for the 24 clocks and drifts a little. A CMFB
+state held through the threshold hold, or buffered taps, would keep the outputs inside. Neither is built.
 Parallel fingers of the extracted core
 --------------------------------------
 

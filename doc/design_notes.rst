@@ -457,7 +457,8 @@ held.
 The fix therefore belongs where DAC1's current leaves int1. On TRIM rising, kaskade_ctrl now holds int1 at zero
 (RST1 high) with TRIM_EN already high for 16 clocks before the threshold hold, so that the CMFB takes up DAC1's
 step with the common mode free. A TDIR change in trim mode starts the threshold hold alone, as before. The release
-is then 26 clocks after the synchronised TRIM edge instead of 10, and the trim ramps run 176 clocks. On the same
+then comes on the 42nd clock edge after TRIM rises instead of the 10th (with the 24-clock threshold hold
+below), and the trim ramps run 192 clocks. On the same
 trim point (tt, 27 C, 1.08 V, extracted int1 and DAC1, `signoff sim signoff/kaskade.toml trim`) the common mode
 now stays within 0.522 to 0.646 V in the 5 us after each release, against 0.53 to 0.85 V before. The ramp's own
 error fell from -3.79 % to -1.28 %, and the trim row from 3.93 % to -0.15 % (code 9), in 2 ramp runs and 26.3

@@ -422,3 +422,34 @@ operating point at zero input with the DAC on its second side: gmin stepping, so
 transient start all failed, while the first cut's core converged for the same samples. The deck now sets
 rshunt to 1 Tohm, which let sample 5 converge and moved sample 1's offset by 0.03 uV.
 
+
+Clock-edge stops and the bridge input limit
+-------------------------------------------
+
+A whole-macro trim deck at tt and 1.08 V (1 ns clock edges, xtrtol=7, 20 ns maximum step) stops at 31.6409 us, 0.3
+ns into a rising edge of CLK, each time it is run (three runs, 5 CPU-minutes each). The accepted points before the
+stop are 100 and 200 ps apart, and the next step would take CLK through VDD/2. ngspice ends with "timestep =
+2.5e-20: cause unrecorded", which is the minimum step (1e-11 of the maximum step) cut by eight after a failed
+Newton solve. Had a node voltage failed the convergence test, ngspice would have named the node, so the last
+iterations were flagged by a device while loading, without naming it. The kit's PSP and r3_cmc models have no
+limiting functions and flag nothing. XSPICE clamps the change of every analog input of a code model to 0.1 V or a
+quarter of its value from one iteration to the next and counts each clamp as non-convergence without naming the
+instance. In the macro's decks the only code model with analog inputs is the adc_bridge that samples CLK, RSTN,
+TRIM, TDIR and the code pins, and it drives no analog node, so its clamp can delay convergence but never changes a
+solution.
+
+With ``.options convabsstep=10`` the clamp never acts, and the same deck ran past the edge to its end at 34 us
+(4.3 CPU-minutes, with convstep=1e9 as well and with convabsstep alone). This is not yet a proof. The option also
+changes the iterations of the first steps, so the later time points move within the tolerances, and the same deck
+also ran through when it was only paused at 31.64 us and resumed, or run at a 19 ns maximum step, both of which
+move the points as well. A count of stops over many such variants with and without the option is still to be made
+before the option goes into the whole-macro decks. The first 150 us of the tt DC deck at +0.4 FS with the option
+(reset hold and 64 running clocks, extracted int1 and DAC1) ran without a stop in 15.5 CPU-minutes at 213.5 points
+per clock, and so did the slow_cold deck at -0.4 FS with xtrtol=7 at the 20 ns maximum step (11 CPU-minutes, 137
+points per clock), the setting that stopped at 131.6 us on the extracted core before. These decks were written by
+signoff sim on commit dfc45c8 and run by hand with ngspice, the trim deck from a harness that sets the clock's
+edge time.
+
+The comparator with its kit buffers and the two DACs did not stop in 39 runs of 60 clocks at slow_cold, tt, tt at
+1.08 V and fast_hot, at maximum steps of 10 to 20 ns, with trtol at 1 and 7, with and without the controller in
+Icarus and with and without the wire loads of the comparator's logic nodes, so no small reproducer is kept.

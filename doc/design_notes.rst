@@ -446,9 +446,11 @@ move the points as well. A count of stops over many such variants with and witho
 before the option goes into the whole-macro decks. The first 150 us of the tt DC deck at +0.4 FS with the option
 (reset hold and 64 running clocks, extracted int1 and DAC1) ran without a stop in 15.5 CPU-minutes at 213.5 points
 per clock, and so did the slow_cold deck at -0.4 FS with xtrtol=7 at the 20 ns maximum step (11 CPU-minutes, 137
-points per clock), the setting that stopped at 131.6 us on the extracted core before. These decks were written by
-signoff sim on commit dfc45c8 and run by hand with ngspice, the trim deck from a harness that sets the clock's
-edge time.
+points per clock), the setting that stopped at 131.6 us on the extracted core before. Without the option that deck
+now runs through as well (26,364 against 26,363 time points), so it does not tell the two apart. With the clamp
+tightened to 1 mV the trim deck ran for 9.5 CPU-minutes without a stop before it was ended, so the clamp alone
+does not stop a Newton solve, and why it fails at that one edge is not known. These decks were written by signoff
+sim on commit dfc45c8 and run by hand with ngspice, the trim deck from a harness that sets the clock's edge time.
 
 The comparator with its kit buffers and the two DACs did not stop in 39 runs of 60 clocks at slow_cold, tt, tt at
 1.08 V and fast_hot, at maximum steps of 10 to 20 ns, with trtol at 1 and 7, with and without the controller in

@@ -53,37 +53,34 @@ follows them to within 1.5 %. The procedure is in
 
 ## Results
 
-The core now has g1 at 8 uS (C1 31.2 pF, I_DAC1 4 uA) with the auxiliary pair, and int1 and DAC1 are drawn. The
-figures of that core below come from `signoff sim signoff/kaskade.toml BENCH --corner CORNER`, one bench at a
-time, on the commits from 3033aa1 to caed3a9, whose blocks are the same, with int1 and DAC1 simulated from
-their extraction and the other blocks from their schematics. The whole-modulator rows (dc_tt, dc_all, dc_swing,
-trim, power) of this core come only from a whole CI run, and that run has not finished (below). A blank cell was
-not run.
+The core has g1 at 8 uS (C1 31.2 pF, I_DAC1 4 uA) with the auxiliary pair, and int1 and DAC1 are drawn. int1 and
+DAC1 are simulated from their extraction (capacitance only, couplings under 1 fF grounded, parallel fingers
+merged), the other blocks from their schematics, at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs
+passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives). The trim figures come from the `.ci/run` on a clean clone
+of commit 0c65e0a with an empty HOME that is described under Run time, the others from
+`signoff sim signoff/kaskade.toml BENCH --corner CORNER` on the same blocks (commits 7ecdfb2 to 0c65e0a). A blank
+cell was not run, and the CI run's own figures for it are in its log.
 
-| Row | Limit | tt | slow_cold | fast_hot | Source | Status |
-|---|---|---|---|---|---|---|
-| Input noise, 100 Hz to 10 kHz, at the trimmed code (noise) | 60 uV | 71.2 | 59.2 | 82.4 | extracted int1 and DAC1, .noise estimate | unmet |
-| Noise parts in uV: balanced / steered DAC1 weighted / V_DS line | reported | 49.9 / 49.2 / 13.0 | 39.5 / 41.1 / 15.9 | 60.1 / 55.4 / 10.1 | same | reported |
-| int1 HD3 at -6 dBFS at the trimmed code (own row, R9) | -70 dBc | -82.7 | -88.6 | -75.6 | extracted int1 | met |
-| int1 DC gain (own row, R4) | 60 dB | 74.8 | | | extracted int1 | met at tt |
-| Replica full scale I_DAC1 / (g1 VREF) (own row, R11) | 0.985 .. 1.015 | 0.993 | | | extracted DAC1, schematic replica | met at tt |
-| Phase margin, every loop (stability) | 45 deg | 53.5 | 53.9 | | extracted int1 and DAC1 | met where run |
-| Start-up settling (startup) | 100 us | 35.1 | | | extracted int1 and DAC1 | met at tt |
-| Gate-leakage shift (own row, R15) | 0.05 % | 0.019 | 0.0099 | 0.0446 | extracted int1 | met |
-| int2 linear range (own row, R1) | 320 mV | 497 | | | schematic int2 | met at tt |
-| Core offset, worst of 40 samples (offset) | 15 mV | | 5.57 | | extracted int1 and DAC1 | met |
+| Row | Limit | tt | slow_cold | fast_hot | Source |
+|---|---|---|---|---|---|
+| tau1 after the 27 C trim, 1.08 V / 1.32 V, % (trim) | +-4 % | -0.15 / 1.39 | 0.12 / 0.12 at 1.08 V (1.32 V in CI run) | -0.56 / 0.80 | CI run; fast_hot 1.32 V from signoff sim |
+| Ramp's own error at code 8, 1.08 V / 1.32 V, % | reported | 0.12 / 0.33 | -0.64 / | -0.39 / 0.29 | same |
+| Outputs in the 5 us after the release, V | 0.38 .. 0.72 (R7) | 0.375 .. 0.751 | 0.357 .. 0.729 | 0.382 .. 0.776 | same, not met |
+| Replica full scale I_DAC1 / (g1 VREF) (own row, R11) | 0.985 .. 1.015 | 0.9995 | 0.9973 | 1.0064 | signoff sim |
+| Phase margin, least of every loop (stability) | 45 deg | 53.4 | 53.9 | 52.9 | signoff sim |
+| Start-up settling (startup) | 100 us | 34.9 | 52.8 | 22.1 | signoff sim |
+| int1 DC gain (own row, R4) | 60 dB | | 74.8 | 66.1 | signoff sim |
+| int2 linear range (own row, R1) | 320 mV | 496.6 | 427.7 | 494.9 | signoff sim |
+| Gate-leakage shift (own row, R15) | 0.05 % | 0.019 | 0.0092 | 0.0446 | signoff sim |
+| int1 HD3 at -6 dBFS at the trimmed code (own row, R9) | -70 dBc | -82.7 | | | signoff sim |
+| Core offset, worst of 40 samples (offset) | 15 mV | | 6.37 | | signoff sim on the merged core before the replica change |
+| Analog power (power) | 250 uW | 201.7 | | | signoff sim before the replica change |
+| Input noise, 100 Hz to 10 kHz, at the trimmed code (noise) | 60 uV | 71.1 | | | .noise estimate, before the exact merges; unmet |
 
-The noise is the one row that the 8 uS core misses. The steered part is in-band flicker of the replica's drain
-regulations and mirrors, which reach I_DAC1 by a conductance ratio that does not fall with g1, so the plan's
-step to 12 uS would not move it, and larger devices there break the gate-leakage row (see the design notes). An
-operating-point estimate of the analog power on the core harness gives 202 uW against 148 uW for the same
-estimate of the first cut, under the 250 uW of the specification.
-
-`.ci/run` on a clean clone of commit caed3a9 with an empty HOME took 5307 s and 496 CPU-minutes and failed. Its
-tests passed and `signoff run signoff/core.toml` ended SIGNOFF PASS, but `signoff run signoff/kaskade.toml` ended
-SIGNOFF FAIL. The dc bench at tt ran past its 80 minutes and gave no figure, the trim row read 4.219 % at
-slow_cold and 1.08 V against 4 %, and replica_full_scale read 0.9843 at slow_cold against 0.985. These rows were
-met on the 4 uS core and are open in signoff/pending with the run time.
+The noise is the one binding row of the built parts that the core misses, after two attempts (see the design
+notes). The dc rows (dc_tt, dc_all, dc_swing) are judged by CI at the three corners. On the merged core the DC
+decks at +0.4 FS read 0.39844 at every corner with swing margins of 215, 220 and 197 mV (`make dc-xtrtol`,
+commit 64e8a52, before the replica change).
 
 ### First cut at 4 uS
 

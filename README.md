@@ -63,9 +63,9 @@ cell was not run, and the CI run's own figures for it are in its log.
 
 | Row | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| tau1 after the 27 C trim, 1.08 V / 1.32 V, % (trim) | +-4 % | -0.15 / 1.39 | 0.12 / 0.12 at 1.08 V (1.32 V in CI run) | -0.56 / 0.80 | CI run; fast_hot 1.32 V from signoff sim |
+| tau1 after the 27 C trim, 1.08 V / 1.32 V, % (trim) | +-4 % | -0.15 / 1.39 | 0.12 / | -0.56 / 0.80 | CI run at 1.08 V and tt 1.32 V, signoff sim at fast_hot 1.32 V |
 | Ramp's own error at code 8, 1.08 V / 1.32 V, % | reported | 0.12 / 0.33 | -0.64 / | -0.39 / 0.29 | same |
-| Outputs in the 5 us after the release, V | 0.38 .. 0.72 (R7) | 0.375 .. 0.751 | 0.357 .. 0.729 | 0.382 .. 0.776 | same, not met |
+| Outputs in the 5 us after the release, 1.08 V / 1.32 V, V | 0.38 .. 0.72 (R7) | 0.376 .. 0.750 / 0.382 .. 0.771 | 0.357 .. 0.729 / | 0.365 .. 0.747 / 0.381 .. 0.776 | same, not met |
 | Replica full scale I_DAC1 / (g1 VREF) (own row, R11) | 0.985 .. 1.015 | 0.9995 | 0.9973 | 1.0064 | signoff sim |
 | Phase margin, least of every loop (stability) | 45 deg | 53.4 | 53.9 | 52.9 | signoff sim |
 | Start-up settling (startup) | 100 us | 34.9 | 52.8 | 22.1 | signoff sim |

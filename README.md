@@ -152,23 +152,24 @@ netlist, and signoff/core.toml keeps Magic's netlist for its own rows. A trim ru
 9 to 22 CPU-minutes per supply, the longer ones being those that ran a stalled ramp again. ngspice still stops now
 and then with "timestep too small" on a clock edge of the whole modulator, so the dc, trim and power benches run a
 stalled deck again with another maximum step and print how many runs it took (runs_plus, runs_minus, ramp_runs,
-runs). In the run above the two slow_cold trim points took three and four ramp runs for their two ramps, the other
-trim points two, and every dc and power deck ran once. `.ci/run` ends by printing its wall time and the CPU
+runs). In the CI run of commit caed3a9 the two slow_cold trim points took three and four ramp runs for their two ramps, the
+other trim points two, and every dc and power deck ran once. `.ci/run` ends by printing its wall time and the CPU
 minutes of its children (user and system time, in all and for the signoff part alone), from which the time on a
 machine with fewer cores can be estimated.
 
 Magic writes each drawn finger as a device of its own, so `make layout` also merges the identical parallel fingers
 of the grounded netlist into one kit device with m = N (`layout/fingers.py`, 343 MOS lines to 120 devices in
-int1, 37 to 27 in DAC1), and int2's schematic has its five identical unit pairs as m = 2. The whole modulator now
-simulates 528 MOS instead of 766, besides the twelve kit buffers. The dc, power and trim-exit benches try maximum
+int1, 37 to 27 in DAC1), int2's schematic has its five identical unit pairs as m = 2, and sdm_bias its unit
+repeats as m on the kit device (259 to 184 MOS). The whole modulator now simulates 453 MOS instead of 766, besides
+the twelve kit buffers. The dc, power and trim-exit benches try maximum
 steps of 14, 12 and 10 ns in turn, and the dc and power benches print their CPU seconds (cpu_s).
 
 The trim ramps and the power run take `.options xtrtol=7`, which keeps ngspice from cutting trtol to 1 for the
 whole circuit because of its XSPICE devices. An earlier run at slow_cold on the schematics (commit 003413d) read
 one bit apart at +0.4 FS with it, after stalls at 20 and 17 ns, so the DC decks take it only when `make dc-xtrtol`
 gives the same means at both inputs at all three corners. The run below, on the merged core at commit 64e8a52
-with three decks at once on a machine shared with other runs, agreed at +0.4 FS at every corner, and at
--0.4 FS it had not finished. Until it has, the DC decks run at trtol 1.
+with three decks at once on a machine shared with other runs, agreed at +0.4 FS at every corner. Its trtol 1 decks at
+-0.4 FS were stopped before they ended, so the comparison is not complete, and the DC decks run at trtol 1.
 
 | Corner, +0.4 FS | Mean, xtrtol=7 / trtol 1 | Swing margin (mV) | Points per clock | Runs |
 |---|---|---|---|---|

@@ -53,34 +53,38 @@ follows them to within 1.5 %. The procedure is in
 
 ## Results
 
-The core has g1 at 8 uS (C1 31.2 pF, I_DAC1 4 uA) with the auxiliary pair, and int1 and DAC1 are drawn. int1 and
-DAC1 are simulated from their extraction (capacitance only, couplings under 1 fF grounded, parallel fingers
-merged), the other blocks from their schematics, at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs
-passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives). The trim figures come from the `.ci/run` on a clean clone
-of commit 0c65e0a with an empty HOME that is described under Run time, the others from
-`signoff sim signoff/kaskade.toml BENCH --corner CORNER` on the same blocks (commits 7ecdfb2 to 0c65e0a). A blank
-cell was not run, and the CI run's own figures for it are in its log.
+The core has g1 at 8 uS (C1 31.2 pF, I_DAC1 4 uA) with the auxiliary pair, and int1 and DAC1 are drawn. The
+figures below come from one `.ci/run` on a clean clone of commit 0c65e0a with an empty HOME (5028 s of wall time,
+540 CPU-minutes, 8 cores), whose `signoff run signoff/core.toml` ended SIGNOFF PASS and `signoff run
+signoff/kaskade.toml` SIGNOFF OPEN, with every failed row in `signoff/pending`. int1 and DAC1 are simulated from
+their extraction (capacitance only, couplings under 1 fF grounded, parallel fingers merged), the other blocks from
+their schematics, at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V,
+85 C, bcs passives). Each cell is the worst figure at that corner (signoff's values table labels every row
+"schematic", because sdm_bias and the other undrawn blocks are in every run).
 
 | Row | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| tau1 after the 27 C trim, 1.08 V / 1.32 V, % (trim) | +-4 % | -0.15 / 1.39 | 0.12 / | -0.56 / 0.80 | CI run at 1.08 V and tt 1.32 V, signoff sim at fast_hot 1.32 V |
-| Ramp's own error at code 8, 1.08 V / 1.32 V, % | reported | 0.12 / 0.33 | -0.64 / | -0.39 / 0.29 | same |
-| Outputs in the 5 us after the release, 1.08 V / 1.32 V, V | 0.38 .. 0.72 (R7) | 0.376 .. 0.750 / 0.382 .. 0.771 | 0.357 .. 0.729 / | 0.365 .. 0.747 / 0.381 .. 0.776 | same, not met |
-| Replica full scale I_DAC1 / (g1 VREF) (own row, R11) | 0.985 .. 1.015 | 0.9995 | 0.9973 | 1.0064 | signoff sim |
-| Phase margin, least of every loop (stability) | 45 deg | 53.4 | 53.9 | 52.9 | signoff sim |
-| Start-up settling (startup) | 100 us | 34.9 | 52.8 | 22.1 | signoff sim |
-| int1 DC gain (own row, R4) | 60 dB | | 74.8 | 66.1 | signoff sim |
-| int2 linear range (own row, R1) | 320 mV | 496.6 | 427.7 | 494.9 | signoff sim |
-| Gate-leakage shift (own row, R15) | 0.05 % | 0.019 | 0.0092 | 0.0446 | signoff sim |
-| int1 HD3 at -6 dBFS at the trimmed code (own row, R9) | -70 dBc | -82.7 | | | signoff sim |
-| Core offset, worst of 40 samples (offset) | 15 mV | | 6.37 | | signoff sim on the merged core before the replica change |
-| Analog power (power) | 250 uW | 201.7 | | | signoff sim before the replica change |
-| Input noise, 100 Hz to 10 kHz, at the trimmed code (noise) | 60 uV | 71.1 | | | .noise estimate, before the exact merges; unmet |
+| DC test error at +-0.4 FS, tt alone (dc_tt) | 0.02 FS | 0.00625 |  |  | extracted int1 and DAC1, other blocks schematic |
+| DC test error at +-0.4 FS (dc_all) | 0.02 FS | 0.00625 | 0.001563 | 0.009375 | same |
+| DC test swing margin (dc_swing) | 0 mV | 214.5 | 220.2 | 196.5 | same |
+| tau1 after the 27 C trim, at 1.08 V / 1.32 V, % (trim) | +-4 % | -0.153 / 1.387 | 0.123 / 1.286 | -0.563 / 0.859 | same |
+| tau1 residual at -40 C / 85 C after the trim, % (trim_temperature) | reported | -19.06 / 19.33 | -19.1 / 21.19 | -18.57 / -17.44 | same |
+| Analog power, uW (power) | 250 uW | 205.9 |  |  | same |
+| Core offset, worst of 40 samples, mV (offset) | 15 mV |  | 7.227 |  | extracted int1 and DAC1 |
+| Comparator offset sigma, 30 samples, mV (comparator_offset) | 10 mV | 2.915 | 2.519 | 3.177 | schematic |
+| Input noise 100 Hz to 10 kHz at the trimmed code, uV (noise) | 60 uV | 71.07 | 59.09 | 81.57 | extracted int1 and DAC1, .noise estimate |
+| Phase margin, least of every loop, deg (stability) | 45 deg | 53.39 | 53.88 | 52.93 | extracted int1 and DAC1 |
+| Start-up settling, us (startup) | 100 us | 34.97 | 52.82 | 22.08 | extracted int1 and DAC1 |
+| int1 DC gain, dB (own row, R4) | 60 dB | 74.8 | 74.81 | 66.13 | extracted int1 |
+| Replica full scale I_DAC1 / (g1 VREF) (own row, R11) | 0.985 .. 1.015 | 0.9998 | 0.997 | 1.008 | extracted DAC1, schematic replica |
+| int1 HD3 at -6 dBFS at the trimmed code, dBc (own row, R9) | -70 dBc | -82.66 | -88.56 | -85.37 | extracted int1 |
+| int2 linear range, mV (own row, R1) | 320 mV | 496.6 | 427.7 | 494.9 | schematic int2 |
+| Gate-leakage shift, % (own row, R15) | 0.05 % | 0.01908 | 0.009223 | 0.04457 | extracted int1, schematic bias |
 
-The noise is the one binding row of the built parts that the core misses, after two attempts (see the design
-notes). The dc rows (dc_tt, dc_all, dc_swing) are judged by CI at the three corners. On the merged core the DC
-decks at +0.4 FS read 0.39844 at every corner with swing margins of 215, 220 and 197 mV (`make dc-xtrtol`,
-commit 64e8a52, before the replica change).
+The trim bench also prints the ramp's own error at code 8 (-0.64 to +0.33 %) and the outputs' extremes in the
+5 us after each release. The common mode stays within 0.50 to 0.63 V there, but the outputs reach 0.357 to
+0.771 V against the 0.38 to 0.72 V window of design review R7, which is open in `signoff/pending`. The noise is
+the one binding row of the built parts that the core misses, after two attempts (see the design notes).
 
 ### First cut at 4 uS
 

@@ -186,6 +186,13 @@ At -0.4 FS the xtrtol=7 decks gave -0.40625 at tt, -0.39844 at slow_cold and fas
 deck took about 20 to 28 CPU-minutes there, and each trtol 1 deck about 40. The power bench at tt took 654 CPU-seconds (201.7 uW, one run, xtrtol=7).
 Each bench's time-out is at least twice its CPU time, the dc bench's 180 minutes for its two trtol 1 decks.
 
+The clean-clone `.ci/run` of commit 0c65e0a took 5028 s and 540 CPU-minutes on 8 cores, against 5307 s and 496
+CPU-minutes for caed3a9, and no bench timed out. Its six dc decks ran at trtol 1, about 293 to 302 points per
+clock and 41 to 50 CPU-minutes each (cpu_s), and one fast_hot deck stalled at 171.5 us and ran again at 12 ns.
+The six trim points took 23 to 54 CPU-minutes, the dearest (slow_cold, 1.32 V) with eight ramp runs for its two
+ramps. The dc decks at xtrtol=7 and the root of the clock-edge stops are the next cuts (design notes); CI is
+therefore still above its 200 CPU-minutes and 45 minutes.
+
 ## Runs outside CI
 
 Four make targets run what costs too much for every landing. Each uses `sweeps/kaskade_sweeps.toml`, a sign-off

@@ -1,4 +1,4 @@
-kaskade-sdm stability: phase margin of every feedback loop of the bias and the integrators
+kaskade-sdm bias loops and the integrators' CMFB: phase margin of each
 
 * supply, reference, trim code 8
 vdd vdd 0 {vdd}
@@ -13,15 +13,13 @@ vlow low 0 0
 
 .include $ROOT/benches/lib/bias_loads.spice
 
-* bias and integrators as built, with injection in series with the integrators' reference pins
+* bias and integrators as built, with injection in series with the integrators' CMFB reference pins
 xbias vref t0 t1 t2 t3 vds vds2 vs vocm vth vtl vcmo vbn1 vbn2 ib1 ib2 vdd 0 sdm_bias
 rcmo vcmo 0 100k
 ccmo vcmo 0 1n
 vinj_ocm1 ocm1 vocm dc 0 ac 0
 vinj_ocm2 ocm2 vocm dc 0 ac 0
-vinj_vds1 vds1 vds dc 0 ac 0
-vinj_vds2 vds2i vds2 dc 0 ac 0
-xloads vcmo vds1 vds2i vs ocm1 ocm2 vth vtl vbn1 vbn2 ib1 ib2 low low low vdd 0 bias_loads
+xloads vcmo vds vds2 vs ocm1 ocm2 vth vtl vbn1 vbn2 ib1 ib2 low low low vdd 0 bias_loads
 
 * the same with sdm_bias_open, each bias loop opened by a 0 V source in series and a 0 A source into
 * its feedback input
@@ -122,15 +120,13 @@ let t = (tv*ti - 1)/(tv + ti + 2)
 let gain = vecmax(mag(t))
 echo "core_loop_gain = $&gain"
 
-* integrator loops
+* integrator CMFB loops
 * Their feedback inputs are inside sdm_int1 and sdm_int2, so each loop is estimated from the closed-loop
-* response to its reference, T = H/(1 - H). That holds where the reference and the fed-back signal
-* enter one differential pair (drain loops, the auxiliary reference, and the auxiliary drains, whose
-* reference VSD is taken inside the same V_DS run). In the CMFB the sense branch has a mirror pole that
-* the reference branch lacks, so there it is an estimate near the crossover.
-set names = ( int1_cmfb int2_cmfb int1_drain int2_drain int1_aux_reference int1_aux_drain )
-set sources = ( vinj_ocm1 vinj_ocm2 vinj_vds1 vinj_vds2 vinj_vds1 vinj_vds1 )
-foreach k 1 2 3 4 5 6
+* response to its reference, T = H/(1 - H). The sense branch has a mirror pole that the reference branch
+* lacks, so this is an estimate near the crossover. The drain loops are cut at a gate in stability.py.
+set names = ( int1_cmfb int2_cmfb )
+set sources = ( vinj_ocm1 vinj_ocm2 )
+foreach k 1 2
   set name = $names[$k]
   alter @{$sources[$k]}[acmag] = 1
   ac dec 20 1 1g
@@ -140,18 +136,6 @@ foreach k 1 2 3 4 5 6
   end
   if $k = 2
     let h = (v(xloads.o2p) + v(xloads.o2n))/2/v(ocm2)
-  end
-  if $k = 3
-    let h = v(xloads.x1.dp)/v(vds1)
-  end
-  if $k = 4
-    let h = v(xloads.x2.dp)/v(vds2i)
-  end
-  if $k = 5
-    let h = v(xloads.x1.r2t)/v(vds1)
-  end
-  if $k = 6
-    let h = v(xloads.x1.ap)/v(xloads.x1.vsd)
   end
   let t = h/(1 - h)
   let tdb = db(t)

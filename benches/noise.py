@@ -22,7 +22,11 @@ INPUT_RMS = AMPLITUDE * VREF / math.sqrt(2)
 DAC_STOP = "11.3MEG"
 
 STEER = {"p": ("vdda", "0", "vsteerp"), "n": ("0", "vdda", "vsteern")}
-HARNESS = ".include $ROOT/benches/lib/core.spice\n.options sparse"
+HARNESS = ".include $ROOT/benches/lib/core.spice"
+
+# The steered deck's operating point failed at slow_cold with the 60/60 um drain-loop capacitors in int1 and
+# converged when ngspice went straight to gmin stepping, so a deck that stalls runs once more that way.
+OP_OPTIONS = (".options sparse", ".options sparse noopiter")
 
 # DAC data, reset and bypass pins held low
 PINS = """\
@@ -56,13 +60,14 @@ def switch_pair(netlist, cell="sdm_dac1"):
 
 
 # decks
-def balanced_deck(settings, code, switches):
+def balanced_deck(settings, code, switches, options=OP_OPTIONS[0]):
     entries = "\n".join(f'let switch_{index} = "inoise_total_n.xdac1.{name}.nsg13_lv_nmos "'
                          for index, name in enumerate(switches))
     squares = " + ".join(f"switch_{index}^2" for index in range(len(switches)))
     return spicerun.deck(f"kaskade-sdm noise, balanced int1 and V_DS line, code {code}", settings, f"""\
 .param code={code}
 {HARNESS}
+{options}
 
 * both DAC1 switches on, so the tail splits evenly and int1 balances at zero input
 {PINS}
@@ -94,7 +99,7 @@ echo "vds_mv = $&vds_mv"
 .end""")
 
 
-def dac_deck(settings, code, side):
+def dac_deck(settings, code, side, options=OP_OPTIONS[0]):
     """A second DAC1 on the bias, steered to one side into a fixed node; the noise of that side's current.
 
     The copy's tail filter doubles the load on VBN1, as in operation a second DAC1 never would.
@@ -103,6 +108,7 @@ def dac_deck(settings, code, side):
     return spicerun.deck(f"kaskade-sdm noise, DAC1 current steered to {side}, code {code}", settings, f"""\
 .param code={code}
 {HARNESS}
+{options}
 
 {PINS}
 {SERVO}
@@ -128,11 +134,12 @@ echo "steered_ua = $&steered_ua"
 .end""")
 
 
-def g1_deck(settings, code):
+def g1_deck(settings, code, options=OP_OPTIONS[0]):
     """int1's outputs held at V_OCM by a buffered copy, so that no capacitor or load takes the current."""
     return spicerun.deck(f"kaskade-sdm noise, g1 at code {code}", settings, f"""\
 .param code={code}
 {HARNESS}
+{options}
 
 {PINS}
 vsig vsig 0 0 ac 1
@@ -200,8 +207,10 @@ def main():
     code, taus = trimmed.trimmed_code(settings, directory)
 
     switches = switch_pair(pathlib.Path(settings["SIGNOFF_NETLIST"]).read_text())
-    decks = {"balanced": balanced_deck(settings, code, switches), "g1": g1_deck(settings, code)}
-    decks.update({f"dac_{side}": dac_deck(settings, code, side) for side in STEER})
+    decks = {"balanced": [balanced_deck(settings, code, switches, options) for options in OP_OPTIONS],
+             "g1": [g1_deck(settings, code, options) for options in OP_OPTIONS]}
+    decks.update({f"dac_{side}": [dac_deck(settings, code, side, options) for options in OP_OPTIONS]
+                  for side in STEER})
     for side in STEER:
         (directory / f"dac_{side}.txt").unlink(missing_ok=True)
     logs = spicerun.run_decks(directory, decks)

@@ -98,7 +98,7 @@ xmqp4 GP CP HP2 VDD sg13_lv_pmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
 xmmp1 HP1 XP VDD VDD sg13_lv_pmos w=8u l=12u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xmmp2 HP2 XP VDD VDD sg13_lv_pmos w=8u l=12u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 * dominant pole of the regulation loop
-xcgp GP VSS cap_cmim w=24u l=24u $ margin of the drain loop at four times the first gm
+xcgp GP VSS cap_cmim w=60u l=60u $ crossover under 0.8 MHz, below the mirror pole on XP near 2 MHz
 
 * regulation amplifier, N side
 xmtn1 TN BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
@@ -147,7 +147,7 @@ xmqn3 XN CP HN1 VDD sg13_lv_pmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
 xmqn4 GN CP HN2 VDD sg13_lv_pmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
 xmmn1 HN1 XN VDD VDD sg13_lv_pmos w=8u l=12u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xmmn2 HN2 XN VDD VDD sg13_lv_pmos w=8u l=12u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xcgn GN VSS cap_cmim w=24u l=24u
+xcgn GN VSS cap_cmim w=60u l=60u
 
 * auxiliary drain cascodes, the P device feeds OUTP
 * Wide, because their gates sit near 0.65 V over a drain at V_S + V_DS.
@@ -196,7 +196,7 @@ xmqap1 XAP CP HAP1 VDD sg13_lv_pmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.6
 xmqap2 GAP CP HAP2 VDD sg13_lv_pmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
 xmmap1 HAP1 XAP VDD VDD sg13_lv_pmos w=4u l=12u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmmap2 HAP2 XAP VDD VDD sg13_lv_pmos w=4u l=12u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xcgap GAP VSS cap_cmim w=30u l=30u
+xcgap GAP VSS cap_cmim w=38u l=38u
 
 * auxiliary regulation amplifier, N side
 xmtan1 TAN BP VDD VDD sg13_lv_pmos w=4u l=4u ad=1.36p as=1.36p pd=8.68u ps=8.68u
@@ -213,7 +213,7 @@ xmqan1 XAN CP HAN1 VDD sg13_lv_pmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.6
 xmqan2 GAN CP HAN2 VDD sg13_lv_pmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
 xmman1 HAN1 XAN VDD VDD sg13_lv_pmos w=4u l=12u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmman2 HAN2 XAN VDD VDD sg13_lv_pmos w=4u l=12u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xcgan GAN VSS cap_cmim w=30u l=30u
+xcgan GAN VSS cap_cmim w=38u l=38u
 
 * cascoded PMOS loads, gates driven by the CMFB
 * They carry the DAC common mode, so their noise is large against g1. L of 18 um against flicker at W/L

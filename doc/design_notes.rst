@@ -401,6 +401,41 @@ Drain loop margin at four times the amplifier gm
 With four times the input gm, int1's drain loop kept 48 degrees at tt with the 7/7 um capacitors on GP and GN.
 24/24 um capacitors give 53.5 degrees at tt and 53.1 degrees at fast_hot (stability bench, extracted int1).
 
+Drain loop margin cut at the cascode gate
+-----------------------------------------
+
+The figures in the section above came from the stability bench's estimate T = H/(1 - H), taken from DP's response
+to an injection in series with int1's VDS pin. That holds only where V_DS reaches DP through the loop alone, and
+here it does not: the 1.7 pF input gates of the regulation amplifiers pull the tail and the V_DS line along with
+DP. Cut at the cascode's gate and measured by double injection on the extracted core, the main drain loops read
+41.9 to 43.0 degrees at tt at zero input, and 35.1 degrees at fast_hot on the N side with the DC test's +0.4 FS,
+where that side's triode device carries less current. The old bench read 53.4 degrees on the same netlist as the
+least of every loop.
+
+The loop's AC response showed where the phase goes. The cascode follows its gate with a flat gain of about 0.46,
+since its gate-source capacitance cancels the pole on DP. The amplifier adds about 27 degrees of lag at 1 MHz, from
+the pole of the PMOS mirror on XP (two 8/12 um gates on 1 uA, near 2 MHz), with the crossover at 1.2 to 1.5 MHz.
+Each change was tried on the extracted core, and the least of the six cases at fast_hot, the worst corner, is
+given:
+
+* GP and GN capacitors from 24 to 34 um, run at tt only: 42.2 degrees against 37.6 there, with the crossover only
+  20 % lower, because the cascode gate and the wiring on GP are most of its capacitance;
+* cascodes at the same W/L but 4/12 um: 26.6 degrees, since their gate capacitance was part of the dominant pole;
+* mirror devices at 4/6 um: 38.1 degrees, and with 44 um capacitors 51.0 degrees, but the smaller mirror raised
+  the noise row's balanced part from 49.9 to 51.5 uV at tt;
+* capacitors of 48 um with the mirror as it was: 46.3 degrees;
+* capacitors of 60 um: 52.7 degrees, with the crossover near 0.7 MHz, below the mirror pole.
+
+The capacitors are now 60/60 um, which leaves the noise, the offset and the operating point as they were. The
+auxiliary drain loops read 45.5 degrees at fast_hot at -0.4 FS on their 30/30 um capacitors, and 54.6 degrees on
+38/38 um ones. The V_DS reference loop of the auxiliary drains reads 50.5 degrees at slow_cold and is unchanged.
+The stability bench (benches/stability.py) now cuts each drain loop of both integrators at the cascode's gate, at
+zero input and at +-0.4 FS, and keeps T = H/(1 - H) only for the CMFB estimates.
+
+The whole-loop operating point of that bench failed at slow_cold with KLU and a 1e-14 S shunt on the netlist that
+signoff writes, and converged on one with the cells in another order and one cut fewer. With a 1e-12 S shunt, or
+with the sparse solver, it converged on both, so the bench tries those two settings in turn.
+
 Auxiliary replica regulations with larger inputs
 ------------------------------------------------
 

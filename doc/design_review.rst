@@ -4,9 +4,9 @@ Design review
 The plan was reviewed three times before the first transistor work (R1 to R18) and four times after it (R19 to R40),
 each time by reviewers who had no part in it and got only the requirements, the plan and, in the later rounds, the
 first design's figures. They worked concrete cases through it by hand, with a behavioural loop model and with
-single-device runs of the kit's models, and reported only faults they could show.
-Every finding below was fixed in the plan or in the design, and none eased a requirement. The last column says
-whether the covering test or run exists in the project now.
+single-device runs of the kit's models, and reported only faults they could show. R41 came from a later check of
+the extracted core. Every finding below was fixed in the plan or in the design, and none eased a requirement. The
+last column says whether the covering test or run exists in the project now.
 
 .. list-table::
    :header-rows: 1
@@ -287,3 +287,10 @@ whether the covering test or run exists in the project now.
        keep xtrtol=7 only where ``make dc-xtrtol`` gave the same counts as trtol 1 at all six points.
      - ``make dc-xtrtol``; the agreement row.
      - make dc-xtrtol yes; model no
+   * - R41
+     - Cut at the cascode gate, int1's drain loops had 35 degrees at fast_hot with +0.4 FS; the bench's
+       H/(1 - H) estimate read 53.
+     - high
+     - GP and GN capacitors 60/60 um, auxiliary ones 38/38 um.
+     - ``stability`` cuts each drain loop at zero and +-0.4 FS.
+     - yes

@@ -221,22 +221,22 @@ carry the same current.
    * - sdm_bias
      - stability
      - ss_cold_high
-     - phase_margin_deg 54.7 .. 138.3 (bench with rshunt)
+     - phase_margin_deg 48.2 .. 138.2 (commit 6e2dc60)
      - works
    * - sdm_bias
      - stability
      - ff_hot_low
-     - phase_margin_deg 63.0 .. 125.5
+     - phase_margin_deg 54.1 .. 125.4 (commit 6e2dc60)
      - works
    * - sdm_bias
      - stability
      - ff_hot_wcs
-     - phase_margin_deg 61.3 .. 141.6
+     - phase_margin_deg 51.9 .. 142.8 (commit 6e2dc60)
      - works
    * - sdm_bias
      - stability
      - ss_cold_bcs
-     - phase_margin_deg 59.5 .. 115.8
+     - phase_margin_deg 53.0 .. 115.8 (commit 6e2dc60)
      - works
    * - sdm_bias
      - leak
@@ -299,6 +299,12 @@ loops, the least again for the VCMO buffer at 1 nF. The stability bench now carr
 sim sweeps/kaskade_sweeps.toml stability --corner ss_cold_high`` gave 54.7 to 138.3 degrees on the blocks of
 commit 03b8305 (int1 and DAC1 extracted, with the auxiliary pair and its loops), the least for int1's drain
 regulation.
+
+Those figures came from the bench's old estimate of the drain loops. With each drain loop cut at its cascode's gate
+at zero input and +-0.4 FS, ``signoff sim sweeps/kaskade_sweeps.toml stability`` at the four crossings on commit
+6e2dc60 (int1 and DAC1 extracted, 60/60 um drain-loop capacitors) gave the figures in the table. The least is the
+auxiliary drains' V_SD reference loop (48.2 degrees at ss_cold_high), and int1's main drain loops read 54.1 to
+57.2 degrees at their worst case, the N side at +0.4 FS.
 
 The DAC bench's delay measure for DAC2 at ff_hot_wcs triggered on the wrong edge and printed -1562 ns. The
 delays are not held to any limit, and the switch-state currents, which are, agree.

@@ -35,22 +35,12 @@ CASES = {"zero": 0.0, "plus": 0.4, "minus": -0.4}
 OP_OPTIONS = (".options klu rshunt=1e12", ".options sparse rshunt=1e14")
 
 
-def joined_lines(netlist):
-    lines = []
-    for line in netlist.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
-
-
 def cut_gates(netlist, cuts):
     """The netlist with each (cell, gate, regulated) cut: the one MOS in cell with that gate and a drain or
     source on the regulated net gets its gate on gate_f, and the cell gets a 0 V source vbrk_gate from gate_f
     to gate and a 0 A source ibrk_gate into gate_f, both for AC injection. Any other count of such devices fails.
     """
-    lines = joined_lines(netlist)
+    lines = spicerun.joined_lines(netlist)
     wanted = {}
     for cell, gate, regulated in cuts:
         wanted.setdefault(cell.lower(), []).append((gate.lower(), regulated.lower()))

@@ -156,21 +156,26 @@ def figures(text, names):
     return values
 
 
-def mos_devices(netlist, cell):
-    """The MOS instances of a subcircuit in the netlist that a run simulates, schematic or extracted, as
-    (name, drain, gate, source, model), names and nets in lower case.
-
-    An extraction numbers its devices (X0, X1, ...), so a bench that needs particular ones finds them by their nets.
-    """
+def joined_lines(netlist):
+    """The netlist's lines with each continuation line ('+') joined to the one before it."""
     lines = []
     for line in netlist.splitlines():
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
         else:
             lines.append(line)
+    return lines
+
+
+def mos_devices(netlist, cell):
+    """The MOS instances of a subcircuit in the netlist that a run simulates, schematic or extracted, as
+    (name, drain, gate, source, model), names and nets in lower case.
+
+    An extraction numbers its devices (X0, X1, ...), so a bench that needs particular ones finds them by their nets.
+    """
     found = []
     inside = seen = False
-    for line in lines:
+    for line in joined_lines(netlist):
         words = line.lower().split()
         if not words:
             continue

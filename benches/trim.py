@@ -27,8 +27,11 @@ STOP_AFTER_CLOCKS = 52
 
 # ngspice now and then stalls at a clock edge of this circuit ("timestep too small"), once in 100 to 300 clocks
 # and whatever the tolerances. A ramp that stalls runs again with another maximum step and clock edge, which
-# move the time points but not the count. One slow_cold ramp at 1.32 V took three runs.
-ATTEMPTS = (("20n", "1n"), ("17n", "1.3n"), ("14n", "0.8n"), ("11n", "1.6n"), ("19n", "1.1n"), ("16n", "0.9n"))
+# move the time points but not the count. One slow_cold ramp at 1.32 V took three runs. With the 60/60 um
+# drain-loop capacitors in int1, the upward ramp at fast_hot and 1.32 V stalled at each of the other attempts up to
+# the 16 ns one, and ran through at a 20 ns step with the 0.9 ns edge, which is now tried second.
+ATTEMPTS = (("20n", "1n"), ("20n", "0.9n"), ("17n", "1.3n"), ("14n", "0.8n"), ("11n", "1.6n"), ("19n", "1.1n"),
+            ("16n", "0.9n"), ("13n", "1.2n"), ("18n", "0.7n"), ("15n", "1.4n"))
 
 # The operating point of the small-signal deck failed once in 24 (tt, 1.08 V, -40 C, but not at -39 C) and
 # converged when ngspice went straight to gmin stepping. The second attempt does that.

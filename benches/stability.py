@@ -2,7 +2,6 @@
 
 import math
 import pathlib
-import re
 import sys
 
 import numpy as np

@@ -649,3 +649,20 @@ sim on commit dfc45c8 and run by hand with ngspice, the trim deck from a harness
 The comparator with its kit buffers and the two DACs did not stop in 39 runs of 60 clocks at slow_cold, tt, tt at
 1.08 V and fast_hot, at maximum steps of 10 to 20 ns, with trtol at 1 and 7, with and without the controller in
 Icarus and with and without the wire loads of the comparator's logic nodes, so no small reproducer is kept.
+
+Trim stalls and run time with the 60/60 um capacitors
+-----------------------------------------------------
+
+The clean-clone ``.ci/run`` of commit 23726f5, the first with the 60/60 um drain-loop capacitors, ended SIGNOFF
+FAIL on one item. The upward trim ramp at fast_hot and 1.32 V stopped with "timestep too small" in each of its six
+runs, at 32 to 100 us, on clock edges as before, so that point gave no value. The five other points ran with two
+to six ramp runs each. Run by hand from that CI run's last deck (0.9 ns clock edge), the same ramp ran through at a
+20 ns maximum step, and at 17 and 14 ns with ``.options convabsstep=10``, while 20 ns with that option stopped at
+63.7 us. So the option does not stop the stalls, and the trim bench now tries the 20 ns step with the 0.9 ns edge
+second and four more settings after the six it had. With that, ``signoff sim signoff/kaskade.toml trim --corner fast_hot --at
+vdd=1.32`` on commit 31dc39b ran its two ramps in four runs and gave a tau1 error of 0.933 % after the trim.
+
+The same run took 7712 s and 894 CPU-minutes, against 5028 s and 540 CPU-minutes for 0c65e0a. Its dc decks ran at
+the same 291 to 302 points per clock in one run each but took 58 to 68 CPU-minutes each instead of 41 to 50, and
+the capacitors add no device to the netlist, so the cause of the slower time points was not found. CI is now over
+its 120 minutes too (``signoff/pending``).

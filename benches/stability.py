@@ -95,11 +95,8 @@ wrdata {name}.txt t
 def loop_deck(settings, netlist_path, case, vin_fs, options=OP_OPTIONS[0]):
     probes = "".join(probe_lines(instance, gate, f"{name}_{case}")
                      for name, (instance, _, gate, _) in LOOPS.items())
-    return "\n".join([
-        f"kaskade-sdm drain loops, {vin_fs:+.1f} FS, code {CODE}",
-        f".include {settings['SIGNOFF_HEADER']}",
-        f".include {netlist_path}",
-        spicerun.expand(f"""\
+    return spicerun.deck(f"kaskade-sdm drain loops, {vin_fs:+.1f} FS, code {CODE}",
+                         {**settings, "SIGNOFF_NETLIST": netlist_path}, f"""\
 .param vin_fs={vin_fs} code={CODE}
 .include $ROOT/benches/lib/drain_loops.spice
 {options}
@@ -109,9 +106,7 @@ set wr_singlescale
 set wr_vecnames
 op
 {probes}.endc
-.end"""),
-        "",
-    ])
+.end""")
 
 
 def bias_deck(settings):

@@ -14,12 +14,21 @@ xloops VREF T0 T1 T2 T3 VDS VDS2 VS VOCM VTH VTL VCMO VBN1 VBN2 IB1 IB2 VDD VSS 
 * four times the 1 uA of its copies, because its noise reaches I_DAC1 whole through V_DS. Core devices
 * are four fingers of the copies' unit, since the kit's model gives a single wide device another
 * current density (28% at the PMOS unit).
+* Each side of the pair has a cascode, 1:8 like the pair, so both drains sit near V(x) at every supply. With
+* the drain of the eight units at V(Y), their drain-induced barrier lowering moved I_P and V_DS by +-3% over
+* 1.08 to 1.32 V, and tau1 with them after the trim; the cascodes leave +-0.4%.
 xmcore1 x x VSS VSS sg13_lv_nmos w=80u l=2u ng=4 ad=27.2p as=27.2p pd=162.7u ps=162.7u $ four fingers of the unit of every copy on x
-xmcore2 Y x ns VSS sg13_lv_nmos w=80u l=2u ng=4 ad=27.2p as=27.2p pd=162.7u ps=162.7u m=8 $ eight units of four fingers, the 1:8 weak-inversion ratio
-xrp ns VSS VSS rppd w=4.048u l=290u $ R_P, same width as the V_DS ladder so V_DS is a resistor ratio
+xmcore2 y2 x ns VSS sg13_lv_nmos w=80u l=2u ng=4 ad=27.2p as=27.2p pd=162.7u ps=162.7u m=8 $ eight units of four fingers, the 1:8 weak-inversion ratio
+xmcore1c xc xc x VSS sg13_lv_nmos w=40u l=1u ng=4 ad=13.6p as=13.6p pd=81.4u ps=81.4u $ diode cascode, its gate sets both
+xmcore2c Y xc y2 VSS sg13_lv_nmos w=40u l=1u ng=4 ad=13.6p as=13.6p pd=81.4u ps=81.4u m=8 $ eight units: the gate-source step matches I_P R_P, so V(y2) - V(ns) is near V(x)
+* R_P sets I_P at 4 uA with the drains held alike, 14% shorter than when the drain effect of the eight units
+* added to their ln(8).
+xrp ns VSS VSS rppd w=4.048u l=249.1u $ R_P, same width as the V_DS ladder so V_DS is a resistor ratio
 xmcore3 Y Y VDD VDD sg13_lv_pmos w=32u l=16u ng=4 ad=10.88p as=10.88p pd=66.72u ps=66.72u $ four fingers of the unit of every copy on Y, long for flicker
-xmcore4 x CORE_FB VDD VDD sg13_lv_pmos w=32u l=16u ng=4 ad=10.88p as=10.88p pd=66.72u ps=66.72u
+xmcore4 xc CORE_FB VDD VDD sg13_lv_pmos w=32u l=16u ng=4 ad=10.88p as=10.88p pd=66.72u ps=66.72u
 cwx x VSS 5f
+cwxc xc VSS 5f
+cwy2 y2 VSS 5f
 cwy Y VSS 10f
 
 * start-up

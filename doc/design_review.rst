@@ -4,7 +4,7 @@ Design review
 The plan was reviewed three times before the first transistor work (R1 to R18) and four times after it (R19 to R40),
 each time by reviewers who had no part in it and got only the requirements, the plan and, in the later rounds, the
 first design's figures. They worked concrete cases through it by hand, with a behavioural loop model and with
-single-device runs of the kit's models, and reported only faults they could show. R41 came from a later check of
+single-device runs of the kit's models, and reported only faults they could show. R41 and R42 came from later checks of
 the extracted core. Every finding below was fixed in the plan or in the design, and none eased a requirement. The
 last column says whether the covering test or run exists in the project now.
 
@@ -293,4 +293,11 @@ last column says whether the covering test or run exists in the project now.
      - high
      - GP and GN capacitors 60/60 um, auxiliary ones 38/38 um.
      - ``stability`` cuts each drain loop at zero and +-0.4 FS.
+     - yes
+   * - R42
+     - Trimmed once at 27 C and 1.2 V, tau1 read +4.3 % at ss, 1.08 V: the core pair's drain effect moved V_DS
+       +-3 % with the supply.
+     - high
+     - A 1:8 cascode pair on the PTAT core, R_P 249.1 um.
+     - ``trim`` trims at 1.2 V and holds the code at 1.08 and 1.32 V.
      - yes

@@ -1,4 +1,5 @@
-"""Trim bench: the production trim procedure at 27 C on transistors, then tau1 by .ac at the code it found."""
+"""Trim bench: the production trim procedure once at 27 C and the production supply on transistors, then tau1 by
+.ac with the code it found held at the supply and temperatures of the run."""
 
 import pathlib
 import re
@@ -172,12 +173,13 @@ def main():
     settings = environment()
     directory = pathlib.Path(settings["SIGNOFF_DIR"])
     directory.mkdir(parents=True, exist_ok=True)
-    vdd = settings["vdd"]
+    production = spicerun.supply_settings(settings, trim.TRIM_SUPPLY, directory)
 
-    # the two ramps at the start code
-    ramp_runs = run_decks(directory, {f"ramp_{direction}": [ramp_deck(settings, direction, START_CODE, *attempt)
+    # the two ramps at the start code, at the production supply
+    ramp_runs = run_decks(directory, {f"ramp_{direction}": [ramp_deck(production, direction, START_CODE, *attempt)
                                                             for attempt in ATTEMPTS]
                                       for direction in RAMPS.values()})
+    vdd = production["vdd"]
     counts = {name: ramp_result(directory / f"ramp_{direction}.txt", vdd, direction)
               for name, direction in RAMPS.items()}
     starts = {name: start_level(directory / f"ramp_{direction}.txt") for name, direction in RAMPS.items()}
@@ -185,19 +187,24 @@ def main():
     tau_ramp = trim.tau_from_counts(counts["up"], counts["down"])
     code = trim.best_code(tau_ramp, START_CODE)
 
-    # tau1 small-signal at the found code over temperature, and at the start code for the ramp's own error
-    points = {"tau": (code, TRIM_TEMPERATURE), "tau_cold": (code, CHECK_TEMPERATURES[0]),
-              "tau_hot": (code, CHECK_TEMPERATURES[1]), "tau_start": (START_CODE, TRIM_TEMPERATURE)}
+    # tau1 small-signal with the found code held at the run's supply and temperatures, and at the production
+    # supply, where the start code also gives the ramp's own error
+    supplies = {"run": settings, "trim": production}
+    points = {"tau": (code, TRIM_TEMPERATURE, "run"), "tau_cold": (code, CHECK_TEMPERATURES[0], "run"),
+              "tau_hot": (code, CHECK_TEMPERATURES[1], "run"), "tau_trim": (code, TRIM_TEMPERATURE, "trim"),
+              "tau_start": (START_CODE, TRIM_TEMPERATURE, "trim")}
     deck_of = {}
-    for name, point in points.items():
-        deck_of.setdefault(point, name)
-    run_decks(directory, {name: [ac_deck(settings, c, t, name, options) for options in OP_ATTEMPTS]
-                          for (c, t), name in deck_of.items()})
-    taus = {name: ac_result(directory / f"{deck_of[point]}.txt", (directory / f"{deck_of[point]}.log").read_text(),
-                            point[1])
-            for name, point in points.items()}
+    for name, (c, t, supply) in points.items():
+        deck_of.setdefault((c, t, float(supplies[supply]["SIGNOFF_VDD"])), name)
+    run_decks(directory, {name: [ac_deck(supplies[points[name][2]], c, t, name, options) for options in OP_ATTEMPTS]
+                          for (c, t, _), name in deck_of.items()})
+    taus = {}
+    for name, (c, t, supply) in points.items():
+        deck = deck_of[(c, t, float(supplies[supply]["SIGNOFF_VDD"]))]
+        taus[name] = ac_result(directory / f"{deck}.txt", (directory / f"{deck}.log").read_text(), t)
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"trim_vdd = {vdd:g}")
     print(f"ramp_runs = {sum(ramp_runs.values())}")
     print(f"count_up = {counts['up']}")
     print(f"count_down = {counts['down']}")
@@ -213,6 +220,8 @@ def main():
     for name, tau in taus.items():
         print(f"{name}_us = {1e6 * tau:.4f}")
     print(f"cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.2f}")
+    print(f"trim_supply_error_pct = {trim.tau_error_pct(taus['tau_trim']):.3f}")
+    print(f"supply_shift_pct = {100 * (taus['tau'] / taus['tau_trim'] - 1):.3f}")
     print(f"tau_error_pct = {trim.tau_error_pct(taus['tau']):.3f}")
     print(f"tau_temp_residual_pct = {trim.worst_error_pct([taus['tau_cold'], taus['tau_hot']]):.3f}")
 

@@ -666,3 +666,37 @@ The same run took 7712 s and 894 CPU-minutes, against 5028 s and 540 CPU-minutes
 the same 291 to 302 points per clock in one run each but took 58 to 68 CPU-minutes each instead of 41 to 50, and
 the capacitors add no device to the netlist, so the cause of the slower time points was not found. CI is now over
 its 120 minutes too (``signoff/pending``).
+
+tau1 over the supply after one trim
+-----------------------------------
+
+A chip is trimmed once, at 27 C and the production supply of 1.2 V, and its code is then held over the supply
+range. The trim bench ran the procedure at the same supply at which it then measured tau1, so a shift of tau1 with
+the supply after the trim never showed. It now runs the procedure at 1.2 V and measures tau1 by .ac at the run's
+supply with the code held. On the bias as it was, at slow_cold's process with wcs passives at 27 C and 1.08 V, it
+read +4.289 % against the 4 % limit: the trim at 1.2 V picked code 11 and left tau1 +0.563 % from design there,
+and with that code held tau1 rose 3.705 % from 1.2 to 1.08 V (signoff sim of the trim bench on the bias before the
+change, 78 CPU-minutes in five ramp runs).
+
+Cause: V_DS followed the supply. At tt and code 8 it was 112.4, 116.1 and 119.5 mV at 1.08, 1.2 and 1.32 V, and the
+voltage on R_P moved almost as much (67.9, 70.1 and 72.0 mV), so the PTAT current itself moved. The eight-unit side
+of the core pair had its drain at V(Y), 0.5 V and more, and moved with the supply, while the diode side sat at
+V(x), 0.14 V. The eight units' drain-induced barrier lowering added to their ln(8) a part that grew with the
+supply, about 10 mV of the 70 mV on R_P. The PMOS mirror's share, from its longer 16 um devices, is below 0.2 %.
+
+Fix: each side of the pair got an NMOS cascode, 1:8 like the pair, with the diode side's cascode connected as a
+diode, so that the gate-source step between the two cascodes matches I_P R_P and both pair drains sit near V(x)
+at every supply. The shorter R_P (290 to 249.1 um) brings I_P back to 4 uA, now that the drain effect no longer
+adds to ln(8). sdm_bias alone at 27 C and code 8 (an .op sweep of VDD, schematic): V_DS 116.36, 116.81 and 117.30 mV
+at 1.08, 1.2 and 1.32 V at tt (+-0.4 %), 114.98, 115.38 and 115.76 mV with ss and wcs, 117.61, 118.32 and 119.25 mV
+with ff and bcs. At 1.2 V the three processes now give 115.4, 116.8 and 118.3 mV, against 113.0, 116.1 and 119.1 mV
+before, since the drain effect also moved with the process. Over temperature at tt, 1.2 V, V_DS is 91.6, 116.8 and
+140.6 mV at -40, 27 and 85 C (90.9, 116.1 and 140.8 before), so the PTAT slope is kept. The trim taps, the replica
+and the copies of the core current are unchanged.
+
+With the change, ``signoff sim signoff/kaskade.toml trim --corner tt --at temp=27 --at vdd=1.08,1.32`` gave code 8
+from counts of 95 and 95, tau1 -0.105 % from design at 1.2 V and, with the code held, +0.270 % at 1.08 V and
+-0.581 % at 1.32 V (each run 49 CPU-minutes in three ramp runs). Rows rerun at tt on the new bias by signoff sim:
+replica full scale 0.99973 (tt), 0.99703 (slow_cold), 1.0093 (fast_hot), against 0.9998, 0.9970 and 1.0084;
+startup 36.7 us (34.9); stability 52.25 degrees least (52.37), the core's positive loop gain 0.345 (0.296); noise
+71.23 uV (71.07), its V_DS line 14.4 uV (13.0). The other corners and rows come from the CI run.

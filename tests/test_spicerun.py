@@ -59,3 +59,32 @@ def test_exit_code_is_kept_after_the_cpu_time_is_taken(tool_on_path):
     work = tool_on_path("ngspice", "exit 3\n")
     with pytest.raises(spicerun.BenchError, match="exited with 3"):
         spicerun.run_decks(work, {"deck": "fine"})
+
+
+HEADER = "* fast_hot\n.lib models.lib mos_ff\n.temp 27\n.param vdd=1.32\n"
+
+
+def test_supply_settings_write_the_header_at_the_other_supply(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER)
+    settings = {"SIGNOFF_HEADER": str(header), "SIGNOFF_VDD": "1.32", "SIGNOFF_DIR": str(tmp_path)}
+    production = spicerun.supply_settings(settings, 1.2, tmp_path / "")
+    copy = production["SIGNOFF_HEADER"]
+    assert copy != str(header)
+    assert open(copy).read() == HEADER.replace(".param vdd=1.32", ".param vdd=1.2")
+    assert (production["SIGNOFF_VDD"], production["vdd"]) == ("1.2", 1.2)
+    assert settings["SIGNOFF_VDD"] == "1.32" and header.read_text() == HEADER
+
+
+@pytest.mark.parametrize("text", ["", HEADER.replace(".param vdd=1.32\n", ""),
+                                  HEADER + ".param vdd=1.08\n", HEADER.replace("vdd=1.32", "vdd = 1.32")])
+def test_supply_settings_need_one_supply_line(tmp_path, text):
+    header = tmp_path / "header.spice"
+    header.write_text(text)
+    with pytest.raises(spicerun.BenchError, match="not one"):
+        spicerun.supply_settings({"SIGNOFF_HEADER": str(header)}, 1.2, tmp_path)
+
+
+def test_supply_settings_fail_without_a_header(tmp_path):
+    with pytest.raises(spicerun.BenchError, match="not one"):
+        spicerun.supply_settings({"SIGNOFF_HEADER": str(tmp_path / "none.spice")}, 1.2, tmp_path)

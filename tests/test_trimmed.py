@@ -167,16 +167,25 @@ def fake_ngspice(tmp_path, monkeypatch):
                       + "\n".join(rows) + "\n")
     script.chmod(0o755)
     monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    (tmp_path / "header.spice").write_text("* slow_cold\n.temp -40\n.param vdd=1.08\n")
     return tmp_path
 
 
+def run_settings(folder):
+    return dict(SETTINGS, SIGNOFF_DIR=str(folder / "signoff"), SIGNOFF_HEADER=str(folder / "header.spice"))
+
+
 def test_trimmed_code_runs_in_its_own_subfolder(fake_ngspice):
-    settings = dict(SETTINGS, SIGNOFF_DIR=str(fake_ngspice / "signoff"))
+    settings = run_settings(fake_ngspice)
     code, taus = trimmed.trimmed_code(settings)
     assert code == 11
     assert sorted(taus) == list(trim.CODES)
     folder = fake_ngspice / "signoff" / trimmed.SUBFOLDER
     assert (folder / "tau.sp").is_file() and (folder / "tau_15.txt").is_file()
+    # the trim's supply, not the run's
+    header = folder / "header_vdd_1.2.spice"
+    assert f".include {header}" in (folder / "tau.sp").read_text()
+    assert ".param vdd=1.2\n" in header.read_text() and "vdd=1.08" not in header.read_text()
     assert trimmed.trimmed_code(settings, fake_ngspice / "elsewhere")[0] == 11
     assert (fake_ngspice / "elsewhere" / trimmed.SUBFOLDER / "tau.log").is_file()
 
@@ -184,11 +193,11 @@ def test_trimmed_code_runs_in_its_own_subfolder(fake_ngspice):
 def test_a_failed_run_fails(fake_ngspice, monkeypatch):
     monkeypatch.setenv("FAKE_NGSPICE_ERROR", "1")
     with pytest.raises(trimmed.BenchError, match="no such vector"):
-        trimmed.trimmed_code(dict(SETTINGS, SIGNOFF_DIR=str(fake_ngspice / "signoff")))
+        trimmed.trimmed_code(run_settings(fake_ngspice))
 
 
 def test_files_of_an_earlier_run_are_not_read(fake_ngspice, monkeypatch):
-    settings = dict(SETTINGS, SIGNOFF_DIR=str(fake_ngspice / "signoff"))
+    settings = run_settings(fake_ngspice)
     assert trimmed.trimmed_code(settings)[0] == 11
     monkeypatch.setenv("FAKE_NGSPICE_SILENT", "1")
     with pytest.raises(trimmed.BenchError, match="tau_0.txt was not written"):

@@ -7,6 +7,7 @@ import subprocess
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S*)\s*$")
+SUPPLY_PARAMETER = re.compile(r"^\.param vdd=\S+$", re.MULTILINE)
 
 
 class BenchError(Exception):
@@ -34,6 +35,18 @@ def expand(text):
         else:
             lines.append(line)
     return "\n".join(lines)
+
+
+def supply_settings(settings, vdd, directory):
+    """The settings with a copy of the corner's header at another supply, written into directory."""
+    header = pathlib.Path(settings["SIGNOFF_HEADER"])
+    text = header.read_text() if header.is_file() else ""
+    lines = SUPPLY_PARAMETER.findall(text)
+    if len(lines) != 1:
+        raise BenchError(f"{header.name} holds {len(lines)} lines '.param vdd=...', not one")
+    copy = pathlib.Path(directory) / f"header_vdd_{vdd:g}.spice"
+    copy.write_text(SUPPLY_PARAMETER.sub(f".param vdd={vdd:g}", text))
+    return dict(settings, SIGNOFF_HEADER=str(copy), SIGNOFF_VDD=f"{vdd:g}", vdd=vdd)
 
 
 def code_alters(code, vdd):

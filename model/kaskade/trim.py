@@ -9,6 +9,10 @@ from .loop import T_CLOCK
 
 TAU1_DESIGN = 7.8125e-6
 
+# The tester runs the procedure once, at 27 C and the production supply; the code it writes is then held over
+# the supply range.
+TRIM_SUPPLY = 1.2
+
 # V_DS taps: x0.72 at code 0, geometric steps of 3.91 %
 CODE_BASE = 0.72
 CODE_STEP = 1.0391

@@ -1,4 +1,5 @@
-"""The code that the 27 C trim picks at a corner's process and supply, from tau1 by .ac at every code."""
+"""The code that the 27 C trim at the production supply picks at a corner's process, from tau1 by .ac at every
+code."""
 
 import math
 import pathlib
@@ -116,7 +117,7 @@ def read_taus(directory, codes=trim.CODES, name="tau"):
 
 # product
 def trimmed_code(settings, directory=None):
-    """The code of the 27 C trim at the corner's process and supply, and tau1 at 27 C at each code.
+    """The code of the 27 C trim at the production supply and the corner's process, and tau1 there at each code.
 
     settings comes from spicerun.environment(); directory is the bench's working folder ($SIGNOFF_DIR when not
     given), in whose subfolder trimmed_code the run is made. Returns (code, {code: tau1 in seconds}).
@@ -128,7 +129,8 @@ def trimmed_code(settings, directory=None):
     # a file left by an earlier run must not stand in for one that this run failed to write
     for code in codes:
         (directory / f"tau_{code}.txt").unlink(missing_ok=True)
-    spicerun.run_decks(directory, {"tau": [ac_deck(settings, codes, TRIM_TEMPERATURE, "tau", options)
+    production = spicerun.supply_settings(settings, trim.TRIM_SUPPLY, directory)
+    spicerun.run_decks(directory, {"tau": [ac_deck(production, codes, TRIM_TEMPERATURE, "tau", options)
                                            for options in OP_ATTEMPTS]})
     taus = read_taus(directory, codes)
     return nearest_code(taus), taus

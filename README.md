@@ -31,8 +31,9 @@ every Gm and the replica together to trim the loop time constant in production.
 
 ## Production trim
 
-The trim sets the first integrator's time constant tau1 (7.8125 us by design) at 27 C. The tester sets TRIM and
-TDIR during reset, with code 8 on TC[3:0], and drives +VREF/16 (TDIR low) or -VREF/16 (TDIR high) at the input.
+The trim sets the first integrator's time constant tau1 (7.8125 us by design) once, and the code it writes is then
+held over the supply and temperature range. The tester runs the trim at 27 C and 1.2 V. It sets TRIM and TDIR
+during reset, with code 8 on TC[3:0], and drives +VREF/16 (TDIR low) or -VREF/16 (TDIR high) at the input.
 On trim entry kaskade_ctrl first holds int1 at zero for 16 clocks with DAC1's current dumped, so that int1's CMFB
 takes up the loss of that current with the common mode free. It then holds int1 at 0.6 VREF (0.3 V) differential
 from the reference ladder for 24 clocks and releases it, and DOUT changes when int1 crosses zero. The release
@@ -45,7 +46,9 @@ With t = (count - 0.5) T_clk for each ramp,
 and averaging the two rates cancels the comparator offset and the Gm offset to first order. The ratio 9.466 is
 the held level over the ramp input. The held level sits 1.4 % inside 0.3 V, because the ramp input's Gm current
 flows through the hold switches and the ladder taps, and a shrink of both start levels is not cancelled by the
-averaging. The trim bench measured that level on the macro at tt, 1.08 V. The code whose g1
+averaging. The trim bench measured that level on the macro at tt, 1.08 V (-295.75 and +295.82 mV); at the trim's
+1.2 V it reads -296.18 and +296.24 mV, 0.14 % higher, and the ramp's tau1 at code 8 there is 0.06 % from tau1 by
+.ac. The code whose g1
 brings tau1 closest to design is then written to TC[3:0]. The V_DS taps step by 0.72 x 1.0391^code, and g1 of
 the composite input cell, measured at every code at tt (model/kaskade/trim_map.csv, written by make trim-map),
 follows them to within 1.5 %. The procedure is in
@@ -70,7 +73,7 @@ values table labels every row "schematic", because sdm_bias and the other undraw
 | DC test error at +-0.4 FS, tt alone (dc_tt) | 0.02 FS | 0.00625 |  |  | extracted int1 and DAC1, other blocks schematic |
 | DC test error at +-0.4 FS (dc_all) | 0.02 FS | 0.00625 | 0.001563 | 0.009375 | same |
 | DC test swing margin (dc_swing) | 0 mV | 213.4 | 220.8 | 197.1 | same |
-| tau1 after the 27 C trim, at 1.08 V / 1.32 V, % (trim) | +-4 % | -0.079 / 1.457 | 0.189 / 1.348 | -0.484 / 0.933 | same |
+| tau1 with the code of the 27 C, 1.2 V trim held, at 1.08 V / 1.32 V, % (trim) | +-4 % | -0.079 / 1.457 | 0.189 / 1.348 | -0.484 / 0.933 | same |
 | tau1 residual at -40 C / 85 C after the trim, % (trim_temperature) | reported | -18.98 / 19.40 | 19.07 / 21.25 | -18.48 / -17.37 | same |
 | Analog power, uW (power) | 250 uW | 205.9 |  |  | same |
 | Core offset, worst of 40 samples, mV (offset) | 15 mV |  | 8.773 |  | extracted int1 and DAC1 |

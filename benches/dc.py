@@ -12,9 +12,10 @@ SIDES = {"plus": 0.4, "minus": -0.4}
 CODE = 8
 NAMES = ("mean_fs", "mean_error_fs", "swing_margin_mv", "points_per_clock")
 
-# ngspice cuts trtol from 7 to 1 for a circuit with XSPICE devices, and xtrtol sets it back. The DC decks stay at
-# 1 until make dc-xtrtol has given the same means at 7 for both inputs at all three corners.
-XTRTOL = 1
+# ngspice cuts trtol from 7 to 1 for a circuit with XSPICE devices, and xtrtol sets it back to 7, which takes
+# about 40 % of the time points away; make dc-xtrtol compares the two settings (design notes, "xtrtol on the DC
+# decks").
+XTRTOL = 7
 COMPARED = (7, 1)
 COLUMNS = ("mean_fs", "swing_margin_mv", "points_per_clock", "cpu_s", "runs")
 ONE_BIT_FS = 2 / 256

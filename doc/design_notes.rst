@@ -700,3 +700,17 @@ from counts of 95 and 95, tau1 -0.105 % from design at 1.2 V and, with the code 
 replica full scale 0.99973 (tt), 0.99703 (slow_cold), 1.0093 (fast_hot), against 0.9998, 0.9970 and 1.0084;
 startup 36.7 us (34.9); stability 52.25 degrees least (52.37), the core's positive loop gain 0.345 (0.296); noise
 71.23 uV (71.07), its V_DS line 14.4 uV (13.0). The other corners and rows come from the CI run.
+
+xtrtol on the DC decks
+----------------------
+
+CI ran over its 120 minutes (7712 s, 894 CPU-minutes for commit 23726f5), and its six dc decks at trtol 1 took
+58 to 68 CPU-minutes each. The dc bench now runs at xtrtol=7. On the netlist of that CI run (before the core
+cascodes), ``signoff sim signoff/kaskade.toml dc --corner tt`` at xtrtol=7 gave the same means as the CI run's
+trtol 1 decks at both inputs (0.39844 and -0.40625 FS) and a swing margin of 213.58 mV against 213.39, at 182
+time points per clock against 294, in 2709 and 2578 CPU-seconds against 4098 and 3919. At slow_cold and
+fast_hot the only comparison on one netlist is the +0.4 FS one of commit 64e8a52 (the same means at all three
+corners); at -0.4 FS the xtrtol=7 decks of that commit and the trtol 1 decks of 23726f5 read alike (-0.39844 at
+both corners), but on netlists that differ in int1's drain-loop capacitors. ``make dc-xtrtol`` has not been run
+whole on the final core (signoff/pending).
+

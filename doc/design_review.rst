@@ -284,9 +284,9 @@ last column says whether the covering test or run exists in the project now.
        by xtrtol's one-bit shift at slow_cold.
      - medium
      - The model starts from the transistor run's states and takes the offset from block benches; the dc decks
-       keep xtrtol=7 only where ``make dc-xtrtol`` gave the same counts as trtol 1 at all six points.
+       run at xtrtol=7, and ``make dc-xtrtol`` compares them with trtol 1 at all six points.
      - ``make dc-xtrtol``; the agreement row.
-     - make dc-xtrtol yes; model no
+     - make dc-xtrtol yes, not run whole on the final core; model no
    * - R41
      - Cut at the cascode gate, int1's drain loops had 35 degrees at fast_hot with +0.4 FS; the bench's
        H/(1 - H) estimate read 53.

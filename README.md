@@ -36,8 +36,9 @@ held over the supply and temperature range. The tester runs the trim at 27 C and
 during reset, with code 8 on TC[3:0], and drives +VREF/16 (TDIR low) or -VREF/16 (TDIR high) at the input.
 On trim entry kaskade_ctrl first holds int1 at zero for 16 clocks with DAC1's current dumped, so that int1's CMFB
 takes up the loss of that current with the common mode free. It then holds int1 at 0.6 VREF (0.3 V) differential
-from the reference ladder for 24 clocks and releases it, and DOUT changes when int1 crosses zero. The release
-comes on the 42nd clock edge after TRIM rises, or on the 26th after a TDIR change in trim mode, which starts the
+from the reference ladder for 24 clocks and releases it, and DOUT changes when int1 crosses zero. With TRIM set
+during reset, as here, the release comes on the 44th clock edge after RST_N rises; a TRIM raised in normal mode
+releases on the 42nd edge after it, and a TDIR change on the 26th, since a TDIR change in trim mode starts the
 threshold hold alone. The tester counts the clocks from the release to the first DOUT change, in both directions.
 With t = (count - 0.5) T_clk for each ramp,
 

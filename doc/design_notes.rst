@@ -714,3 +714,9 @@ corners); at -0.4 FS the xtrtol=7 decks of that commit and the trtol 1 decks of 
 both corners), but on netlists that differ in int1's drain-loop capacitors. ``make dc-xtrtol`` has not been run
 whole on the final core (signoff/pending).
 
+
+One more attempt at the trim stalls: the controller's d_cosim output delay raised from 1 to 10 ns, so that the
+co-simulation would rarely cut the analog step back to its output time. Of five ramp decks that had stalled
+(tt and slow_cold at 1.2 V, fast_hot at 1.32 V, written by signoff sim and the CI run of 23726f5 and run by hand),
+two ran through and three stalled at other clock edges, as a change of the maximum step does, so the delay is not
+the cause and stays at 1 ns.

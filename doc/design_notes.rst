@@ -699,7 +699,14 @@ from counts of 95 and 95, tau1 -0.105 % from design at 1.2 V and, with the code 
 -0.581 % at 1.32 V (each run 49 CPU-minutes in three ramp runs). Rows rerun at tt on the new bias by signoff sim:
 replica full scale 0.99973 (tt), 0.99703 (slow_cold), 1.0093 (fast_hot), against 0.9998, 0.9970 and 1.0084;
 startup 36.7 us (34.9); stability 52.25 degrees least (52.37), the core's positive loop gain 0.345 (0.296); noise
-71.23 uV (71.07), its V_DS line 14.4 uV (13.0). The other corners and rows come from the CI run.
+71.23 uV (71.07), its V_DS line 14.4 uV (13.0).
+
+The clean-clone CI run of commit 70645bb then gave, with the code held: tt code 8, +0.270 % at 1.08 V and -0.581 %
+at 1.32 V; ss with wcs code 10, +2.690 and +2.029 % (+2.414 % at 1.2 V, where the 3.9 % code step leaves up to
+half a step); ff with bcs code 5, +1.536 and -0.052 % (+0.851 % at 1.2 V). The held rows stayed met at every
+corner; those that moved most were the core offset (worst of 40 samples 5.16 mV against 8.77), start-up at
+slow_cold (55.3 us against 52.8) and the least phase margin at slow_cold (49.2 degrees against 50.6, the auxiliary
+drains' V_SD reference at +0.4 FS). Noise read 71.23, 58.40 and 82.21 uV against 71.07, 59.10 and 81.57 uV.
 
 xtrtol on the DC decks
 ----------------------

@@ -32,7 +32,9 @@ every Gm and the replica together to trim the loop time constant in production.
 ## Production trim
 
 The trim sets the first integrator's time constant tau1 (7.8125 us by design) once, and the code it writes is then
-held over the supply and temperature range. The tester runs the trim at 27 C and 1.2 V. It sets TRIM and TDIR
+held over the supply and temperature range. The tester runs the trim at 27 C and 1.2 V; with the code held, tau1 then moves
+from its 1.2 V value by +0.27 to +0.68 % at 1.08 V and by -0.38 to -0.90 % at 1.32 V at tt, ss and ff (trim bench
+in the CI run of commit 70645bb below, extracted int1 and DAC1, schematic bias). It sets TRIM and TDIR
 during reset, with code 8 on TC[3:0], and drives +VREF/16 (TDIR low) or -VREF/16 (TDIR high) at the input.
 On trim entry kaskade_ctrl first holds int1 at zero for 16 clocks with DAC1's current dumped, so that int1's CMFB
 takes up the loss of that current with the common mode free. It then holds int1 at 0.6 VREF (0.3 V) differential
@@ -58,45 +60,44 @@ follows them to within 1.5 %. The procedure is in
 ## Results
 
 The core has g1 at 8 uS (C1 31.2 pF, I_DAC1 4 uA) with the auxiliary pair, and int1 and DAC1 are drawn. The figures
-below come from one `.ci/run` on a clean clone of commit 23726f5 with an empty HOME (7712 s of wall time, 894
-CPU-minutes, 8 cores). Its `signoff run signoff/core.toml` ended SIGNOFF PASS. Its `signoff run
-signoff/kaskade.toml` ended SIGNOFF FAIL on one item alone: the trim bench at fast_hot and 1.32 V, whose upward
-ramp stalled on a clock edge in each of its six runs. Every other failed row there is in `signoff/pending`. The
-trim bench has since got four more attempts, and its fast_hot 1.32 V figures in the table come from `signoff sim
-signoff/kaskade.toml trim --corner fast_hot --at vdd=1.32` on commit 31dc39b (four ramp runs), not from the CI run.
-int1 and DAC1 are simulated from their extraction (capacitance only, couplings under 1 fF grounded, parallel
-fingers merged), the other blocks from their schematics, at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs
-passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives). Each cell is the worst figure at that corner (signoff's
-values table labels every row "schematic", because sdm_bias and the other undrawn blocks are in every run).
+below come from one `.ci/run` on a clean clone of commit 70645bb with an empty HOME (5947 s of wall time, 693
+CPU-minutes, 8 cores). Its `signoff run signoff/core.toml` ended SIGNOFF PASS and its `signoff run
+signoff/kaskade.toml` SIGNOFF OPEN: every failed row there is in `signoff/pending`. int1 and DAC1 are simulated
+from their extraction (capacitance only, couplings under 1 fF grounded, parallel fingers merged), the other blocks
+from their schematics, at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V,
+85 C, bcs passives). Each cell is the worst figure at that corner (signoff's values table labels every row
+"schematic", because sdm_bias and the other undrawn blocks are in every run).
 
 | Row | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
 | DC test error at +-0.4 FS, tt alone (dc_tt) | 0.02 FS | 0.00625 |  |  | extracted int1 and DAC1, other blocks schematic |
-| DC test error at +-0.4 FS (dc_all) | 0.02 FS | 0.00625 | 0.001563 | 0.009375 | same |
-| DC test swing margin (dc_swing) | 0 mV | 213.4 | 220.8 | 197.1 | same |
-| tau1 with the code of the 27 C, 1.2 V trim held, at 1.08 V / 1.32 V, % (trim) | +-4 % | -0.079 / 1.457 | 0.189 / 1.348 | -0.484 / 0.933 | same |
-| tau1 residual at -40 C / 85 C after the trim, % (trim_temperature) | reported | -18.98 / 19.40 | 19.07 / 21.25 | -18.48 / -17.37 | same |
-| Analog power, uW (power) | 250 uW | 205.9 |  |  | same |
-| Core offset, worst of 40 samples, mV (offset) | 15 mV |  | 8.773 |  | extracted int1 and DAC1 |
+| DC test error at +-0.4 FS (dc_all) | 0.02 FS | 0.00625 | 0.009375 | 0.009375 | same |
+| DC test swing margin (dc_swing) | 0 mV | 212.0 | 218.2 | 199.1 | same |
+| tau1 with the code of the 27 C, 1.2 V trim held, at 1.08 V / 1.32 V, % (trim) | +-4 % | 0.270 / -0.581 | 2.690 / 2.029 | 1.536 / -0.052 | same |
+| tau1 residual at -40 C / 85 C after the trim, worst at 1.08 V / 1.32 V, % (trim_temperature) | reported | -18.93 / -19.64 | 22.93 / 22.52 | -16.95 / -18.09 | same |
+| Analog power, uW (power) | 250 uW | 206.8 |  |  | same |
+| Core offset, worst of 40 samples, mV (offset) | 15 mV |  | 5.155 |  | extracted int1 and DAC1 |
 | Comparator offset sigma, 30 samples, mV (comparator_offset) | 10 mV | 2.915 | 2.519 | 3.177 | schematic |
-| Input noise 100 Hz to 10 kHz at the trimmed code, uV (noise) | 60 uV | 71.07 | 59.09 | 81.57 | extracted int1 and DAC1, .noise estimate |
-| Phase margin, least of every loop, deg (stability) | 45 deg | 52.37 | 50.62 | 52.66 | extracted int1 and DAC1 |
-| Start-up settling, us (startup) | 100 us | 34.93 | 52.81 | 22.05 | extracted int1 and DAC1 |
+| Input noise 100 Hz to 10 kHz at the trimmed code, uV (noise) | 60 uV | 71.23 | 58.40 | 82.21 | extracted int1 and DAC1, .noise estimate |
+| Phase margin, least of every loop, deg (stability) | 45 deg | 52.25 | 49.17 | 53.38 | extracted int1 and DAC1 |
+| Start-up settling, us (startup) | 100 us | 36.71 | 55.29 | 22.60 | extracted int1 and DAC1 |
 | int1 DC gain, dB (own row, R4) | 60 dB | 74.80 | 74.81 | 66.13 | extracted int1 |
-| Replica full scale I_DAC1 / (g1 VREF) (own row, R11) | 0.985 .. 1.015 | 0.9998 | 0.997 | 1.008 | extracted DAC1, schematic replica |
-| int1 HD3 at -6 dBFS at the trimmed code, dBc (own row, R9) | -70 dBc | -82.66 | -88.56 | -85.37 | extracted int1 |
+| Replica full scale I_DAC1 / (g1 VREF) (own row, R11) | 0.985 .. 1.015 | 0.9997 | 0.9970 | 1.0093 | extracted DAC1, schematic replica |
+| int1 HD3 at -6 dBFS at the trimmed code, dBc (own row, R9) | -70 dBc | -81.83 | -91.84 | -82.57 | extracted int1 |
 | int2 linear range, mV (own row, R1) | 320 mV | 496.6 | 427.7 | 494.9 | schematic int2 |
-| Gate-leakage shift, % (own row, R15) | 0.05 % | 0.01907 | 0.009248 | 0.04456 | extracted int1, schematic bias |
+| Gate-leakage shift, % (own row, R15) | 0.05 % | 0.01903 | 0.008988 | 0.04532 | extracted int1, schematic bias |
 
 The stability row holds every loop once: the bias loops and the VCMO buffer by double injection at a cut in
 sdm_bias_open, the two CMFB loops estimated from their reference response, and each drain loop of both integrators
 cut at its cascode's gate and measured by double injection, at zero input and at the DC test's +-0.4 FS. The least
-at slow_cold is the auxiliary drains' V_SD reference (50.6 degrees), and int1's main drain loops read 56.5, 58.6
-and 52.7 degrees at their worst case, the N side at +0.4 FS, at tt, slow_cold and fast_hot.
+at tt and slow_cold is the auxiliary drains' V_SD reference (52.3 and 49.2 degrees), and int1's main drain loops
+read 56.4, 57.7 and 53.4 degrees at their worst case, the N side at +0.4 FS, at tt, slow_cold and fast_hot.
 
-The trim bench also prints the ramp's own error at code 8 (-0.70 to +0.26 %) and the outputs' extremes in the 5 us
-after each release. The common mode stays within 0.50 to 0.62 V there, but the outputs reach 0.360 to 0.764 V
-against the 0.38 to 0.72 V window of design review R7, which is open in `signoff/pending`. The noise is
+The trim bench runs the procedure at 27 C and 1.2 V and holds its code: 8 at tt, 10 at ss with wcs passives and 5
+at ff with bcs passives, with tau1 -0.105, +2.414 and +0.851 % from design at 1.2 V. It also prints the ramp's own
+error at code 8 (-0.49 to -0.06 %) and the outputs' extremes in the 5 us after each release. The common mode stays
+within 0.51 to 0.60 V there, but the outputs reach 0.363 to 0.752 V against the 0.38 to 0.72 V window of design
+review R7, which is open in `signoff/pending`. The noise is
 the one binding row of the built parts that the core misses, after two attempts (see the design notes).
 
 ### First cut at 4 uS
@@ -200,12 +201,11 @@ At -0.4 FS the xtrtol=7 decks gave -0.40625 at tt, -0.39844 at slow_cold and fas
 deck took about 20 to 28 CPU-minutes there, and each trtol 1 deck about 40. The power bench at tt took 654 CPU-seconds (201.7 uW, one run, xtrtol=7).
 Each bench's time-out is at least twice its CPU time, the dc bench's 180 minutes for its two decks.
 
-The clean-clone `.ci/run` of commit 23726f5 took 7712 s and 894 CPU-minutes on 8 cores, against 5028 s and 540
-CPU-minutes for 0c65e0a, which is over CI's 120 minutes as well as its 200 CPU-minutes and 45 minutes. Its six dc
-decks ran at trtol 1, 291 to 302 points per clock and one run each, but took 58 to 68 CPU-minutes each against 41
-to 50 at the same points per clock before, for a cause not found. Five trim points took 26 to 79 CPU-minutes with
-up to six ramp runs, and the sixth (fast_hot, 1.32 V) stalled in all six runs of its upward ramp. The dc decks at
-xtrtol=7 and the root of the clock-edge stops are the next cuts (design notes).
+The clean-clone `.ci/run` of commit 70645bb took 5947 s and 693 CPU-minutes on 8 cores, inside CI's 120 minutes
+but over its 200 CPU-minutes and 45 minutes (commit 23726f5 took 7712 s and 894 CPU-minutes). Its six dc decks ran
+at xtrtol=7, 181 to 185 points per clock and one run each, in 41 to 53 CPU-minutes each. The six trim points took
+30 to 53 CPU-minutes with two or three ramp runs; the ramps still stall now and then on a clock edge and run again
+with another maximum step. The root of those stops is the next cut (design notes).
 
 ## Runs outside CI
 

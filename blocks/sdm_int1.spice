@@ -172,7 +172,7 @@ xmqv1 XV CP HV1 VDD sg13_lv_pmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
 xmqv2 VO CP HV2 VDD sg13_lv_pmos w=20u l=2u ad=6.8p as=6.8p pd=40.68u ps=40.68u
 xmmv1 HV1 XV VDD VDD sg13_lv_pmos w=4u l=12u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmmv2 HV2 XV VDD VDD sg13_lv_pmos w=4u l=12u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xcvo VO VDD cap_cmim w=48u l=48u
+xcvo VO VDD cap_cmim w=48u l=48u $ crossover near 0.5 MHz, below the poles on XV and R2T with the amplifier drawn compactly
 xmva VA VO VDD VDD sg13_lv_pmos w=4u l=8u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmvac R2T CP VA VDD sg13_lv_pmos w=8u l=2u ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xmvb VB VO VDD VDD sg13_lv_pmos w=4u l=8u ad=1.36p as=1.36p pd=8.68u ps=8.68u

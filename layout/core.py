@@ -345,19 +345,22 @@ def int1(layout):
         return devices[name][2]["w"]
 
     def passives(row, y):
-        # C1 as four units, A B B A, the second half with its plates swapped, so each output sees one bottom plate
         top = y + 84.0
-        x = 0.0
+        # the auxiliary drain reference's R1 and R2, matched, and its compensation first, next to the straps at
+        # the left, so that R2T, VSD and VO have short tracks
+        _model, (r1_top, r1_end, _bulk), size = devices["xrv1"]
+        _model, (r2_top, r2_end, _bulk), _size = devices["xrv2"]
+        x = resistor_pair(sheet, row, top, 0.0, "rhigh", size["w"], size["l"], (r1_top, r1_end),
+                          (r2_top, r2_end)) + 1.0
+        _model, (top_net, bottom_net), _size = devices["xcvo"]
+        x = capacitor(sheet, row, top, x, side("xcvo"), top_net, bottom_net)
+        # C1 as four units, A B B A, the second half with its plates swapped, so each output sees one bottom plate
         unit = snap(side("xc1a") / 2**0.5)
         for top_net, bottom_net in (("OUTP", "OUTN"), ("OUTN", "OUTP"), ("OUTN", "OUTP"), ("OUTP", "OUTN")):
             x = capacitor(sheet, row, top, x, unit, top_net, bottom_net)
-        for name in ("xczp", "xczn", "xcvo", "xcgp", "xcgn", "xcgap", "xcgan"):
+        for name in ("xczp", "xczn", "xcgp", "xcgn", "xcgap", "xcgan"):
             _model, (top_net, bottom_net), _size = devices[name]
             x = capacitor(sheet, row, top, x, side(name), top_net, bottom_net)
-        # R1 and R2 of the auxiliary drain reference, matched
-        _model, (r1_top, r1_end, _bulk), size = devices["xrv1"]
-        _model, (r2_top, r2_end, _bulk), _size = devices["xrv2"]
-        resistor_pair(sheet, row, top, x + 1.0, "rhigh", size["w"], size["l"], (r1_top, r1_end), (r2_top, r2_end))
         return 84.0
 
     rows = [
@@ -370,30 +373,32 @@ def int1(layout):
          [("VDD", ["xmbp1", "xmbp2", "xmbk", "xmcb", "xmsb", "xmrb", "xmps", "xmpr", "xsrp", "xs1p", "xs2p",
                    "xs3p", "xs4p", "xirt", "xidt", "xpab1", "xpab2", "xiat", "xpbb1", "xpbb2", "xibt"])]),
         # main regulation amplifiers' sinks and cascodes
-        (interleaved(units("xmfp1_", 10, 0), units("xmfp2_", 10, 0)) + pairs("xmkp1", "xmkp2", split=2) + ["xmsbd"]
-         + pairs("xmfv1a", "xmfv2a") + ["xmfv1b", "xmfv2b", "xmkv1", "xmkv2"], []),
+        (interleaved(units("xmfp1_", 10, 0), units("xmfp2_", 10, 0)) + pairs("xmkp1", "xmkp2", split=2) + ["xmsbd"],
+         []),
         (interleaved(units("xmfn1_", 10, 0), units("xmfn2_", 10, 0)) + pairs("xmkn1", "xmkn2", split=2)
          + pairs("xmfap1a", "xmfap2a") + ["xmfap1b", "xmfap2b", "xmkap1", "xmkap2"], []),
         # auxiliary sinks, bias and CMFB NMOS, amplifier input pairs in their own wells
         (pairs("xmfan1a", "xmfan2a") + ["xmfan1b", "xmfan2b", "xmkan1", "xmkan2", "xmb0", "xmb1", "xmb2",
           "xmbkd"] + pairs("xmbc", "xmcs", "xmcr", split=4),
          [("TP", pairs("xmap1", "xmap2", split=8)), ("TN", pairs("xman1", "xman2", split=8)),
-          ("VT", pairs("xmvf", "xmvr", split=2)), ("TAP", pairs("xmaap1", "xmaap2", split=2)),
+          ("TAP", pairs("xmaap1", "xmaap2", split=2)),
           ("TAN", pairs("xmaan1", "xmaan2", split=2))]),
         # loads and their cascodes
         ([], [("VDD", pairs("xmlp", "xmln", split=8) + pairs("xmlkp1", "xmlkn1", split=4)
                 + pairs("xmlkp2", "xmlkn2", split=4) + pairs("xmlkp3", "xmlkn3", split=4)
                 + pairs("xmlkp4", "xmlkn4", split=4))]),
-        # amplifier tails, mirrors and their cascodes
-        ([], [("VDD", units("xmtp", 16) + units("xmtn", 16) + ["xmvt1", "xmvt2",
-                       "xmtap1", "xmtap2", "xmtan1", "xmtan2"] + pairs("xmmp1", "xmmp2", split=2)
-                + pairs("xmmn1", "xmmn2", split=2)
-                + pairs("xmmv1", "xmmv2") + pairs("xmmap1", "xmmap2") + pairs("xmman1", "xmman2")
-                + ["xmva", "xmvb", "xmvac", "xmvbc"])]),
-        ([], [("VDD", pairs("xmqp1", "xmqp2", split=4) + pairs("xmqp3", "xmqp4", split=4)
+        # the auxiliary drain reference amplifier whole at the left end, where its nodes need no long tracks;
+        # then the other amplifiers' mirrors, their tails, and all the mirror cascodes
+        (pairs("xmfv1a", "xmfv2a") + ["xmfv1b", "xmfv2b", "xmkv1", "xmkv2"],
+         [("VT", pairs("xmvf", "xmvr", split=2)),
+          ("VDD", ["xmvt1", "xmvt2"] + pairs("xmmv1", "xmmv2") + ["xmva", "xmvb", "xmvac", "xmvbc"]
+           + pairs("xmmp1", "xmmp2", split=2) + pairs("xmmn1", "xmmn2", split=2)
+           + pairs("xmmap1", "xmmap2") + pairs("xmman1", "xmman2")
+           + units("xmtp", 16) + units("xmtn", 16) + ["xmtap1", "xmtap2", "xmtan1", "xmtan2"])]),
+        ([], [("VDD", pairs("xmqv1", "xmqv2", split=4)
+                + pairs("xmqp1", "xmqp2", split=4) + pairs("xmqp3", "xmqp4", split=4)
                 + pairs("xmqn1", "xmqn2", split=4) + pairs("xmqn3", "xmqn4", split=4)
-                + pairs("xmqv1", "xmqv2", split=4) + pairs("xmqap1", "xmqap2", split=4)
-                + pairs("xmqan1", "xmqan2", split=4))]),
+                + pairs("xmqap1", "xmqap2", split=4) + pairs("xmqan1", "xmqan2", split=4))]),
     ]
 
     def transistors(entries, wells):

@@ -1,4 +1,5 @@
-"""Phase margin of every feedback loop: the bias loops, and each integrator drain loop cut at its cascode's gate."""
+"""Phase margin of every feedback loop: the bias loops, and each integrator drain loop and int1's V_SD reference
+loop cut at its amplifier's output, with every device gated from there on the driven side."""
 
 import math
 import pathlib
@@ -14,8 +15,8 @@ from kaskade.spicerun import BenchError  # noqa: E402
 BIAS_DECK = pathlib.Path(__file__).resolve().parent / "bias_loops.sp"
 CODE = 8
 
-# Each loop is cut at one gate: the device in the cell whose gate is on the amplifier output and whose drain or
-# source is on the regulated node.
+# Each loop is cut at its amplifier's output: every device in the cell whose gate is on that net moves to the
+# driven side, and one of them has its drain or source on the regulated node.
 LOOPS = {
     "int1_drain_p": ("xint1", "sdm_int1", "gp", "dp"),
     "int1_drain_n": ("xint1", "sdm_int1", "gn", "dn"),
@@ -29,21 +30,32 @@ LOOPS = {
 # zero input, and the DC test's inputs
 CASES = {"zero": 0.0, "plus": 0.4, "minus": -0.4}
 
-# The operating point of the whole loop with KLU and a 1e-14 S shunt failed at slow_cold on one ordering of the
-# cells and not on another. Each setting below found it there, and a deck that stalls moves on to the next one.
-OP_OPTIONS = (".options klu rshunt=1e12", ".options sparse rshunt=1e14")
+# The operating point of the whole loop is fragile under KLU: with a 1e-14 S shunt it failed at slow_cold on one
+# ordering of the cells and not on another, and with 1e-12 S it went to its transient fallback for over 15 minutes
+# at tt, -0.4 FS, on the extraction with the V_SD reference amplifier at the rows' left ends. The sparse solver
+# converged at all three corners and inputs there, in under two minutes each, so it comes first; a deck that
+# stalls moves on to the next setting.
+OP_OPTIONS = (".options sparse rshunt=1e14", ".options klu rshunt=1e12")
+
+
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 
 
 def cut_gates(netlist, cuts):
-    """The netlist with each (cell, gate, regulated) cut: the one MOS in cell with that gate and a drain or
-    source on the regulated net gets its gate on gate_f, and the cell gets a 0 V source vbrk_gate from gate_f
-    to gate and a 0 A source ibrk_gate into gate_f, both for AC injection. Any other count of such devices fails.
+    """The netlist with each (cell, gate, regulated) cut: every MOS in cell whose gate is on the gate net gets
+    it on gate_f, so that every load of the amplifier's output is on the driven side, and the cell gets a 0 V
+    source vbrk_gate from gate_f to gate and a 0 A source ibrk_gate into gate_f, both for AC injection.
+
+    A cut fails when none of its devices has a drain or source on the regulated net, and when a MOS line of the
+    cell can't be read as drain, gate, source, bulk and model, since its gate would then stay on the cut net.
+    Returns the netlist and, for each (cell, gate), the names of the devices moved.
     """
     lines = spicerun.joined_lines(netlist)
     wanted = {}
     for cell, gate, regulated in cuts:
         wanted.setdefault(cell.lower(), []).append((gate.lower(), regulated.lower()))
-    found = {(cell, gate): 0 for cell, pairs in wanted.items() for gate, _ in pairs}
+    moved = {(cell, gate): [] for cell, pairs in wanted.items() for gate, _ in pairs}
+    regulated_found = {key: False for key in moved}
     out = []
     cell = None
     for line in lines:
@@ -56,19 +68,24 @@ def cut_gates(netlist, cuts):
                 out.append(f"vbrk_{gate} {gate}_f {gate} dc 0 ac 0")
                 out.append(f"ibrk_{gate} 0 {gate}_f dc 0 ac 0")
             cell = None
-        elif (cell in wanted and head.startswith("x") and len(words) >= 6
-              and words[5].lower() in ("sg13_lv_nmos", "sg13_lv_pmos")):
-            drain, gate_net, source = (word.lower() for word in words[1:4])
-            for gate, regulated in wanted[cell]:
-                if gate_net == gate and regulated in (drain, source):
-                    words[2] = f"{gate}_f"
-                    line = " ".join(words)
-                    found[(cell, gate)] += 1
+        elif cell in wanted and head.startswith("x"):
+            positional = [word.lower() for word in words[1:] if "=" not in word]
+            if any(word in MOS_MODELS for word in positional):
+                if len(words) < 6 or words[5].lower() not in MOS_MODELS:
+                    raise BenchError(f"{cell}: a MOS line that is not drain gate source bulk model: {line}")
+                drain, gate_net, source = (word.lower() for word in words[1:4])
+                for gate, regulated in wanted[cell]:
+                    if gate_net == gate:
+                        words[2] = f"{gate}_f"
+                        line = " ".join(words)
+                        moved[(cell, gate)].append(head)
+                        if regulated in (drain, source):
+                            regulated_found[(cell, gate)] = True
         out.append(line)
-    wrong = [f"{cell} gate {gate}: {count} devices" for (cell, gate), count in found.items() if count != 1]
+    wrong = [f"{cell} gate {gate}" for (cell, gate), found in regulated_found.items() if not found]
     if wrong:
-        raise BenchError("cut " + ", ".join(wrong))
-    return "\n".join(out) + "\n"
+        raise BenchError("no device on the regulated net for the cut of " + ", ".join(wrong))
+    return "\n".join(out) + "\n", moved
 
 
 def probe_lines(instance, gate, name):
@@ -169,7 +186,10 @@ def main():
     directory = pathlib.Path(settings["SIGNOFF_DIR"])
     netlist = pathlib.Path(settings["SIGNOFF_NETLIST"]).read_text()
     cut = directory / "cells_cut.spice"
-    cut.write_text(cut_gates(netlist, [(cell, gate, regulated) for _, cell, gate, regulated in LOOPS.values()]))
+    text, moved = cut_gates(netlist, [(cell, gate, regulated) for _, cell, gate, regulated in LOOPS.values()])
+    cut.write_text(text)
+    for name, (_, cell, gate, _) in LOOPS.items():
+        print(f"# {name} cut at {gate}: {len(moved[(cell, gate)])} devices, {' '.join(moved[(cell, gate)])}")
 
     decks = {"bias_loops": bias_deck(settings)}
     decks.update({f"drain_loops_{case}": [loop_deck(settings, cut, case, vin_fs, options) for options in OP_OPTIONS]
@@ -186,6 +206,8 @@ def main():
             print(f"ugf_{name}_{case}_hz = {ugf:.4g}")
             print(f"pm_{name}_{case}_deg = {margin:.2f}")
             print(f"phase_margin_deg = {margin:.2f}")
+            if name == "int1_aux_reference":
+                print(f"vsd_reference_pm_deg = {margin:.2f}")
 
 
 if __name__ == "__main__":

@@ -727,3 +727,39 @@ co-simulation would rarely cut the analog step back to its output time. Of five 
 (tt and slow_cold at 1.2 V, fast_hot at 1.32 V, written by signoff sim and the CI run of 23726f5 and run by hand),
 two ran through and three stalled at other clock edges, as a change of the maximum step does, so the delay is not
 the cause and stays at 1 ns.
+
+V_SD reference loop cut whole
+-----------------------------
+
+The stability bench cut the auxiliary drains' V_SD reference loop at xmva's gate alone and left xmvb, the copy
+that drives R1, on VO. The path through xmvb then stays closed inside the driver and lifted the reading: on the
+extracted core at slow_cold that cut read 49.2 degrees in the CI run of 70645bb. The bench now moves every device
+whose gate is on a cut net to the driven side, and fails on a MOS line of the cell that it can't read. Cut so (xmva
+and xmvb, `signoff sim signoff/kaskade.toml stability --corner slow_cold` on the layout of cfe3fa3), the loop read
+41.76, 41.77 and 41.80 degrees at zero, +0.4 and -0.4 FS. The other loops were as before (least 57.28 degrees, the
+auxiliary P drain at -0.4 FS).
+
+The cause was the drawn core's wiring. The amplifier's sinks sat at the right end of the row of the main P sinks,
+its input pair in a well at the right of the auxiliary sinks' row, and R1, R2 and xcvo at the right end of the
+capacitor row. The drawing joins a net that is in more than one channel by a strap at the cell's left edge, so each
+amplifier node ran 500 to 700 um of Metal3 across the cell, beside its partner: in the extraction FV1 carried 306 fF
+(149 fF of it to FV2), FV2 317 fF, XV 335 fF, R2T 319 fF (126 fF to VSD) and VO 398 fF, which brought the poles on
+XV and R2T near the 480 kHz crossover.
+
+The fix keeps the circuit and its sizes and draws the reference where its nets are short: R1 and R2 (still A B B
+A) and xcvo at the left end of the capacitor row, the amplifier's sinks and cascodes, its input pair and its tail,
+mirror, driver and copy at the left end of the tails' row, and its mirror cascodes first in the cascode row. The
+other amplifiers' mirrors now come before their tails in that row, so that their own nodes do not lengthen. In the
+new extraction FV1 carries 34 fF, FV2 29 fF, XV 112 fF, R2T 108 fF and VO 156 fF; the nets that grew most are VDS
+(+103 fF, to 227 fF), the four regulation amplifiers' tails (+35 to +105 fF) and OUTP and OUTN (+27 and +16 fF on
+31.3 pF). The cell is 214,946 um2 against 222,854. `signoff run signoff/core.toml --only drc,lvs` passes.
+
+With it the V_SD reference loop reads 58.26, 58.24 and 58.28 degrees at tt (zero, +0.4, -0.4 FS), 54.49, 54.47 and
+54.51 at slow_cold (crossover 515 kHz) and 61.59, 61.58 and 61.61 at fast_hot (557 kHz), against 41.8 at slow_cold
+before; each from the stability bench's decks on the extracted core. The least of the other loops is 53.56 degrees
+(int1's main N drain at fast_hot and +0.4 FS, 53.4 before). A larger xcvo was not needed.
+
+On the new extraction the whole-loop operating point under KLU with a 1e-12 S shunt fell into ngspice's
+transient fallback at tt and -0.4 FS and had not ended after 17 CPU-minutes, while the sparse solver with a
+1e-14 S shunt converged in each of the nine cases in under two minutes, with the same margins as KLU where both
+converged (within 0.01 degrees). The bench now tries the sparse solver first.

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed three times before the first transistor work (R1 to R18) and four times after it (R19 to R40),
 each time by reviewers who had no part in it and got only the requirements, the plan and, in the later rounds, the
 first design's figures. They worked concrete cases through it by hand, with a behavioural loop model and with
-single-device runs of the kit's models, and reported only faults they could show. R41 and R42 came from later checks of
+single-device runs of the kit's models, and reported only faults they could show. R41 to R43 came from later checks of
 the extracted core. Every finding below was fixed in the plan or in the design, and none eased a requirement. The
 last column says whether the covering test or run exists in the project now.
 
@@ -300,4 +300,11 @@ last column says whether the covering test or run exists in the project now.
      - high
      - A 1:8 cascode pair on the PTAT core, R_P 249.1 um.
      - ``trim`` trims at 1.2 V and holds the code at 1.08 and 1.32 V.
+     - yes
+   * - R43
+     - Cut with xmvb left closed, the V_SD reference loop read 49.2 degrees at slow_cold, and 41.8 cut whole: 0.3 pF
+       of wiring on each amplifier node.
+     - medium
+     - Amplifier, R1, R2, xcvo drawn at their rows' left ends.
+     - ``vsd_reference_pm`` row.
      - yes

@@ -28,19 +28,28 @@ xmcp OUTN GP DP VSS sg13_lv_nmos w=4u
 """
 
 
-def test_cut_renames_one_gate_and_adds_the_probe():
-    text = stability.cut_gates(NETLIST, [("amp", "gp", "dp"), ("twin", "GP", "DP")])
+def test_cut_moves_every_gate_on_the_net_and_adds_the_probe():
+    text, moved = stability.cut_gates(NETLIST, [("amp", "gp", "dp"), ("twin", "GP", "DP")])
     lines = text.splitlines()
     assert "X1 dp gp_f OUT VSS sg13_lv_nmos w=8u l=24u" in lines
-    # the gate on another regulated net, the capacitor and the device driving gp stay as they are
-    assert "X3 other gp dq VSS sg13_lv_nmos w=1u l=1u" in lines
+    # the second load on gp, with its drain elsewhere, moves too; the capacitor and the device driving gp stay
+    assert "X3 other gp_f dq VSS sg13_lv_nmos w=1u l=1u" in lines
     assert "X2 gp xp VDD VDD sg13_lv_pmos w=4u l=6u" in lines
     assert "C1 gp VSS 1p" in lines
+    assert moved == {("amp", "gp"): ["x1", "x3"], ("twin", "gp"): ["xmcp"]}
     # a continued line is joined, and the probe sits inside its own cell
     assert "xmcp OUTN gp_f DP VSS sg13_lv_nmos w=4u l=3u" in lines
     first_end = lines.index(".ends")
     assert lines[first_end - 2:first_end] == ["vbrk_gp gp_f gp dc 0 ac 0", "ibrk_gp 0 gp_f dc 0 ac 0"]
     assert lines.count("vbrk_gp gp_f gp dc 0 ac 0") == 2
+
+
+def test_cut_moves_a_gate_whatever_the_other_cuts():
+    # the same two loads moved whether the amp cut comes first or second
+    first, moved_first = stability.cut_gates(NETLIST, [("amp", "gp", "dp"), ("twin", "gp", "dp")])
+    second, moved_second = stability.cut_gates(NETLIST, [("twin", "gp", "dp"), ("amp", "gp", "dp")])
+    assert moved_first == moved_second
+    assert first.count("gp_f dq") == second.count("gp_f dq") == 1
 
 
 @pytest.mark.parametrize("cuts", [[("amp", "gp", "nowhere")], [("amp", "gq", "dp")], [("none", "gp", "dp")]])
@@ -49,10 +58,12 @@ def test_cut_without_its_device_fails(cuts):
         stability.cut_gates(NETLIST, cuts)
 
 
-def test_cut_of_two_devices_fails():
-    doubled = NETLIST.replace("C1 gp VSS 1p", "X4 dp gp OUT VSS sg13_lv_nmos w=8u l=24u")
+@pytest.mark.parametrize("line", ["X4 dp gp sg13_lv_nmos w=8u l=24u", "X4 dp gp OUT VSS extra sg13_lv_pmos w=1u"])
+def test_cut_with_an_unread_mos_line_fails(line):
+    # a load on gp that can't be read would stay on the cut net
+    garbled = NETLIST.replace("C1 gp VSS 1p", line)
     with pytest.raises(spicerun.BenchError):
-        stability.cut_gates(doubled, [("amp", "gp", "dp")])
+        stability.cut_gates(garbled, [("amp", "gp", "dp")])
 
 
 def two_pole(frequency, dc_gain=1000.0, first=1e3, second=1e6):

@@ -89,9 +89,11 @@ from their schematics, at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs pa
 
 The stability row holds every loop once: the bias loops and the VCMO buffer by double injection at a cut in
 sdm_bias_open, the two CMFB loops estimated from their reference response, and each drain loop of both integrators
-cut at its cascode's gate and measured by double injection, at zero input and at the DC test's +-0.4 FS. The least
-at tt and slow_cold is the auxiliary drains' V_SD reference (52.3 and 49.2 degrees), and int1's main drain loops
-read 56.4, 57.7 and 53.4 degrees at their worst case, the N side at +0.4 FS, at tt, slow_cold and fast_hot.
+and int1's V_SD reference loop cut at its amplifier's output, with every device gated from there on the driven
+side, and measured by double injection, at zero input and at the DC test's +-0.4 FS. The V_SD reference loop also
+has a row of its own (vsd_reference_pm): 58.24, 54.47 and 61.58 degrees at its worst input at tt, slow_cold and
+fast_hot. int1's main drain loops read 56.5, 57.8 and 53.6 degrees at their worst case, the N side at +0.4 FS
+(`signoff sim signoff/kaskade.toml stability` at each corner on the layout of this revision, extracted int1 and DAC1).
 
 The trim bench runs the procedure at 27 C and 1.2 V and holds its code: 8 at tt, 10 at ss with wcs passives and 5
 at ff with bcs passives, with tau1 -0.105, +2.414 and +0.851 % from design at 1.2 V. It also prints the ramp's own

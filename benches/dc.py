@@ -21,11 +21,17 @@ COLUMNS = ("mean_fs", "swing_margin_mv", "points_per_clock", "cpu_s", "runs")
 ONE_BIT_FS = 2 / 256
 
 
+# On the extraction with int1's V_SD reference drawn at the rows' left ends, the -0.4 FS deck at fast_hot stalled
+# at the controller's first output event (1 ns) at every maximum step, with ngspice's note that d_cosim scheduled an
+# output at a negative delay. 1e-14 S from every node to ground (6 fA at 0.6 V) took all six decks past it.
+RSHUNT = ".options rshunt=1e14"
+
+
 def side_deck(settings, vin_fs, max_step, xtrtol=XTRTOL):
     body = (spicerun.ROOT / "benches" / "lib" / "dc_side.spice").read_text()
     return spicerun.deck(f"kaskade-sdm dc at {vin_fs:+.1f} FS", settings,
                          f".param vin_fs={vin_fs} code={CODE} max_step={max_step}\n"
-                         f".options xtrtol={xtrtol}\n{body}")
+                         f".options xtrtol={xtrtol}\n{RSHUNT}\n{body}")
 
 
 def combine(results):

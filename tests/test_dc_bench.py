@@ -98,6 +98,12 @@ def test_side_deck_sets_xtrtol():
     assert ".options xtrtol=1\n" in text and "xtrtol=7" not in text
 
 
+def test_side_deck_shunts_every_node():
+    settings = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice"}
+    for xtrtol in (7, 1):
+        assert "\n.options rshunt=1e14\n" in dc_bench.side_deck(settings, -0.4, "12n", xtrtol=xtrtol)
+
+
 def rows(plus7, minus7, plus1, minus1):
     return {"dc_plus_trtol7": {"mean_fs": plus7}, "dc_minus_trtol7": {"mean_fs": minus7},
             "dc_plus_trtol1": {"mean_fs": plus1}, "dc_minus_trtol1": {"mean_fs": minus1}}

@@ -763,3 +763,23 @@ On the new extraction the whole-loop operating point under KLU with a 1e-12 S sh
 transient fallback at tt and -0.4 FS and had not ended after 17 CPU-minutes, while the sparse solver with a
 1e-14 S shunt converged in each of the nine cases in under two minutes, with the same margins as KLU where both
 converged (within 0.01 degrees). The bench now tries the sparse solver first.
+
+The first clean-clone CI run with the redrawn cell (commit e1d2a65) failed one deck: the dc bench's -0.4 FS deck at
+fast_hot stalled at 1.00 to 1.40 ns, at the controller's first output event, in all three of its maximum-step
+attempts, with ngspice's warning that d_cosim had scheduled an output at a negative delay (-2 ps). The maximum step
+does not change the steps at the start, so the attempts could not help. By hand, that deck with gmin 1e-13,
+abstol 1e-13, chgtol 1e-15, vntol 1e-7 or KLU stalled at the same point, and with rshunt=1e14 it ran past it with
+no warning, as did the other five dc decks. The dc decks now carry that shunt (1e-14 S from every node to ground).
+The trim ramps start the same way and ran through on this netlist, so they are unchanged.
+
+The clean-clone CI run of commit 028f3f4 then ended green (core SIGNOFF PASS, kaskade SIGNOFF OPEN, 3341 s, 411
+CPU-minutes). Figures against the CI run of 70645bb: V_SD reference loop 58.24, 54.47 and 61.58 degrees at its
+worst input at tt, slow_cold and fast_hot (a row of its own now); least of every loop 55.50, 54.47 and 53.56 degrees
+(52.25, 49.17 and 53.38 with the old cut); noise 71.23, 58.40 and 82.21 uV (71.23, 58.40 and 82.21); dc_all
+0.00625, 0.009375 and 0.009375 FS (the same); swing margin 211.9, 218.8 and 197.0 mV (212.0, 218.2 and 199.1); trim
+with the code held +0.314 / -0.537, +2.731 / +2.070 and +1.584 / -0.004 % (each about 0.04 % higher, as the longer
+OUTP and OUTN tracks add 27 and 16 fF to C1's 31.3 pF); startup 36.65, 55.27 and 22.50 us; int1 HD3 -81.83, -91.84
+and -82.56 dBc; int1 gain, replica, int2 range, power and gate leakage as before within their last digit. The worst
+of the 40 offset samples read 7.72 mV against 5.16 (RMS of the 40, 3.17 mV), and 8.77 mV in the CI run of
+23726f5. The redrawn cell's extraction lists its devices in another order, which likely gives each sample other
+mismatch values; that was not checked.

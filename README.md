@@ -34,7 +34,7 @@ every Gm and the replica together to trim the loop time constant in production.
 The trim sets the first integrator's time constant tau1 (7.8125 us by design) once, and the code it writes is then
 held over the supply and temperature range. The tester runs the trim at 27 C and 1.2 V; with the code held, tau1 then moves
 from its 1.2 V value by +0.27 to +0.68 % at 1.08 V and by -0.38 to -0.90 % at 1.32 V at tt, ss and ff (trim bench
-in the CI run of commit 70645bb below, extracted int1 and DAC1, schematic bias). It sets TRIM and TDIR
+in the CI run of commit 028f3f4 below, extracted int1 and DAC1, schematic bias). It sets TRIM and TDIR
 during reset, with code 8 on TC[3:0], and drives +VREF/16 (TDIR low) or -VREF/16 (TDIR high) at the input.
 On trim entry kaskade_ctrl first holds int1 at zero for 16 clocks with DAC1's current dumped, so that int1's CMFB
 takes up the loss of that current with the common mode free. It then holds int1 at 0.6 VREF (0.3 V) differential
@@ -60,7 +60,7 @@ follows them to within 1.5 %. The procedure is in
 ## Results
 
 The core has g1 at 8 uS (C1 31.2 pF, I_DAC1 4 uA) with the auxiliary pair, and int1 and DAC1 are drawn. The figures
-below come from one `.ci/run` on a clean clone of commit 70645bb with an empty HOME (5947 s of wall time, 693
+below come from one `.ci/run` on a clean clone of commit 028f3f4 with an empty HOME (3341 s of wall time, 411
 CPU-minutes, 8 cores). Its `signoff run signoff/core.toml` ended SIGNOFF PASS and its `signoff run
 signoff/kaskade.toml` SIGNOFF OPEN: every failed row there is in `signoff/pending`. int1 and DAC1 are simulated
 from their extraction (capacitance only, couplings under 1 fF grounded, parallel fingers merged), the other blocks
@@ -72,33 +72,34 @@ from their schematics, at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs pa
 |---|---|---|---|---|---|
 | DC test error at +-0.4 FS, tt alone (dc_tt) | 0.02 FS | 0.00625 |  |  | extracted int1 and DAC1, other blocks schematic |
 | DC test error at +-0.4 FS (dc_all) | 0.02 FS | 0.00625 | 0.009375 | 0.009375 | same |
-| DC test swing margin (dc_swing) | 0 mV | 212.0 | 218.2 | 199.1 | same |
-| tau1 with the code of the 27 C, 1.2 V trim held, at 1.08 V / 1.32 V, % (trim) | +-4 % | 0.270 / -0.581 | 2.690 / 2.029 | 1.536 / -0.052 | same |
-| tau1 residual at -40 C / 85 C after the trim, worst at 1.08 V / 1.32 V, % (trim_temperature) | reported | -18.93 / -19.64 | 22.93 / 22.52 | -16.95 / -18.09 | same |
+| DC test swing margin (dc_swing) | 0 mV | 211.9 | 218.8 | 197.0 | same |
+| tau1 with the code of the 27 C, 1.2 V trim held, at 1.08 V / 1.32 V, % (trim) | +-4 % | 0.314 / -0.537 | 2.731 / 2.070 | 1.584 / -0.004 | same |
+| tau1 residual at -40 C / 85 C after the trim, worst at 1.08 V / 1.32 V, % (trim_temperature) | reported | -18.89 / -19.61 | 22.98 / 22.57 | 16.91 / -18.05 | same |
 | Analog power, uW (power) | 250 uW | 206.8 |  |  | same |
-| Core offset, worst of 40 samples, mV (offset) | 15 mV |  | 5.155 |  | extracted int1 and DAC1 |
+| Core offset, worst of 40 samples, mV (offset) | 15 mV |  | 7.721 |  | extracted int1 and DAC1 |
 | Comparator offset sigma, 30 samples, mV (comparator_offset) | 10 mV | 2.915 | 2.519 | 3.177 | schematic |
 | Input noise 100 Hz to 10 kHz at the trimmed code, uV (noise) | 60 uV | 71.23 | 58.40 | 82.21 | extracted int1 and DAC1, .noise estimate |
-| Phase margin, least of every loop, deg (stability) | 45 deg | 52.25 | 49.17 | 53.38 | extracted int1 and DAC1 |
-| Start-up settling, us (startup) | 100 us | 36.71 | 55.29 | 22.60 | extracted int1 and DAC1 |
+| Phase margin, least of every loop, deg (stability) | 45 deg | 55.50 | 54.47 | 53.56 | extracted int1 and DAC1 |
+| Phase margin of int1's V_SD reference loop, deg (own row, R43) | 45 deg | 58.24 | 54.47 | 61.58 | extracted int1 and DAC1 |
+| Start-up settling, us (startup) | 100 us | 36.65 | 55.27 | 22.50 | extracted int1 and DAC1 |
 | int1 DC gain, dB (own row, R4) | 60 dB | 74.80 | 74.81 | 66.13 | extracted int1 |
 | Replica full scale I_DAC1 / (g1 VREF) (own row, R11) | 0.985 .. 1.015 | 0.9997 | 0.9970 | 1.0093 | extracted DAC1, schematic replica |
-| int1 HD3 at -6 dBFS at the trimmed code, dBc (own row, R9) | -70 dBc | -81.83 | -91.84 | -82.57 | extracted int1 |
+| int1 HD3 at -6 dBFS at the trimmed code, dBc (own row, R9) | -70 dBc | -81.83 | -91.84 | -82.56 | extracted int1 |
 | int2 linear range, mV (own row, R1) | 320 mV | 496.6 | 427.7 | 494.9 | schematic int2 |
-| Gate-leakage shift, % (own row, R15) | 0.05 % | 0.01903 | 0.008988 | 0.04532 | extracted int1, schematic bias |
+| Gate-leakage shift, % (own row, R15) | 0.05 % | 0.01901 | 0.008999 | 0.04532 | extracted int1, schematic bias |
 
 The stability row holds every loop once: the bias loops and the VCMO buffer by double injection at a cut in
 sdm_bias_open, the two CMFB loops estimated from their reference response, and each drain loop of both integrators
 and int1's V_SD reference loop cut at its amplifier's output, with every device gated from there on the driven
 side, and measured by double injection, at zero input and at the DC test's +-0.4 FS. The V_SD reference loop also
 has a row of its own (vsd_reference_pm): 58.24, 54.47 and 61.58 degrees at its worst input at tt, slow_cold and
-fast_hot. int1's main drain loops read 56.5, 57.8 and 53.6 degrees at their worst case, the N side at +0.4 FS
-(`signoff sim signoff/kaskade.toml stability` at each corner on the layout of this revision, extracted int1 and DAC1).
+fast_hot, with the crossover near 0.54, 0.51 and 0.56 MHz. int1's main drain loops read 56.5, 57.8 and 53.6 degrees
+at their worst case, the N side at +0.4 FS, and the last is the least of every loop.
 
 The trim bench runs the procedure at 27 C and 1.2 V and holds its code: 8 at tt, 10 at ss with wcs passives and 5
-at ff with bcs passives, with tau1 -0.105, +2.414 and +0.851 % from design at 1.2 V. It also prints the ramp's own
-error at code 8 (-0.49 to -0.06 %) and the outputs' extremes in the 5 us after each release. The common mode stays
-within 0.51 to 0.60 V there, but the outputs reach 0.363 to 0.752 V against the 0.38 to 0.72 V window of design
+at ff with bcs passives, with tau1 -0.061, +2.455 and +0.899 % from design at 1.2 V. It also prints the ramp's own
+error at code 8 (-0.53 to -0.10 %) and the outputs' extremes in the 5 us after each release. The common mode stays
+within 0.51 to 0.60 V there, but the outputs reach 0.362 to 0.751 V against the 0.38 to 0.72 V window of design
 review R7, which is open in `signoff/pending`. The noise is
 the one binding row of the built parts that the core misses, after two attempts (see the design notes).
 
@@ -203,10 +204,10 @@ At -0.4 FS the xtrtol=7 decks gave -0.40625 at tt, -0.39844 at slow_cold and fas
 deck took about 20 to 28 CPU-minutes there, and each trtol 1 deck about 40. The power bench at tt took 654 CPU-seconds (201.7 uW, one run, xtrtol=7).
 Each bench's time-out is at least twice its CPU time, the dc bench's 180 minutes for its two decks.
 
-The clean-clone `.ci/run` of commit 70645bb took 5947 s and 693 CPU-minutes on 8 cores, inside CI's 120 minutes
-but over its 200 CPU-minutes and 45 minutes (commit 23726f5 took 7712 s and 894 CPU-minutes). Its six dc decks ran
-at xtrtol=7, 181 to 185 points per clock and one run each, in 41 to 53 CPU-minutes each. The six trim points took
-30 to 53 CPU-minutes with two or three ramp runs; the ramps still stall now and then on a clock edge and run again
+The clean-clone `.ci/run` of commit 028f3f4 took 3341 s and 411 CPU-minutes on 8 cores, inside CI's 120 minutes
+but over its 200 CPU-minutes and 45 minutes (commit 70645bb took 5947 s and 693 CPU-minutes). Its six dc decks ran
+at xtrtol=7, 181 to 185 points per clock and one run each, in 21 to 25 CPU-minutes each. The six trim points took
+20 to 43 CPU-minutes with three to five ramp runs; the ramps still stall now and then on a clock edge and run again
 with another maximum step. The root of those stops is the next cut (design notes).
 
 ## Runs outside CI
